@@ -1,0 +1,93 @@
+Design review
+=============
+
+The architecture was reviewed against the specification before design work
+began. Every finding below was worked through with numbers and shown with a
+failing case. Each serious finding has a test or run in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - At ss, -40 C, 1.14 V a minimum-length PMOS head sees 0.34 V of
+       source-gate voltage at VIN = 0.80 V and an NMOS foot 0.40 V at
+       VIN = 0.40 V, both below threshold. One ring stalls at each end and
+       the transfer turns S-shaped.
+     - serious
+     - Long-channel starving devices, and a kit-resistor divider on each
+       ring's gate net that shifts it toward the rail the ring lacks (0.2 of
+       the way for nring, 0.29 for pring). The thresholds were measured
+       first (design notes, thresholds of sg13_lv).
+     - Bench headroom at the slow corner (rows foot_headroom and
+       head_headroom, at least 100 mV). Bench transfer at the slow corner
+       (linearity, each ring's cubic residual).
+   * - R2
+     - A ring at 300 MHz at tt reaches 430 to 475 MHz at ff, -40 C, 1.26 V,
+       above the 400 MHz of ring_fmax and of the counters.
+     - serious
+     - At most 220 MHz at tt for both rings and 360 MHz at ff, -40 C,
+       1.26 V, with the PMOS ring at 0.40 V as the limiting case.
+     - Bench transfer at the fast corner at -40 C and 85 C (row ring_fmax).
+   * - R3
+     - Over nine points, D = x + 0.08 x^3 reads 0.99 % FS of linearity but
+       gives HD3 of -34.5 dBc, so SNDR is about 34.4 dB, below 36 dB.
+     - serious
+     - Linearity held to 0.6 % FS at tt on the nine-point definition.
+     - Known-answer tests of the measurement code (tests/meas.test): the
+       nine points read 0.99 % FS and the sine record 34.48 dB.
+   * - R4
+     - A quadratic fit per ring is blind to odd-order error. The model would
+       disagree with the transistors by the whole odd part of the linearity
+       error and print the SNDR of quantisation alone.
+     - serious
+     - A cubic per ring, each ring's residual printed and held to 0.3 % FS.
+     - Known-answer tests with mirrored synthetic rings (a = 0.1): a
+       quadratic fit disagrees by 1.22 % FS, a cubic fit by 0. Bench
+       transfer prints each ring's cubic residual.
+   * - R5
+     - An adc_bridge with the default band passes an edge as 0, x, 1, which
+       Verilog counts as two rising edges. Every count doubles and the codes
+       still look right.
+     - serious
+     - Every bridge into ctrl has in_low = in_high = vddd/2 and delays of a
+       few ps.
+     - Bench bridge (100 MHz into CKN, CKP low: rows bridge_count and
+       bridge_ready). Bench system prints the READY period and the worst
+       difference between each code and the edges counted in the waveform.
+   * - R6
+     - The CI budget summed to exactly 30 minutes and left out runs. The
+       fast-corner system run alone was estimated at 9 to 15 minutes.
+     - serious
+     - The budget is a schedule in core-minutes, with the system run as the
+       critical path.
+     - The fast-corner system run timed alone, and the whole CI run timed
+       (datasheet, CI time).
+   * - R7
+     - A 10-bit counter wraps near 0.95 V, so VIN = 1.0 V reads a plausible
+       mid-scale code.
+     - moderate
+     - 11-bit counters, CODE saturated and OVR raised beyond 800 counts.
+     - The Icarus testbench of ctrl (tests/ctrl_tb.sv) drives counts above
+       800. The extended transfer at VIN = 0 to 1.26 V is not built yet and
+       is listed in signoff/pending.
+   * - R8
+     - A rail 1 mV from final costs about 2.1 LSB on top of up to 2 LSB of
+       quantisation, against the 4 LSB row.
+     - moderate
+     - Rails within 0.5 mV of final at the opening capture edge.
+     - Bench system prints rail_n_error_mv and rail_p_error_mv beside
+       wake_error_lsb.
+   * - R9
+     - Reading the second synchroniser stage at the opening edge shifts the
+       window toward the RUN edge.
+     - minor
+     - The window is bounded by the first stage's capture edges and the
+       words are used two cycles later.
+     - Bench system takes rings_started at the opening capture edge. The
+       Icarus testbench of ctrl checks the window against the capture edges.

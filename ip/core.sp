@@ -1,0 +1,19 @@
+* core: both rings, their buffers and the header
+.subckt core VDDA VSS VIN PWR_EN RUN CKN CKP
+xhdr VDDA VSS PWR_EN VDDRN VDDRP CKN CKP hdr
+
+* mirrored halves, each ring on its own rail
+xnring VIN RUN tapn VDDRN VSS nring
+* nring taps swing high, pring taps low
+xbufn tapn CKN VDDRN VSS buf pwidth=2u plength=0.13u nwidth=0.3u nlength=1u
+xpring VIN RUN tapp VDDRP VSS pring
+xbufp tapp CKP VDDRP VSS buf pwidth=0.3u plength=1u nwidth=1u nlength=0.13u
+
+* estimated wire loads
+cwin VIN VSS 5f
+cwrun RUN VSS 5f
+cwckn CKN VSS 8f
+cwckp CKP VSS 8f
+cwtn tapn VSS 1f
+cwtp tapp VSS 1f
+.ends core

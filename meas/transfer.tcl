@@ -1,0 +1,131 @@
+namespace eval meas {
+    variable transferDefaults {-window 2e-6 -vcenter 0.60 -npoints 9}
+}
+
+proc meas::transfer {points args} {
+    variable transferDefaults
+    set me meas::transfer
+
+    # options
+    if {[llength $args] % 2} {
+        error "$me: options must be -name value pairs"
+    }
+    set options $transferDefaults
+    foreach {name value} $args {
+        if {![dict exists $transferDefaults $name]} {
+            error "$me: unknown option \"$name\" (known: [dict keys $transferDefaults])"
+        }
+        dict set options $name $value
+    }
+    set window [dict get $options -window]
+    set vcenter [dict get $options -vcenter]
+    set npoints [dict get $options -npoints]
+    if {![string is double -strict $window] || $window <= 0} {
+        error "$me: window must be a positive number, got \"$window\""
+    }
+    if {![string is double -strict $vcenter]} {
+        error "$me: vcenter must be a number, got \"$vcenter\""
+    }
+    if {![string is integer -strict $npoints] || $npoints < 5} {
+        error "$me: npoints must be an integer >= 5, got \"$npoints\""
+    }
+
+    # points
+    if {[llength $points] != $npoints} {
+        error "$me: [llength $points] points, expected $npoints"
+    }
+    set vins {}
+    set fNs {}
+    set fPs {}
+    set i 0
+    foreach point $points {
+        incr i
+        if {[llength $point] != 3} {
+            error "$me: point $i is \"$point\", expected {vin fN fP}"
+        }
+        lassign $point v fn fp
+        foreach {what x} [list vin $v fN $fn fP $fp] {
+            if {![string is double -strict $x] || $x != $x || abs($x) == Inf} {
+                error "$me: point $i: $what is \"$x\", not a finite number"
+            }
+        }
+        if {$fn <= 0 || $fp <= 0} {
+            error "$me: point $i (vin $v V): ring frequency not positive\
+                   (fN $fn Hz, fP $fp Hz)"
+        }
+        if {$i > 1 && $v <= [lindex $vins end]} {
+            error "$me: point $i: vin $v V does not ascend (after [lindex $vins end] V)"
+        }
+        lappend vins [expr {double($v)}]
+        lappend fNs [expr {double($fn)}]
+        lappend fPs [expr {double($fp)}]
+    }
+
+    # ring polarity
+    set v0 [lindex $vins 0]
+    set v1 [lindex $vins end]
+    if {!([lindex $fNs end] > [lindex $fNs 0])} {
+        error "$me: NMOS-starved ring (fN) does not rise with vin:\
+               [lindex $fNs 0] Hz at $v0 V, [lindex $fNs end] Hz at $v1 V\
+               (swapped polarity?)"
+    }
+    if {!([lindex $fPs end] < [lindex $fPs 0])} {
+        error "$me: PMOS-starved ring (fP) does not fall with vin:\
+               [lindex $fPs 0] Hz at $v0 V, [lindex $fPs end] Hz at $v1 V\
+               (swapped polarity?)"
+    }
+
+    set codes [lmap fn $fNs fp $fPs {expr {($fn - $fp) * $window}}]
+    set result [dict create vin $vins code $codes window [expr {double($window)}] \
+                    vcenter [expr {double($vcenter)}]]
+    dict set result code_span [expr {[lindex $codes end] - [lindex $codes 0]}]
+
+    # best-fit line and linearity
+    lassign [polyfit $vins $codes 1] intercept slope
+    set fullscale [expr {abs($slope) * ($v1 - $v0)}]
+    if {$fullscale == 0} {
+        error "$me: best-fit line of the codes is flat (no full scale)"
+    }
+    dict set result slope $slope
+    dict set result intercept $intercept
+    dict set result fullscale $fullscale
+    set deviations [lmap v $vins c $codes {expr {$c - ($intercept + $slope * $v)}}]
+    _putWorst result linearity $deviations $vins $fullscale
+
+    set fmax 0.0
+    foreach f [concat $fNs $fPs] {
+        if {$f > $fmax} { set fmax $f }
+    }
+    dict set result fmax_mhz [expr {$fmax / 1e6}]
+
+    # ring fits in vin - vcenter
+    set xs [lmap v $vins {expr {$v - $vcenter}}]
+    foreach {name degree} {cubic 3 quad 2} {
+        set model {}
+        foreach ring {N P} frequencies [list $fNs $fPs] {
+            set coeffs [polyfit $xs $frequencies $degree]
+            dict set result $name$ring $coeffs
+            set fit [lmap x $xs {polyval $coeffs $x}]
+            dict set model $ring $fit
+            set deviations [lmap f $frequencies m $fit {expr {($f - $m) * $window}}]
+            _putWorst result ${name}${ring}_resid $deviations $vins $fullscale
+        }
+        set deviations [lmap mn [dict get $model N] mp [dict get $model P] c $codes {
+            expr {($mn - $mp) * $window - $c}
+        }]
+        if {$name eq "cubic"} {
+            _putWorst result agreement $deviations $vins $fullscale
+        } else {
+            _putWorst result quad_agreement $deviations $vins $fullscale
+        }
+    }
+    return $result
+}
+
+proc meas::_putWorst {dictVar name deviations vins fullscale} {
+    upvar 1 $dictVar result
+    lassign [worst $deviations] i deviation
+    dict set result ${name}_pct [expr {100.0 * abs($deviation) / $fullscale}]
+    dict set result ${name}_dev $deviation
+    dict set result ${name}_at [lindex $vins $i]
+}
