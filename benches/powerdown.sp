@@ -20,8 +20,8 @@ xbrun run low_s vddd 0 sg13g2_buf_1
 
 xcore vdda 0 vin pwr_en run ckn ckp core
 
-xffn ffn_q ffn_qn ckn ffn_qn vddd vddd 0 sg13g2_dfrbp_1
-xffp ffp_q ffp_qn ckp ffp_qn vddd vddd 0 sg13g2_dfrbp_1
+xffn ffn_q ffn_qn ckn 0 vddd vddd 0 sg13g2_dfrbp_1
+xffp ffp_q ffp_qn ckp 0 vddd vddd 0 sg13g2_dfrbp_1
 cckn ckn 0 40f
 cckp ckp 0 40f
 

@@ -1,6 +1,9 @@
 source [file join [file dirname [info script]] .. meas meas.tcl]
 
 namespace eval ring {
+    # RUN kicks the pring gate net by some 70 mV, and at the slow corner the
+    # ring frequency takes about 450 ns to come within 0.01% of its final
+    # value, so the window opens that long after RUN.
     variable runAt 100e-9
     variable windowStart 550e-9
     variable windowStop 850e-9
@@ -9,9 +12,10 @@ namespace eval ring {
     variable maxJobs 3
     variable codeWindow 2e-6
 
-    # Trap at trtol=1 keeps the edge-timed frequencies within 0.02% of a
-    # converged run. The default trtol leaves them 0.2% low, and a reltol
-    # above 1e-4 lets the gate nets settle a few tenths of a millivolt off.
+    # At tt, trap at trtol=1 came within 0.02% of a converged run (gear,
+    # trtol=1, chgtol=1e-15, 0.1 ns steps). The default trtol read 0.2% low.
+    # A reltol above 1e-4 lets a gate net settle tenths of a millivolt off,
+    # and its ring moves by about 0.3% per millivolt.
     variable options "method=trap reltol=1e-4 trtol=1"
 
     variable deck {Ludix ring point, VIN = @VIN@ V

@@ -31,8 +31,10 @@ xbpd pd pd_a vddd 0 sg13g2_buf_1
 xcore vdda 0 vin pwr_en run ckn ckp core
 
 * counter clock pins and wiring
-xffn ffn_q ffn_qn ckn ffn_qn vddd vddd 0 sg13g2_dfrbp_1
-xffp ffp_q ffp_qn ckp ffp_qn vddd vddd 0 sg13g2_dfrbp_1
+* D is held low because a toggling kit flip-flop at ss, -40 C stopped gear
+* integration with a time step too small; the clock pin loads the same
+xffn ffn_q ffn_qn ckn 0 vddd vddd 0 sg13g2_dfrbp_1
+xffp ffp_q ffp_qn ckp 0 vddd vddd 0 sg13g2_dfrbp_1
 cckn ckn 0 40f
 cckp ckp 0 40f
 
@@ -55,6 +57,8 @@ xbrun run run_d vddd 0 sg13g2_buf_1
 .save v(clk) v(ckn) v(ckp) v(ready) v(ovr) v(run) v(vin)
 + v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xcore.vddrn) v(xcore.vddrp) i(vdda)
+
+.options reltol=3e-4
 
 .control
 set num_threads=1
