@@ -101,3 +101,11 @@ clock pin is the real load.
 the decoupling capacitor for a fraction of a nanosecond, so a rail sampled at
 one instant read 5.7 mV low at the opening edge. The system bench now compares
 the mean over the 50 ns before the opening edge with the mean over the gap.
+
+**Time step too small at the slow corner.** With gear integration at the
+default reltol, the slow-corner system run stopped at 10.6 us with a time step
+too small. A shorter run at VIN = 0.80 V stopped within 30 ns of RUN, ran
+through with the kit flip-flops that load CKN and CKP removed, and ran through
+with their D inputs tied low. The system bench now holds D low, which leaves
+the clock pin as the load, and runs at reltol = 3e-4, at which the whole
+slow-corner run also finished with the flip-flops toggling.
