@@ -66,8 +66,12 @@ failing case. Each serious finding has a test or run in the project.
      - serious
      - The budget is a schedule in core-minutes, with the system run as the
        critical path.
-     - The fast-corner system run timed alone, and the whole CI run timed
-       (datasheet, CI time).
+     - The whole CI run on a clean clone took 57 minutes on 8 cores, with
+       other simulations sharing the machine, and the fast-corner system run
+       inside it took 43 minutes (420,000 time points). In an earlier run of
+       the system bench at three corners together it took 25 minutes. The
+       fast-corner run timed alone is not done yet and is listed in
+       signoff/pending.
    * - R7
      - A 10-bit counter wraps near 0.95 V, so VIN = 1.0 V reads a plausible
        mid-scale code.
@@ -82,7 +86,9 @@ failing case. Each serious finding has a test or run in the project.
      - moderate
      - Rails within 0.5 mV of final at the opening capture edge.
      - Bench system prints rail_n_error_mv and rail_p_error_mv beside
-       wake_error_lsb.
+       wake_error_lsb. The budget is missed by VDDRN at tt (-0.60 mV) and at
+       fast (2.9 mV), while the wake-up error stays below 0.1 LSB at every
+       corner.
    * - R9
      - Reading the second synchroniser stage at the opening edge shifts the
        window toward the RUN edge.

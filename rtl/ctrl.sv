@@ -1,6 +1,35 @@
 `timescale 1ps / 1ps
 `default_nettype none
 
+// binary count with a registered Gray word, reset released on the ring clock
+module ring_counter #(
+    parameter int WIDTH = 11
+) (
+    input  wire              CK,
+    input  wire              ARST_N,
+    output logic [WIDTH-1:0] GRAY
+);
+
+    logic             reset_1, reset_n;
+    logic [WIDTH-1:0] count, next;
+
+    always_ff @(posedge CK or negedge ARST_N)
+        if (!ARST_N) {reset_n, reset_1} <= 2'b00;
+        else         {reset_n, reset_1} <= {reset_1, 1'b1};
+
+    assign next = count + 1'b1;
+
+    always_ff @(posedge CK or negedge reset_n)
+        if (!reset_n) begin
+            count <= '0;
+            GRAY  <= '0;
+        end else begin
+            count <= next;
+            GRAY  <= next ^ (next >> 1);
+        end
+
+endmodule
+
 // d_cosim (ivlng) maps the ports by position, so the inputs must stay first
 // and in this order, followed by the outputs with each bus MSB first
 module ctrl (
@@ -25,10 +54,6 @@ module ctrl (
     localparam logic [5:0]       C_WRAP    = C_OPEN;
 
     // gray code
-    function automatic logic [WIDTH-1:0] bin2gray(input logic [WIDTH-1:0] b);
-        return b ^ (b >> 1);
-    endfunction
-
     function automatic logic [WIDTH-1:0] gray2bin(input logic [WIDTH-1:0] g);
         logic [WIDTH-1:0] b;
         b[WIDTH-1] = g[WIDTH-1];
@@ -45,39 +70,10 @@ module ctrl (
         if (!RST_N) {rst_clk_n, rst_clk_1} <= 2'b00;
         else        {rst_clk_n, rst_clk_1} <= {rst_clk_1, 1'b1};
 
-    // ring domain N
-    logic             rst_ckn_1, rst_ckn_n;
-    logic [WIDTH-1:0] count_n, gray_n;
-
-    always_ff @(posedge CKN or negedge rst_clk_n)
-        if (!rst_clk_n) {rst_ckn_n, rst_ckn_1} <= 2'b00;
-        else            {rst_ckn_n, rst_ckn_1} <= {rst_ckn_1, 1'b1};
-
-    always_ff @(posedge CKN or negedge rst_ckn_n)
-        if (!rst_ckn_n) begin
-            count_n <= '0;
-            gray_n  <= '0;
-        end else begin
-            count_n <= count_n + 1'b1;
-            gray_n  <= bin2gray(count_n + 1'b1);
-        end
-
-    // ring domain P
-    logic             rst_ckp_1, rst_ckp_n;
-    logic [WIDTH-1:0] count_p, gray_p;
-
-    always_ff @(posedge CKP or negedge rst_clk_n)
-        if (!rst_clk_n) {rst_ckp_n, rst_ckp_1} <= 2'b00;
-        else            {rst_ckp_n, rst_ckp_1} <= {rst_ckp_1, 1'b1};
-
-    always_ff @(posedge CKP or negedge rst_ckp_n)
-        if (!rst_ckp_n) begin
-            count_p <= '0;
-            gray_p  <= '0;
-        end else begin
-            count_p <= count_p + 1'b1;
-            gray_p  <= bin2gray(count_p + 1'b1);
-        end
+    // ring domains
+    logic [WIDTH-1:0] gray_n, gray_p;
+    ring_counter #(.WIDTH(WIDTH)) counter_n (.CK(CKN), .ARST_N(rst_clk_n), .GRAY(gray_n));
+    ring_counter #(.WIDTH(WIDTH)) counter_p (.CK(CKP), .ARST_N(rst_clk_n), .GRAY(gray_p));
 
     // PD asserts the CLK-domain reset at once, and its release is synchronised
     wire arst_n = RST_N & ~PD;

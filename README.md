@@ -32,7 +32,36 @@ VIN --------+      | gate net,  |  +-----+           |               |--> OVR
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from `signoff run signoff/ludix.toml`, run whole by
+`.ci/run` on a clean clone of the revision that holds the present circuits, on the schematic with estimated wire loads (the core is not
+drawn yet). The corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -40 C) and
+fast (ff, 1.26 V, 85 C). Figures marked "no" under "met" stand in
+`signoff/pending`.
+
+| figure | limit | tt | slow | fast | bench | met |
+|---|---|---|---|---|---|---|
+| code span, 0.40 to 0.80 V, 2 us (codes) | at least 256 | 544.5 | 345.7 | 735.2 | transfer | yes |
+| linearity against best-fit line (% FS) | at most 3 | 2.56 | 4.70 | 2.83 | transfer | no |
+| highest ring frequency (MHz) | at most 400 | 178 | 114 | 259 | transfer | yes |
+| highest ring frequency at -40 C (MHz) | at most 400 | 199 | 114 | 303 | transfer | yes |
+| highest ring frequency at 85 C (MHz) | at most 400 | 168 | 105 | 259 | transfer | yes |
+| cubic residual of nring, pring (% FS) | 0.3 (budget) | 0.06, 0.09 | 0.26, 0.12 | 0.34, 0.12 | transfer | budget missed at fast |
+| system code span (codes) | at least 256 | 544 | 347 | 734 | system | yes |
+| rings started before the first window | 1 | 1 | 1 | 1 | system | yes |
+| wake-up error at 0.60 V (LSB) | at most 4 | 0.002 | 0.03 | 0.10 | system | yes |
+| VDDA current at 250 kS/s (uA) | at most 150 at tt | 60.3 | 31.9 | 97.0 | system | yes |
+| code against counted edges (LSB) | | 0 | 0 | 0 | system | |
+| READY period (us) | | 4.000 | 4.000 | 4.000 | system | |
+| VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | -0.60, -0.30 | 0.19, -0.42 | 2.91, 0.88 | system | budget missed at tt and fast |
+| mid-scale offset sigma, 30 seeds (% FS) | at most 3 | 0.74 | | | mismatch | yes |
+| power-down current (uA) | at most 1 at fast | 0.0008 | 0.00003 | 0.060 | powerdown | yes |
+| 100 MHz into CKN, code error (LSB) | at most 1 | 0 | 0 | 0 | bridge | yes |
+| foot, head headroom at ss, -40 C (mV) | at least 100 | | 293, 139 | | headroom | yes |
+| SNDR, model agreement, logic bench, flow | | | | | | not built |
+
+The system bench releases the core from power-down at 0.60 V, converts once,
+times both rings in the gap, then converts at 0.40 V and 0.80 V. The mid-scale
+codes at 0.60 V are 25 (tt), 55 (slow) and -65 (fast).
 
 ## Blocks
 
