@@ -67,7 +67,7 @@ outside CI while sizing the first cut.
      - 0.346
      - 0.334
 
-A long channel lowers the NMOS threshold by about 0.25 V and the PMOS threshold
+In these runs a long channel lowers the NMOS threshold by about 0.25 V and the PMOS threshold
 by about 0.1 V against minimum length. The feet (0.8 um by 11 um) therefore
 have far more headroom than the heads (2.1 um by 6 um), and the pring divider
 shifts its gate net further (0.29 of the way to VSS) than the nring divider
@@ -77,12 +77,14 @@ Failures met
 ------------
 
 **Rings five times too fast.** The first rings, loaded only by the next
-stage and their junctions, ran at 670 to 1370 MHz at tt. Each stage now
+stage and their junctions, ran at 670 to 1370 MHz at tt in a deck of the two
+rings alone on an ideal rail, run outside CI. Each stage now
 carries a 15 fF MIM capacitor, so that C V / I sets the delay, and the feet
-and heads were lengthened. The rings then ran between 47 and 255 MHz at tt
-over the input range.
+and heads were lengthened. In the same deck the rings then ran between 47 and
+255 MHz at tt over the input range.
 
-**PMOS clock stuck at the fast corner.** In the first fast-corner system run,
+**PMOS clock stuck at the fast corner.** In the first fast-corner run of the system bench
+(`signoff sim signoff/ludix.toml system --corner fast`),
 CKP stopped after three edges while pring kept running. A starved stage switches
 near the threshold of its unstarved device, so the pring taps swing only from
 0 V to about 0.68 V at ff, 85 C, and the plain first stage of the buffer
@@ -91,7 +93,8 @@ its instance: a weak long PMOS for the pring tap (threshold 0.41 V at ff,
 85 C) and a weak long NMOS for the nring tap (0.81 V), followed by a small
 plain stage so that the weak device drives a light load.
 
-**System run too slow.** The first tt system run took 30 minutes with
+**System run too slow.** The first tt run of the system bench (`signoff sim`)
+took 30 minutes with
 reltol = 1e-4, and the kit flip-flops that load CKN and CKP doubled the time per
 point. The sign-off configuration now runs with the default reltol and gear
 integration, which halved the time. The flip-flops stay, because the counter's
@@ -99,7 +102,7 @@ clock pin is the real load.
 
 **Rail error read from one sample.** Each ring edge takes about 10 mV from
 the decoupling capacitor for a fraction of a nanosecond, so a rail sampled at
-one instant read 5.7 mV low at the opening edge. The system bench now compares
+one instant read 5.7 mV low at the opening edge in that tt run. The system bench now compares
 the mean over the 50 ns before the opening edge with the mean over the gap.
 
 **Time step too small at the slow corner.** With gear integration at the
