@@ -112,3 +112,8 @@ through with the kit flip-flops that load CKN and CKP removed, and ran through
 with their D inputs tied low. The system bench now holds D low, which leaves
 the clock pin as the load, and runs at reltol = 3e-4, at which the whole
 slow-corner run also finished with the flip-flops toggling.
+
+**READY period read as zero.** The first system bench reported a READY period
+of 0 us at tt, because the worst interval started from 0 and no real interval
+was further from 4 us. The worst is now seeded with the first measured
+interval, and the same tt run then read 4.000 us.

@@ -86,9 +86,9 @@ failing case. Each serious finding has a test or run in the project.
      - moderate
      - Rails within 0.5 mV of final at the opening capture edge.
      - Bench system prints rail_n_error_mv and rail_p_error_mv beside
-       wake_error_lsb. The budget is missed by VDDRN at tt (-0.60 mV) and at
-       fast (2.9 mV), while the wake-up error stays below 0.1 LSB at every
-       corner.
+       wake_error_lsb. In the sign-off run of CI on a clean clone the budget
+       is missed by VDDRN at tt (-0.60 mV) and at fast (2.9 mV), while the
+       wake-up error stays below 0.1 LSB at every corner.
    * - R9
      - Reading the second synchroniser stage at the opening edge shifts the
        window toward the RUN edge.
