@@ -1,22 +1,19 @@
 source [file join [file dirname [info script]] .. meas meas.tcl]
 
 namespace eval ring {
-    # RUN kicks the pring gate net by some 70 mV, and at the slow corner the
-    # ring frequency takes about 450 ns to come within 0.01% of its final
-    # value, so the window opens that long after RUN.
-    variable runAt 100e-9
-    variable windowStart 550e-9
-    variable windowStop 850e-9
+    variable runAt 20e-9
+    variable windowStart 250e-9
+    variable windowStop 450e-9
     variable longestStop 3e-6
     variable minEdges 5
-    variable maxJobs 3
     variable codeWindow 2e-6
 
-    # At tt, trap at trtol=1 came within 0.02% of a converged run (gear,
-    # trtol=1, chgtol=1e-15, 0.1 ns steps). The default trtol read 0.2% low.
-    # A reltol above 1e-4 lets a gate net settle tenths of a millivolt off,
-    # and its ring moves by about 0.3% per millivolt.
+    # The frequencies need 0.1 LSB (0.05 MHz in 2 us), about 0.03 % of a
+    # ring, which trap at reltol=1e-4 and trtol=1 holds.
     variable options "method=trap reltol=1e-4 trtol=1"
+
+    # 24 flip-flop clock pins of a ring domain and their estimated wire
+    variable clockLoad 101f
 
     variable deck {Ludix ring point, VIN = @VIN@ V
 .include @HEADER@
@@ -25,7 +22,13 @@ namespace eval ring {
 .include @CORE@
 .options @OPTIONS@
 
-vdda vdda 0 {vdd}
+* supply and ground network: bond wire, chip decoupling, grid
+vdda vdda_pad 0 {vdd}
+lvdda vdda_pad vdda_chip 1n
+lvss vss_chip 0 1n
+cchip vdda_chip vss_chip 50p
+rvdda vdda_chip vdda 1
+rvss vss_chip vss 1
 vdig vddd 0 {vddd}
 
 * input through the source impedance
@@ -39,19 +42,17 @@ vrun run_s 0 pwl(0 0 @RUNAT@ 0 {@RUNAT@ + 50p} {vddd})
 rrun run_s run_a 100
 xrun run run_a vddd 0 sg13g2_buf_1
 
-xcore vdda 0 vin pwr_en run ckn ckp core
+xcore vdda vss vin pwr_en run ckn ckp core
 
 * counter clock loads
-xffn qn qnn ckn 0 vddd vddd 0 sg13g2_dfrbp_1
-xffp qp qpn ckp 0 vddd vddd 0 sg13g2_dfrbp_1
-cckn ckn 0 40f
-cckp ckp 0 40f
+cckn ckn 0 @LOAD@
+cckp ckp 0 @LOAD@
 
 .save v(ckn) v(ckp)
 .control
 set num_threads=1
 set numdgt=12
-tran 1n @STOP@
+tran 0.5n @STOP@
 wrdata @WAVE@ v(ckn) v(ckp)
 .endc
 .end
@@ -80,6 +81,31 @@ proc ring::bare {path} {
     return $path
 }
 
+proc ring::read_text {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# kind models checks neither the corner nor the netlist, so the bench does
+proc ring::check_setup {} {
+    set process [setting SIGNOFF_PROCESS]
+    set header [read_text [existing [setting SIGNOFF_HEADER]]]
+    if {![regexp -line "^\\.lib\\s+\\S+cornerMOSlv\\.lib\\s+mos_${process}(_mismatch)?\\s*$" $header]} {
+        error "header [setting SIGNOFF_HEADER] does not load the $process MOS corner"
+    }
+    set netlist [read_text [existing [setting SIGNOFF_NETLIST]]]
+    foreach cell {nring pring buf hdr} {
+        if {![regexp -nocase "\\.subckt\\s+$cell\\M" $netlist]} {
+            error "netlist [setting SIGNOFF_NETLIST] has no subcircuit $cell"
+        }
+    }
+    if {![regexp {sg13_lv_nmos} $netlist] || ![regexp {sg13_lv_pmos} $netlist]} {
+        error "netlist [setting SIGNOFF_NETLIST] holds no sg13_lv transistors"
+    }
+}
+
 # 0.4 -> 0p40
 proc ring::label {vin} {
     return [string map {. p} [format %.2f $vin]]
@@ -89,15 +115,17 @@ proc ring::write_deck {path vin stop wave} {
     variable deck
     variable options
     variable runAt
+    variable clockLoad
     set kit [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set text [string map [list \
-        @VIN@ [format %.3f $vin] \
+        @VIN@ [format %.6f $vin] \
         @HEADER@ [existing [setting SIGNOFF_HEADER]] \
         @CELLS@ [existing $kit] \
         @NETLIST@ [existing [setting SIGNOFF_NETLIST]] \
         @CORE@ [existing ip/core.sp] \
         @OPTIONS@ $options \
         @RUNAT@ $runAt \
+        @LOAD@ $clockLoad \
         @STOP@ $stop \
         @WAVE@ $wave] $deck]
     set f [open $path w]
@@ -107,68 +135,34 @@ proc ring::write_deck {path vin stop wave} {
 
 # ngspice exits 0 after many failures in batch mode, so the log is read too
 proc ring::check_log {log} {
-    set f [open $log r]
-    set text [read $f]
-    close $f
-    foreach line [split $text \n] {
+    foreach line [split [read_text $log] \n] {
         if {[regexp -nocase {error|fail|too small|abort|singular|no convergence|no such file|cannot|can't} $line]} {
             error "$log: [string trim $line]"
         }
     }
 }
 
-proc ring::finished {channel log name} {
-    variable running
-    variable failures
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    close $log
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend failures "$name: ngspice failed: $message"
-    }
-    incr running -1
-}
-
-# Runs every deck, at most maxJobs at once. Returns only when all are done.
-proc ring::run_decks {names} {
-    variable maxJobs
-    variable running 0
-    variable failures {}
+# one ngspice at a time, since signoff runs the corners and samples side by side
+proc ring::run_deck {name vin stop} {
     set dir [setting SIGNOFF_DIR]
-    set queue $names
-    while {[llength $queue] || $running} {
-        while {[llength $queue] && $running < $maxJobs} {
-            set queue [lassign $queue name]
-            set log [open [file join $dir $name.log] w]
-            set channel [open |[list ngspice -b [file join $dir $name.sp] 2>@1] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list ring::finished $channel $log $name]
-            incr running
-        }
-        vwait ring::running
+    set wave [bare [file join $dir $name.txt]]
+    file delete $wave
+    write_deck [file join $dir $name.sp] $vin $stop $wave
+    set log [file join $dir $name.log]
+    if {[catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1} message]} {
+        error "$name: ngspice failed: $message (see $log)"
     }
-    if {[llength $failures]} {
-        error [join $failures \n]
-    }
-}
-
-proc ring::edges {name stop} {
-    set dir [setting SIGNOFF_DIR]
-    check_log [file join $dir $name.log]
-    set wave [meas::read_wrdata [file join $dir $name.txt] 2 $stop]
+    check_log $log
+    set data [meas::read_wrdata $wave 2 $stop]
     set threshold [expr {[setting SIGNOFF_VDD] / 2.0}]
-    set times [meas::times $wave]
+    set times [meas::times $data]
     return [lmap index {0 1} {
-        meas::rising_edges $times [meas::vec $wave $index] $threshold
+        meas::rising_edges $times [meas::vec $data $index] $threshold
     }]
 }
 
 # A ring too slow for the window gets a run long enough for minEdges of its
-# edges, with a fifth to spare. Its rough frequency is taken after the kick
-# that RUN gives the gate nets.
+# edges, with a fifth to spare.
 proc ring::longer_stop {edges stop} {
     variable runAt
     variable windowStart
@@ -177,7 +171,7 @@ proc ring::longer_stop {edges stop} {
     if {[meas::edge_count $edges $windowStart $stop] >= $minEdges} {
         return $stop
     }
-    set rough [meas::edge_freq $edges [expr {$runAt + 100e-9}] $stop 2]
+    set rough [meas::edge_freq $edges [expr {$runAt + 50e-9}] $stop 2]
     set longer [expr {$windowStart + 1.2 * $minEdges / $rough}]
     set longer [expr {ceil($longer / 50e-9) * 50e-9}]
     if {$longer > $longestStop} {
@@ -187,54 +181,31 @@ proc ring::longer_stop {edges stop} {
     return [expr {max($stop, $longer)}]
 }
 
-proc ring::start_deck {name vin stop} {
-    set dir [setting SIGNOFF_DIR]
-    set wave [bare [file join $dir $name.txt]]
-    write_deck [file join $dir $name.sp] $vin $stop $wave
-    file delete $wave
-}
-
 # Edge-timed ring frequencies, one {vin fN fP} (V, Hz, Hz) for each input.
-proc ring::frequencies {vins} {
+proc ring::frequencies {vins {prefix point}} {
     variable windowStart
     variable windowStop
     variable minEdges
 
-    set names [lmap vin $vins {string cat point_ [label $vin]}]
-    foreach vin $vins name $names {
-        start_deck $name $vin $windowStop
-    }
-    run_decks $names
-
-    # slow rings once more
-    set again {}
-    foreach vin $vins name $names {
+    check_setup
+    set points {}
+    foreach vin $vins {
+        set name ${prefix}_[label $vin]
         set stop $windowStop
-        set found [edges $name $stop]
+        set found [run_deck $name $vin $stop]
+        set longer $stop
         foreach ringEdges $found {
-            set stop [longer_stop $ringEdges $stop]
+            set longer [longer_stop $ringEdges $longer]
         }
-        dict set stops $name $stop
-        if {$stop > $windowStop} {
-            start_deck $name $vin $stop
-            lappend again $name
-        } else {
-            dict set edgeLists $name $found
+        if {$longer > $stop} {
+            set stop $longer
+            set found [run_deck $name $vin $stop]
         }
-    }
-    if {[llength $again]} {
-        run_decks $again
-        foreach name $again {
-            dict set edgeLists $name [edges $name [dict get $stops $name]]
-        }
-    }
-
-    return [lmap vin $vins name $names {
         set point [list $vin]
-        foreach ringEdges [dict get $edgeLists $name] {
-            lappend point [meas::edge_freq $ringEdges $windowStart \
-                [dict get $stops $name] $minEdges]
+        foreach ringEdges $found {
+            lappend point [meas::edge_freq $ringEdges $windowStart $stop $minEdges]
         }
-        set point
-    }]
+        lappend points $point
+    }
+    return $points
 }

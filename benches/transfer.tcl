@@ -7,16 +7,15 @@ set result [meas::transfer $points -window $ring::codeWindow -vcenter 0.60]
 set figures [list \
     code_span [dict get $result code_span] \
     linearity_pct [dict get $result linearity_pct] \
-    fmax_mhz [dict get $result fmax_mhz] \
+    even_pct [dict get $result even_pct] \
+    odd_pct [dict get $result odd_pct] \
     resid_n_pct [dict get $result cubicN_resid_pct] \
     resid_p_pct [dict get $result cubicP_resid_pct]]
 
 foreach point $points {
     lassign $point vin fn fp
-    if {$vin in {0.40 0.60 0.80}} {
-        set label [ring::label $vin]
-        lappend figures fn_${label}_mhz [expr {$fn / 1e6}] fp_${label}_mhz [expr {$fp / 1e6}]
-    }
+    set label [ring::label $vin]
+    lappend figures fn_${label}_mhz [expr {$fn / 1e6}] fp_${label}_mhz [expr {$fp / 1e6}]
 }
 
 # cubic in x = vin - 0.60 V

@@ -115,6 +115,10 @@ proc meas::transfer {points args} {
         }]
         if {$name eq "cubic"} {
             _putWorst result agreement $deviations $vins $fullscale
+            lassign [dict get $result cubicN] n0 nk n2 n3
+            lassign [dict get $result cubicP] p0 pk p2 p3
+            dict set result even_pct [term_pct $xs [expr {$n2 - $p2}] 2 $window $fullscale]
+            dict set result odd_pct [term_pct $xs [expr {$n3 - $p3}] 3 $window $fullscale]
         } else {
             _putWorst result quad_agreement $deviations $vins $fullscale
         }
@@ -128,4 +132,52 @@ proc meas::_putWorst {dictVar name deviations vins fullscale} {
     dict set result ${name}_pct [expr {100.0 * abs($deviation) / $fullscale}]
     dict set result ${name}_dev $deviation
     dict set result ${name}_at [lindex $vins $i]
+}
+
+# nine-point linearity of one polynomial term alone (c x^order) in % FS,
+# the even or odd part of the difference of two ring fits
+proc meas::term_pct {xs coefficient order window fullscale} {
+    set me meas::term_pct
+    if {![string is double -strict $fullscale] || $fullscale <= 0} {
+        error "$me: full scale must be a positive number, got \"$fullscale\""
+    }
+    set ys [lmap x $xs {expr {$coefficient * $x ** $order * $window}}]
+    lassign [polyfit $xs $ys 1] intercept slope
+    set deviations [lmap x $xs y $ys {expr {$y - ($intercept + $slope * $x)}}]
+    lassign [worst $deviations] i deviation
+    return [expr {100.0 * abs($deviation) / $fullscale}]
+}
+
+# Highest frequency of either ring, from points {vin fN fP} taken at the
+# fast end of each ring and next to it. Fails when an end is not the fastest.
+proc meas::ring_fmax {points} {
+    set me meas::ring_fmax
+    if {[llength $points] < 2} {
+        error "$me: [llength $points] points, need at least 2"
+    }
+    foreach point $points {
+        if {[llength $point] != 3} {
+            error "$me: point \"$point\", expected {vin fN fP}"
+        }
+        foreach x $point {
+            if {![string is double -strict $x] || $x != $x || abs($x) == Inf} {
+                error "$me: point \"$point\" holds \"$x\", not a finite number"
+            }
+        }
+    }
+    set sorted [lsort -real -index 0 $points]
+    lassign [lindex $sorted 0] lowVin lowFn lowFp
+    lassign [lindex $sorted end] highVin highFn highFp
+    foreach point $sorted {
+        lassign $point vin fn fp
+        if {$vin != $highVin && $fn >= $highFn} {
+            error "$me: fN at $vin V ($fn Hz) is not below fN at the top\
+                   end $highVin V ($highFn Hz)"
+        }
+        if {$vin != $lowVin && $fp >= $lowFp} {
+            error "$me: fP at $vin V ($fp Hz) is not below fP at the bottom\
+                   end $lowVin V ($lowFp Hz)"
+        }
+    }
+    return [expr {max($highFn, $lowFp)}]
 }

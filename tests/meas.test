@@ -513,6 +513,76 @@ test transfer-3.7 {a non-numeric frequency fails} -body {
     meas::transfer [lreplace $pts 2 2 {0.5 nan 2e8}]
 } -returnCodes error -match glob -result {*point 3: fN is "nan", not a finite number*}
 
+# even and odd parts: the nine-point linearity of (c2N - c2P) x^2 and of
+# (c3N - c3P) x^3 alone, with x = vin - 0.60 V over +-0.2 V
+#   q x^2 departs from its line by 0.023333 q at the ends
+#   c x^3 departs by 0.0021 c, and adds 0.0295 c to the slope
+test transfer-4.1 {a quadratic difference of 1e9 Hz/V^2 is an even part of 5.8333 % FS} -body {
+    set r [meas::transfer [points9 {k {expr {2e8 + 5e8 * $k / 20.0 + 1e9 * ($k / 20.0) ** 2}}} \
+                                   {k {expr {2e8 - 5e8 * $k / 20.0}}}]]
+    list [format %.4f [dict get $r even_pct]] [format %.4f [dict get $r odd_pct]] \
+         [format %.4f [dict get $r linearity_pct]]
+} -result {5.8333 0.0000 5.8333}
+
+test transfer-4.2 {a cubic difference of 1e10 Hz/V^3 is an odd part of 4.054 % FS} -body {
+    set r [meas::transfer [points9 {k {expr {2e8 + 5e8 * $k / 20.0 + 1e10 * ($k / 20.0) ** 3}}} \
+                                   {k {expr {2e8 - 5e8 * $k / 20.0}}}]]
+    list [format %.3f [dict get $r odd_pct]] [format %.4f [dict get $r even_pct]] \
+         [format %.3f [dict get $r linearity_pct]]
+} -result {4.054 0.0000 4.054}
+
+test transfer-4.3 {mirrored cubics (c3P = -c3N) add in the odd part} -body {
+    set r [meas::transfer [points9 {k {expr {2e8 + 5e8 * $k / 20.0 + 5e9 * ($k / 20.0) ** 3}}} \
+                                   {k {expr {2e8 - 5e8 * $k / 20.0 - 5e9 * ($k / 20.0) ** 3}}}]]
+    format %.3f [dict get $r odd_pct]
+} -result 4.054
+
+test transfer-4.4 {equal cubics (c3P = c3N) cancel in the odd part, though each ring bends} -body {
+    set r [meas::transfer [points9 {k {expr {2e8 + 5e8 * $k / 20.0 + 5e9 * ($k / 20.0) ** 3}}} \
+                                   {k {expr {2e8 - 5e8 * $k / 20.0 + 5e9 * ($k / 20.0) ** 3}}}]]
+    list [expr {[dict get $r odd_pct] < 1e-9}] [expr {[lindex [dict get $r cubicN] 3] > 4.9e9}]
+} -result {1 1}
+
+test transfer-4.5 {equal curvatures cancel in the even part, opposite ones add} -body {
+    set same [meas::transfer [points9 {k {expr {2e8 + 5e8 * $k / 20.0 + 1e9 * ($k / 20.0) ** 2}}} \
+                                      {k {expr {2e8 - 5e8 * $k / 20.0 + 1e9 * ($k / 20.0) ** 2}}}]]
+    set opposite [meas::transfer [points9 {k {expr {2e8 + 5e8 * $k / 20.0 + 1e9 * ($k / 20.0) ** 2}}} \
+                                          {k {expr {2e8 - 5e8 * $k / 20.0 - 1e9 * ($k / 20.0) ** 2}}}]]
+    list [expr {[dict get $same even_pct] < 1e-9}] [format %.4f [dict get $opposite even_pct]]
+} -result {1 11.6667}
+
+test transfer-4.6 {a term against a full scale that is not positive fails} -body {
+    meas::term_pct {-0.1 0 0.1} 1e9 2 2e-6 0
+} -returnCodes error -match glob -result {*full scale must be a positive number*}
+
+# fastest ring at its own end of the range
+set FM {{0.40 1.0e8 3.0e8} {0.45 1.2e8 2.8e8} {0.75 2.9e8 1.1e8} {0.80 3.1e8 1.0e8}}
+
+test fmax-1.1 {nring fastest: 310 MHz at 0.80 V} -body {
+    meas::ring_fmax $FM
+} -match rel -result {3.1e8 1e-12}
+
+test fmax-1.2 {pring fastest: 330 MHz at 0.40 V} -body {
+    meas::ring_fmax [lreplace $FM 0 0 {0.40 1.0e8 3.3e8}]
+} -match rel -result {3.3e8 1e-12}
+
+test fmax-1.3 {the order of the points does not matter} -body {
+    meas::ring_fmax [list [lindex $FM 2] [lindex $FM 0] [lindex $FM 3] [lindex $FM 1]]
+} -match rel -result {3.1e8 1e-12}
+
+test fmax-2.1 {nring faster next to its end fails} -body {
+    meas::ring_fmax [lreplace $FM 2 2 {0.75 3.2e8 1.1e8}]
+} -returnCodes error -match glob -result {*fN at 0.75 V*is not below fN at the top end 0.80 V*}
+
+test fmax-2.2 {pring faster next to its end fails} -body {
+    meas::ring_fmax [lreplace $FM 1 1 {0.45 1.2e8 3.05e8}]
+} -returnCodes error -match glob -result {*fP at 0.45 V*is not below fP at the bottom end 0.40 V*}
+
+test fmax-2.3 {a lone point or a non-numeric frequency fails} -body {
+    list [catch {meas::ring_fmax [lrange $FM 0 0]}] \
+         [catch {meas::ring_fmax [lreplace $FM 3 3 {0.80 nan 1e8}]} message] $message
+} -match glob -result {1 1 *not a finite number*}
+
 # worst-of picking on code = 50 k (400 codes full scale) plus E r, where r is
 # built from Gram polynomials above the fit degree:
 #   2 P3 + P4 peaks at +42 on the last point, -2 P3 + P4 on the first
