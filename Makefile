@@ -2,7 +2,7 @@ CONFIG := signoff/ludix.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all rtl test convert sim signoff clean
+.PHONY: all rtl test convert sim signoff harmonic crossings clean
 
 all: rtl
 
@@ -26,6 +26,18 @@ sim: rtl
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# runs outside CI, whose results are recorded in doc/design_notes.rst
+SWEEPS := benches/sweeps.toml
+
+# one ring at twice the other, -2 to 2 MHz around each point, every corner
+harmonic: rtl
+	signoff sim $(SWEEPS) harmonic --corner tt,slow,fast --out build/sweeps/harmonic
+
+# each block's shortest benches at the crossings of the specification's ranges
+crossings: rtl
+	signoff sim $(SWEEPS) transfer fmax powerdown system --out build/sweeps/crossings \
+	    --corner slow_hv,fast_lv,tt_vdda_low,tt_vdda_high,ff_rc_wcs,ss_rc_bcs
 
 clean:
 	rm -rf build

@@ -15,6 +15,16 @@ namespace eval ring {
     # 24 flip-flop clock pins of a ring domain and their estimated wire
     variable clockLoad 101f
 
+    # Each ring domain's clock tree draws its current from VDDD and returns it
+    # through the common VSS. It moves a ring by under 0.1 %, which matters
+    # only against the 0.5 MHz of the crossing runs, so only the transfer
+    # bench carries it.
+    variable aggressor 0
+    variable aggressorLines {xaggn aggn ckn vddd vss sg13g2_buf_8
+caggn aggn vss 0.5p
+xaggp aggp ckp vddd vss sg13g2_buf_8
+caggp aggp vss 0.5p}
+
     variable deck {Ludix ring point, VIN = @VIN@ V
 .include @HEADER@
 .include @CELLS@
@@ -22,14 +32,17 @@ namespace eval ring {
 .include @CORE@
 .options @OPTIONS@
 
-* supply and ground network: bond wire, chip decoupling, grid
+* supply and ground networks: bond wires, chip decoupling, grid
 vdda vdda_pad 0 {vdd}
 lvdda vdda_pad vdda_chip 1n
+vdig vddd_pad 0 {vddd}
+lvddd vddd_pad vddd_chip 1n
 lvss vss_chip 0 1n
-cchip vdda_chip vss_chip 50p
+cchipa vdda_chip vss_chip 50p
+cchipd vddd_chip vss_chip 50p
 rvdda vdda_chip vdda 1
+rvddd vddd_chip vddd 1
 rvss vss_chip vss 1
-vdig vddd 0 {vddd}
 
 * input through the source impedance
 vsrc src 0 @VIN@
@@ -37,16 +50,17 @@ rsrc src vin 5k
 cline vin 0 1p
 
 * enables from kit cells
-xen pwr_en vddd vddd 0 sg13g2_buf_1
+xen pwr_en vddd vddd vss sg13g2_buf_1
 vrun run_s 0 pwl(0 0 @RUNAT@ 0 {@RUNAT@ + 50p} {vddd})
 rrun run_s run_a 100
-xrun run run_a vddd 0 sg13g2_buf_1
+xrun run run_a vddd vss sg13g2_buf_1
 
 xcore vdda vss vin pwr_en run ckn ckp core
 
 * counter clock loads
-cckn ckn 0 @LOAD@
-cckp ckp 0 @LOAD@
+cckn ckn vss @LOAD@
+cckp ckp vss @LOAD@
+@AGGRESSOR@
 
 .save v(ckn) v(ckp)
 .control
@@ -116,6 +130,8 @@ proc ring::write_deck {path vin stop wave} {
     variable options
     variable runAt
     variable clockLoad
+    variable aggressor
+    variable aggressorLines
     set kit [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set text [string map [list \
         @VIN@ [format %.6f $vin] \
@@ -126,6 +142,7 @@ proc ring::write_deck {path vin stop wave} {
         @OPTIONS@ $options \
         @RUNAT@ $runAt \
         @LOAD@ $clockLoad \
+        @AGGRESSOR@ [expr {$aggressor ? $aggressorLines : ""}] \
         @STOP@ $stop \
         @WAVE@ $wave] $deck]
     set f [open $path w]
@@ -208,4 +225,24 @@ proc ring::frequencies {vins {prefix point}} {
         lappend points $point
     }
     return $points
+}
+
+# Runs at the inputs that put a fN - b fP at each target (Hz) on the transfer
+# interpolated from points, each timed over two beat periods. Returns one
+# {target vin measured} for each target.
+proc ring::difference_runs {points targets prefix {weights {1 1}}} {
+    variable windowStart
+    variable minEdges
+    lassign $weights weightN weightP
+    set runs {}
+    foreach target $targets {
+        set vin [meas::difference_input $points $target $weights]
+        set stop [expr {$windowStart + 2.0 / abs($target)}]
+        set name ${prefix}_[string map {- m . p} [format %+.1f [expr {$target / 1e6}]]]
+        lassign [run_deck $name $vin $stop] edgesN edgesP
+        set measured [expr {$weightN * [meas::edge_freq $edgesN $windowStart $stop $minEdges]
+                            - $weightP * [meas::edge_freq $edgesP $windowStart $stop $minEdges]}]
+        lappend runs [list $target $vin $measured]
+    }
+    return $runs
 }

@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] ring.tcl]
 
+set ring::aggressor 1
 set vins {0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80}
 set points [ring::frequencies $vins]
 set result [meas::transfer $points -window $ring::codeWindow -vcenter 0.60]
@@ -27,5 +28,17 @@ foreach ring {n p} key {cubicN cubicP} {
         ${ring}_c2_mhz_per_v2 [expr {$c2 / 1e6}] \
         ${ring}_c3_mhz_per_v3 [expr {$c3 / 1e6}]
 }
+
+# crossing runs
+lappend figures crossing_vin [meas::difference_input $points 0]
+set departures {}
+foreach run [ring::difference_runs $points {-2e6 -1e6 1e6 2e6} crossing] {
+    lassign $run target vin measured
+    set name [string map {- m . p} [format %+.0f [expr {$target / 1e6}]]]
+    lappend departures [expr {($measured - $target) / 1e6}]
+    lappend figures difference_${name}_mhz [expr {$measured / 1e6}]
+}
+lassign [meas::worst $departures] index departure
+lappend figures crossing_mhz [expr {abs($departure)}]
 
 puts -nonewline [meas::format_figures $figures]

@@ -181,3 +181,80 @@ proc meas::ring_fmax {points} {
     }
     return [expr {max($highFn, $lowFp)}]
 }
+
+# Input at which a fN - b fP reaches a target (Hz), from points {vin fN fP}
+# in ascending vin: the cubic through the four points nearest the bracketing
+# interval, solved inside it by bisection. Weights {2 1} and {1 2} find the
+# points where one ring runs at twice the other.
+proc meas::difference_input {points target {weights {1 1}}} {
+    set me meas::difference_input
+    if {![string is double -strict $target]} {
+        error "$me: target must be a number, got \"$target\""
+    }
+    if {[llength $weights] != 2} {
+        error "$me: weights must be two numbers, got \"$weights\""
+    }
+    lassign $weights weightN weightP
+    foreach weight $weights {
+        if {![string is double -strict $weight] || $weight <= 0} {
+            error "$me: weights must be positive numbers, got \"$weights\""
+        }
+    }
+    set n [llength $points]
+    if {$n < 4} {
+        error "$me: $n points, need at least 4"
+    }
+    set vins {}
+    set differences {}
+    foreach point $points {
+        lassign $point vin fn fp
+        if {[llength $vins] && $vin <= [lindex $vins end]} {
+            error "$me: vin $vin V does not ascend"
+        }
+        set difference [expr {$weightN * $fn - $weightP * $fp}]
+        if {[llength $differences] && $difference <= [lindex $differences end]} {
+            error "$me: $weightN fN - $weightP fP does not rise with vin at $vin V"
+        }
+        lappend vins $vin
+        lappend differences $difference
+    }
+    if {$target < [lindex $differences 0] || $target > [lindex $differences end]} {
+        error "$me: $weightN fN - $weightP fP = $target Hz lies outside the points\
+               ([lindex $differences 0] to [lindex $differences end] Hz)"
+    }
+
+    # bracketing interval and the four points around it
+    set i 0
+    while {$i < $n - 2 && [lindex $differences $i+1] < $target} {
+        incr i
+    }
+    set first [expr {min(max($i - 1, 0), $n - 4)}]
+    set xs [lrange $vins $first $first+3]
+    set ys [lrange $differences $first $first+3]
+
+    set low [lindex $vins $i]
+    set high [lindex $vins $i+1]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[_lagrange $xs $ys $middle] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+proc meas::_lagrange {xs ys x} {
+    set sum 0.0
+    foreach xi $xs yi $ys {
+        set term $yi
+        foreach xj $xs {
+            if {$xj != $xi} {
+                set term [expr {$term * ($x - $xj) / ($xi - $xj)}]
+            }
+        }
+        set sum [expr {$sum + $term}]
+    }
+    return $sum
+}

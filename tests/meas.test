@@ -555,6 +555,64 @@ test transfer-4.6 {a term against a full scale that is not positive fails} -body
     meas::term_pct {-0.1 0 0.1} 1e9 2 2e-6 0
 } -returnCodes error -match glob -result {*full scale must be a positive number*}
 
+# inputs for a given fN - fP around the crossing
+# a cubic difference is interpolated exactly by the four nearest points
+proc cubicDiff {v} { expr {1.5e9 * ($v - 0.61) + 2e9 * ($v - 0.6) ** 3} }
+set CX [points9 {k {expr {3e8 + [cubicDiff [expr {0.6 + 0.05 * $k}]]}}} {k {expr {3e8}}}]
+
+test difference-1.1 {a linear difference: fN - fP = 1 MHz at exactly 0.61 + 1/1500 V} -body {
+    meas::difference_input [points9 {k {expr {2e8 + 7.5e8 * (0.05 * $k - 0.01)}}} \
+                                    {k {expr {2e8 - 7.5e8 * (0.05 * $k - 0.01)}}}] 1e6
+} -match close -result [list [expr {0.61 + 1.0 / 1500}] 1e-12]
+
+test difference-1.2 {a cubic difference is found exactly, at each target} -body {
+    set worst 0.0
+    foreach target {-2e6 -1e6 0 1e6 2e6} {
+        set v [meas::difference_input $CX $target]
+        set worst [expr {max($worst, abs([cubicDiff $v] - $target))}]
+    }
+    set worst
+} -match close -result {0 1e-3}
+
+test difference-1.3 {targets on both sides of the crossing land on their own sides} -body {
+    set low [meas::difference_input $CX -2e6]
+    set high [meas::difference_input $CX 2e6]
+    set zero [meas::difference_input $CX 0]
+    list [expr {$low < $zero}] [expr {$zero < $high}] [expr {abs([cubicDiff $zero]) < 1e-3}]
+} -result {1 1 1}
+
+test difference-1.4 {a crossing in the last interval is found} -body {
+    set pts [points9 {k {expr {2e8 + 1e8 * $k}}} {k {expr {5.5e8}}}]
+    meas::difference_input $pts -1e7
+} -match close -result {0.77 1e-9}
+
+test difference-1.5 {weights {1 2}: fN = 2 fP + 1 MHz on linear rings} -body {
+    # fN = 2e8 + 1e9 x, fP = 2e8 - 1e9 x with x = vin - 0.6: fN - 2 fP = -2e8 + 3e9 x
+    set pts [points9 {k {expr {2e8 + 1e9 * 0.05 * $k}}} {k {expr {2e8 - 1e9 * 0.05 * $k}}}]
+    meas::difference_input $pts 1e6 {1 2}
+} -match close -result [list [expr {0.6 + 2.01e8 / 3e9}] 1e-12]
+
+test difference-1.6 {weights {2 1}: 2 fN = fP on the same rings} -body {
+    set pts [points9 {k {expr {2e8 + 1e9 * 0.05 * $k}}} {k {expr {2e8 - 1e9 * 0.05 * $k}}}]
+    meas::difference_input $pts 0 {2 1}
+} -match close -result [list [expr {0.6 - 2e8 / 3e9}] 1e-12]
+
+test difference-2.4 {a weight that is not positive fails} -body {
+    meas::difference_input $CX 0 {1 -2}
+} -returnCodes error -match glob -result {*weights must be positive numbers*}
+
+test difference-2.1 {a target beyond the points fails} -body {
+    meas::difference_input $CX 1e9
+} -returnCodes error -match glob -result {*lies outside the points*}
+
+test difference-2.2 {a difference that does not rise fails} -body {
+    meas::difference_input [points9 {k {expr {2e8 - 1e7 * $k}}} {k {expr {2e8}}}] 0
+} -returnCodes error -match glob -result {*does not rise with vin*}
+
+test difference-2.3 {too few points fail} -body {
+    meas::difference_input [lrange $CX 0 2] 0
+} -returnCodes error -match glob -result {*need at least 4*}
+
 # fastest ring at its own end of the range
 set FM {{0.40 1.0e8 3.0e8} {0.45 1.2e8 2.8e8} {0.75 2.9e8 1.1e8} {0.80 3.1e8 1.0e8}}
 
