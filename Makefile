@@ -2,7 +2,7 @@ CONFIG := signoff/ludix.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all rtl test convert sim signoff clean
+.PHONY: all rtl layout layout-image test convert sim signoff clean
 
 all: rtl
 
@@ -11,6 +11,26 @@ rtl: build/rtl/ctrl.vvp
 build/rtl/ctrl.vvp: rtl/ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s ctrl -o $@ $<
+
+# drawn core from the kit's PCells, and schematic copies for LVS without the
+# estimated wire loads, which the extraction replaces
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+BLOCKS := core nring pring buf hdr
+
+layout: build/layout/core.gds $(BLOCKS:%=build/layout/%.sp)
+
+# the picture in doc/, redrawn by hand after a layout change
+layout-image: build/layout/core.gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=$< -rd png=doc/core_layout.png -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -r layout/render.py
+
+build/layout/core.gds: layout/core.py $(BLOCKS:%=ip/%.sp)
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd ip=ip -rd gds=$@ -r layout/core.py
+
+build/layout/%.sp: ip/%.sp
+	mkdir -p build/layout
+	sed -E '/^[cC]/d' $< > $@
 
 # measurement code and the Icarus testbench of ctrl
 test:

@@ -1,0 +1,779 @@
+import math
+import os
+import re
+
+import pya
+
+# klayout -zz -rd ip=FOLDER -rd gds=FILE -r layout/core.py, with KLAYOUT_PATH
+# set to the kit's klayout folder so that the SG13_dev library is registered
+ip_folder = globals().get("ip", "ip")
+gds_file = globals().get("gds", "build/layout/core.gds")
+
+GRID = 0.005
+LIBRARY = "SG13_dev"
+
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0),
+    "tm1": (126, 0),
+}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+VIA_LAYER = {"poly": "GatPoly", "m1": "Metal1", "m2": "Metal2", "m3": "Metal3",
+             "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+
+# Every row of transistors shares these heights: NMOS tops at YN, PMOS
+# bottoms at YP, gate contacts and stage nodes at YG, RUN and the ring
+# output track at YR.
+YN = 0.0
+YP = 2.6
+YG = 1.3
+YR = 0.6
+PITCH = 6.0
+PITCH_NAND = 8.4
+AXIS_GAP = 1.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# schematic
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
+KIT = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rhigh": "rhigh",
+       "rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmim"}
+
+
+def number(text, scope):
+    text = text.strip().lower()
+    if text.startswith("{") and text.endswith("}"):
+        expression = re.sub(r"(\d)(meg|[tgkmunpf])\b",
+                            lambda m: "%se%d" % (m.group(1), round(math.log10(SUFFIX[m.group(2)]))),
+                            text[1:-1])
+        return float(eval(expression, {"__builtins__": {}}, scope))
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text)
+    if match:
+        return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+    if text in scope:
+        return scope[text]
+    raise ValueError("not a number: " + text)
+
+
+class Element:
+    def __init__(self, name, nets, model, params):
+        self.name = name
+        self.nets = nets
+        self.model = model
+        self.params = params
+        self.kind = KIT.get(model, "subckt")
+
+    def __getattr__(self, key):
+        try:
+            return self.params[key]
+        except KeyError:
+            raise AttributeError(key)
+
+    @property
+    def fingers(self):
+        return int(round(self.params.get("ng", 1)))
+
+    @property
+    def finger_um(self):
+        return self.w * 1e6 / self.fingers
+
+
+class Subckt:
+    def __init__(self, name, ports, defaults):
+        self.name = name
+        self.ports = ports
+        self.defaults = defaults
+        self.lines = []
+
+
+def read_spice(paths):
+    subckts = {}
+    current = None
+    for path in paths:
+        lines = []
+        for raw in open(path):
+            raw = raw.rstrip("\n")
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+        for line in lines:
+            line = line.split(";")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            tokens = line.split()
+            head = tokens[0].lower()
+            if head == ".subckt":
+                ports = [t for t in tokens[2:] if "=" not in t]
+                defaults = dict(t.lower().split("=", 1) for t in tokens[2:] if "=" in t)
+                current = Subckt(tokens[1], ports, defaults)
+                subckts[tokens[1]] = current
+            elif head == ".ends":
+                current = None
+            elif current is not None and head[0] == "x":
+                current.lines.append(tokens)
+    return subckts
+
+
+def elements(subckts, name, overrides=None):
+    """The kit devices and instances of a subckt, sizes in metres."""
+    sub = subckts[name]
+    scope = {}
+    for key, value in sub.defaults.items():
+        scope[key] = number(value, scope)
+    scope.update(overrides or {})
+    result = []
+    for tokens in sub.lines:
+        words = [t for t in tokens[1:] if "=" not in t]
+        params = {}
+        for token in tokens[1:]:
+            if "=" in token:
+                key, value = token.split("=", 1)
+                params[key.lower()] = number(value, scope)
+        result.append(Element(tokens[0], words[:-1], words[-1], params))
+    return result
+
+
+# drawing
+
+def micron(metres):
+    return ("%.4f" % (metres * 1e6)).rstrip("0").rstrip(".") + "u"
+
+
+class Sheet:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.vias = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.layout.layer(*LAYER[layer])).insert(shape)
+        return shape
+
+    def hwire(self, layer, x1, x2, y, width=0.2):
+        return self.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, layer, x, y1, y2, width=0.2):
+        return self.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    def label(self, layer, text, x, y):
+        for target in (TEXT[layer], LAYER[layer]):
+            self.cell.shapes(self.layout.layer(*target)).insert(pya.DText(text, snap(x), snap(y)))
+
+    def place(self, child, trans):
+        self.cell.insert(pya.DCellInstArray(child.cell.cell_index(), trans))
+
+    def pcell(self, name, params, x, y, rotation=0):
+        cell = self.layout.create_cell(name, LIBRARY, params)
+        if cell is None:
+            raise RuntimeError("no PCell %s in %s" % (name, LIBRARY))
+        trans = pya.DTrans(rotation, False, snap(x), snap(y))
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return cell, trans
+
+    def shapes(self, cell, trans, layer):
+        found = []
+        iterator = cell.begin_shapes_rec(self.layout.layer(*LAYER[layer]))
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if not shape.is_text():
+                box = shape.dbbox().transformed(iterator.dtrans()).transformed(trans)
+                if box not in found:
+                    found.append(box)
+            iterator.next()
+        return found
+
+    def via(self, x, y, bottom, top, patch="h"):
+        key = (bottom, top)
+        if key not in self.vias:
+            self.vias[key] = self.layout.create_cell(
+                "via_stack", LIBRARY,
+                {"b_layer": VIA_LAYER[bottom], "t_layer": VIA_LAYER[top],
+                 "vn_columns": 1, "vn_rows": 1})
+        self.cell.insert(pya.DCellInstArray(self.vias[key].cell_index(), pya.DTrans(snap(x), snap(y))))
+        # the stack's own pads on Metal2 to Metal4 are under the minimum area
+        start = METALS.index(bottom) + 1 if bottom in METALS else 0
+        for layer in METALS[start:METALS.index(top)]:
+            if layer in ("m2", "m3", "m4"):
+                if patch == "h":
+                    self.box(layer, x - 0.3, y - 0.13, x + 0.3, y + 0.13)
+                else:
+                    self.box(layer, x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+
+    def contact(self, x, y):
+        self.via(x, y, "poly", "m1")
+        self.box("m1", x - 0.18, y - 0.13, x + 0.18, y + 0.13)
+
+
+class Mos:
+    def __init__(self, sheet, element, x, y, rotation=0):
+        self.element = element
+        self.fingers = element.fingers
+        params = {"w": micron(element.w), "l": micron(element.l), "ng": str(self.fingers)}
+        cell, trans = sheet.pcell(element.kind, params, x, y, rotation)
+        along = (lambda b: b.left) if rotation % 2 == 0 else (lambda b: b.bottom)
+        self.strips = sorted(sheet.shapes(cell, trans, "m1"), key=along)
+        self.gates = sorted(sheet.shapes(cell, trans, "poly"), key=along)
+        if len(self.strips) != self.fingers + 1 or len(self.gates) != self.fingers:
+            raise RuntimeError("%s: unexpected PCell geometry" % element.name)
+        self.box = pya.DBox()
+        for active in sheet.shapes(cell, trans, "activ"):
+            self.box += active
+        self.swapped = False
+
+    @property
+    def drains(self):
+        return self.strips[0::2] if self.swapped else self.strips[1::2]
+
+    @property
+    def sources(self):
+        return self.strips[1::2] if self.swapped else self.strips[0::2]
+
+
+def place_n(sheet, element, x):
+    return Mos(sheet, element, x, YN - element.finger_um)
+
+
+def place_p(sheet, element, x):
+    return Mos(sheet, element, x, YP)
+
+
+def upright(sheet, element, right, bottom):
+    """Long-channel device turned by 90 degrees: one strip at the bottom, one on top."""
+    return Mos(sheet, element, right, bottom, rotation=1)
+
+
+def gate_to(sheet, mos, y, contact_x=None):
+    """Joins the fingers on the side facing the gap and brings the gate to a contact at y."""
+    first = mos.gates[0]
+    if mos.box.top <= YN + 1e-6:
+        end = first.top
+        bar = (end, end + 0.3)
+    else:
+        end = first.bottom
+        bar = (end - 0.3, end)
+    if mos.fingers > 1:
+        sheet.box("poly", first.left, bar[0], mos.gates[-1].right, bar[1])
+    sheet.box("poly", first.left, min(end, y), first.left + 0.13, max(end, y))
+    if contact_x is None:
+        contact_x = first.left - 0.4
+    sheet.box("poly", min(contact_x - 0.15, first.left), y - 0.15,
+              max(contact_x + 0.15, first.left + 0.13), y + 0.15)
+    sheet.contact(contact_x, y)
+    return contact_x
+
+
+def side_contact(sheet, mos):
+    """Contact beside the gate of an upright device, halfway along it, up to Metal2."""
+    gate = mos.gates[0]
+    y = (gate.bottom + gate.top) / 2
+    x = gate.right + 0.35
+    sheet.box("poly", gate.right - 0.1, y - 0.15, gate.right + 0.5, y + 0.15)
+    sheet.contact(x, y)
+    sheet.via(x, y, "m1", "m2")
+    return x, y
+
+
+def drains_to(sheet, mos, y):
+    """Extends the drain strips into the gap and joins them on a bar at y."""
+    for strip in mos.drains:
+        sheet.box("m1", strip.left, min(strip.bottom, y), strip.right, max(strip.top, y))
+    sheet.box("m1", mos.drains[0].left, y - 0.1, mos.drains[-1].right, y + 0.1)
+
+
+def sources_to(sheet, mos, y):
+    for strip in mos.sources:
+        sheet.box("m1", strip.left, min(strip.bottom, y), strip.right, max(strip.top, y))
+
+
+def inverter(sheet, up, down, dx, y=YG):
+    """Inverter at dx, gate contact at y; returns the contact x, output strip and devices."""
+    p = place_p(sheet, up, dx)
+    n = place_n(sheet, down, dx)
+    contact = gate_to(sheet, n, y)
+    gate_to(sheet, p, y)
+    drains_to(sheet, n, 0.76)
+    drains_to(sheet, p, 1.84)
+    right = max(n.drains[-1].right, p.drains[-1].right)
+    output = pya.DBox(right - 0.16, 0.66, right, 1.94)
+    sheet.box("m1", n.drains[-1].left, 0.66, right, 0.86)
+    sheet.box("m1", p.drains[-1].left, 1.74, right, 1.94)
+    sheet.box("m1", output.left, output.bottom, output.right, output.top)
+    return contact, output, n, p
+
+
+def ptap_row(sheet, x1, x2, y):
+    sheet.pcell("ptap1", {"w": micron((x2 - x1) * 1e-6), "l": "0.78u"}, x1, y - 0.39)
+    sheet.box("m1", x1 + 0.2, y - 0.3, x2 - 0.2, y + 0.3)
+
+
+def ntap_row(sheet, x1, x2, y):
+    # 1 um across, the least width of the nBuLay that ntap1 draws (NBL.a)
+    sheet.pcell("ntap1", {"w": micron((x2 - x1) * 1e-6), "l": "1u"}, x1, y - 0.5)
+    sheet.box("m1", x1 + 0.2, y - 0.47, x2 - 0.2, y + 0.47)
+
+
+def mim(sheet, element, x, y):
+    """MIM with its lower left corner at (x, y); returns the MIM box."""
+    sheet.pcell("cmim", {"w": micron(element.w), "l": micron(element.l)}, x, y)
+    return pya.DBox(snap(x), snap(y), snap(x + element.w * 1e6), snap(y + element.l * 1e6))
+
+
+def resistor_segments(length):
+    """Even number of equal segments of at most 10 um, each on the grid."""
+    count = 2
+    while True:
+        segment = length / count
+        if segment <= 10.0 + 1e-9 and abs(segment / GRID - round(segment / GRID)) < 1e-6:
+            return count, round(segment / GRID) * GRID
+        count += 2
+
+
+def resistor(sheet, element, x, bottom):
+    """Serpentine of the kit's PCell, both ends at the bottom; returns the ends and right edge."""
+    count, segment = resistor_segments(element.l * 1e6)
+    width = element.w * 1e6
+    pitch = 2.0
+    sheet.pcell(element.kind, {"w": micron(element.w), "l": micron(segment * 1e-6),
+                               "NumberOfSegments": count, "b": "0"}, x, bottom)
+    ends = [(x + width / 2, bottom - 0.28), (x + (count - 1) * pitch + width / 2, bottom - 0.28)]
+    return ends, x + (count - 1) * pitch + width
+
+
+# ring and its buffer
+
+class Stage:
+    pass
+
+
+def ring_stages(subckts, name):
+    """Stages in signal order from the NAND on RUN, and the devices left for the bias section."""
+    devices = elements(subckts, name)
+    vin, run, out, vddr, vss = subckts[name].ports[:5]
+    mos = [d for d in devices if d.kind in ("nmos", "pmos")]
+    nodes = {d.nets[0] for d in mos if d.kind == "pmos"} & {d.nets[0] for d in mos if d.kind == "nmos"}
+    stages = {}
+    for node in nodes:
+        stage = Stage()
+        stage.node = node
+        ups = [d for d in mos if d.kind == "pmos" and d.nets[0] == node]
+        downs = [d for d in mos if d.kind == "nmos" and d.nets[0] == node]
+        stage.up = [d for d in ups if d.nets[1] != run][0]
+        stage.down = [d for d in downs if d.nets[1] != run][0]
+        stage.input = stage.up.nets[1]
+        stage.run_up = ([d for d in ups if d.nets[1] == run] or [None])[0]
+        stage.run_down = None
+        if stage.run_up is not None:
+            stage.run_down = [d for d in mos if d.kind == "nmos" and d.nets[0] == stage.down.nets[2]][0]
+        bottom = stage.run_down or stage.down
+        feet = [d for d in mos if d.kind == "nmos" and d.nets[0] == bottom.nets[2] != vss]
+        heads = [d for d in mos if d.kind == "pmos" and d.nets[0] == stage.up.nets[2] != vddr]
+        stage.starve = (feet or heads)[0]
+        stage.load = [d for d in devices if d.kind == "cmim" and d.nets[0] == node][0]
+        stages[node] = stage
+    order = [s for s in stages.values() if s.run_up is not None]
+    while len(order) < len(stages):
+        order.append([s for s in stages.values() if s.input == order[-1].node][0])
+    if order[-1].node != out or order[0].input != out:
+        raise RuntimeError("%s: the stages do not close on %s" % (name, out))
+    used = {d.name for s in order
+            for d in (s.up, s.down, s.run_up, s.run_down, s.starve, s.load) if d is not None}
+    bias = [d for d in devices if d.name not in used]
+    return order, bias, (vin, run, out, vddr, vss), order[0].starve.kind == "nmos"
+
+
+def buffer_chain(subckts, overrides):
+    """Inverters of buf from its input to its output, as (PMOS, NMOS) pairs."""
+    devices = elements(subckts, "buf", overrides)
+    net, out = subckts["buf"].ports[:2]
+    chain = []
+    while net != out:
+        up = [d for d in devices if d.kind == "pmos" and d.nets[1] == net]
+        down = [d for d in devices if d.kind == "nmos" and d.nets[1] == net]
+        if len(up) != 1 or len(down) != 1 or up[0].nets[0] != down[0].nets[0]:
+            raise RuntimeError("buf: %s does not drive one inverter" % net)
+        chain.append((up[0], down[0]))
+        net = up[0].nets[0]
+    if 2 * len(chain) != len(devices):
+        raise RuntimeError("buf: devices outside the inverter chain")
+    return chain
+
+
+def draw_half(layout, subckts, ring_name, buffer_overrides):
+    """One ring with its bias section and its buffer, stage 1 next to the axis at x = 0."""
+    sheet = Sheet(layout, ring_name)
+    stages, bias, ports, feet = ring_stages(subckts, ring_name)
+    vin, run, out, vddr, vss = ports
+    chain = buffer_chain(subckts, buffer_overrides)
+
+    ring_ups = [s.up for s in stages] + [s.run_up for s in stages if s.run_up is not None]
+    ring_downs = [s.down for s in stages] + [s.run_down for s in stages if s.run_down is not None]
+    p_top = YP + max(d.finger_um for d in ring_ups + [p for p, _ in chain])
+    ring_bottom = -max(d.finger_um for d in ring_downs)
+    buffer_bottom = -max(n.finger_um for _, n in chain)
+
+    columns = []
+    x = 1.0
+    for k in range(len(stages)):
+        columns.append(x)
+        x += PITCH_NAND if k == 0 else PITCH
+    ring_end = x
+    strap_vss = ring_end + 0.5
+    strap_vdd = ring_end + 1.5
+
+    # stage devices: inverter pair at the column's standard place, RUN pair to its left
+    outputs = []
+    contacts = []
+    pull_ups = []
+    pull_downs = []
+    for k, stage in enumerate(stages):
+        x0 = columns[k]
+        dx = x0 + 1.0 if stage.run_up is None else x0 + 3.4
+        p = place_p(sheet, stage.up, dx)
+        n = place_n(sheet, stage.down, dx)
+        contacts.append(gate_to(sheet, n, YG))
+        gate_to(sheet, p, YG)
+        node = n.drains[0]
+        sheet.box("m1", node.left, node.bottom, node.right, p.drains[0].top)
+        outputs.append((node.left + node.right) / 2)
+        ups = [p]
+        bottom = n
+        if stage.run_up is not None:
+            p_run = place_p(sheet, stage.run_up, x0 + 1.0)
+            # drain on the left, so that its source meets the other PMOS without passing the node
+            p_run.swapped = True
+            n_run = place_n(sheet, stage.run_down, x0 + 1.0)
+            run_contact = gate_to(sheet, n_run, YR)
+            gate_to(sheet, p_run, YR)
+            sheet.box("m1", p_run.drains[0].left, 1.9, p_run.drains[0].right, p_run.drains[0].top)
+            sheet.box("m1", p_run.drains[0].left, 1.9, node.right, 2.1)
+            sheet.box("m1", n_run.drains[0].left, -0.6, n.sources[0].right, -0.4)
+            ups.append(p_run)
+            bottom = n_run
+        pull_ups.append(ups)
+        pull_downs.append(bottom)
+
+    # stage nodes: M1 to the next gate, a stack to the MIM load above the P band
+    loads = []
+    for k, stage in enumerate(stages):
+        x_cap = outputs[k] + 1.5
+        x_end = contacts[k + 1] + 0.13 if k + 1 < len(stages) else x_cap + 0.145
+        sheet.hwire("m1", outputs[k] - 0.08, x_end, YG)
+        sheet.via(x_cap, YG, "m1", "tm1")
+        box = mim(sheet, stage.load, x_cap - stage.load.w * 1e6 / 2, 2.9)
+        loads.append(box)
+        sheet.box("tm1", x_cap - 0.82, YG, x_cap + 0.82, box.bottom + 1.0)
+    plate_top = max(b.top for b in loads) + 0.6
+    sheet.box("m5", loads[0].left - 0.6, plate_top - 0.5, strap_vss + 0.5, plate_top)
+    sheet.via(strap_vss, plate_top - 0.25, "m3", "m5")
+
+    # ring output back to stage 1 and on to the buffer, one M2 track
+    sheet.via(outputs[-1], YR, "m1", "m2")
+    sheet.hwire("m2", contacts[0] - 0.1, outputs[-1], YR)
+    sheet.vwire("m2", contacts[0], YR - 0.1, YG + 0.1)
+    sheet.via(contacts[0], YG, "m1", "m2", patch="v")
+
+    sheet.hwire("m1", -AXIS_GAP, run_contact, YR)
+
+    # starving devices: feet below the N band, or heads above the P band
+    starve_pins = []
+    if feet:
+        foot_top = ring_bottom - 0.6
+        for k, stage in enumerate(stages):
+            for p in pull_ups[k]:
+                sources_to(sheet, p, p_top + 1.0)
+            source = pull_downs[k].sources[0]
+            length = stage.starve.l * 1e6 + 0.68
+            foot = upright(sheet, stage.starve, source.left - 0.32 + stage.starve.w * 1e6, foot_top - length)
+            sheet.box("m1", source.left, foot.strips[-1].bottom, source.right, source.top)
+            starve_pins.append(side_contact(sheet, foot))
+            low = foot.strips[0]
+            sheet.box("m1", low.left, foot.box.bottom - 1.2, low.right, low.top)
+        vss_row = foot.box.bottom - 1.4
+        buffer_vss_row = buffer_bottom - 1.4
+        ntap_y = p_top + 1.4
+        ptap_row(sheet, 1.0, strap_vss + 0.6, vss_row)
+    else:
+        head_bottom = p_top + 0.6
+        for k, stage in enumerate(stages):
+            ups = pull_ups[k]
+            sources_to(sheet, pull_downs[k], buffer_bottom - 1.2)
+            if len(ups) > 1:
+                sheet.box("m1", ups[1].sources[0].left, p_top + 0.2, ups[0].sources[0].right, p_top + 0.4)
+                sources_to(sheet, ups[0], p_top + 0.4)
+            source = ups[-1].sources[0]
+            head = upright(sheet, stage.starve, source.left - 0.87 + stage.starve.w * 1e6, head_bottom)
+            sheet.box("m1", source.left, source.bottom, source.right, head.strips[0].top)
+            starve_pins.append(side_contact(sheet, head))
+            high = head.strips[-1]
+            sheet.box("m1", high.left, high.bottom, high.right, head.box.top + 1.2)
+        # one implant over the P band and the heads, so that no narrow pSD gap is left
+        sheet.box("psd", columns[0], YP - 0.3, ring_end - 0.5, head.box.top + 0.3)
+        vss_row = buffer_bottom - 1.4
+        buffer_vss_row = vss_row
+        ntap_y = head.box.top + 1.4
+
+    # gate net of the starving devices, down to the bias section near the axis
+    gate_y = starve_pins[0][1]
+    sheet.hwire("m2", 0.3, starve_pins[-1][0] + 0.15, gate_y)
+    sheet.via(0.3, gate_y, "m2", "m3")
+
+    # buffer beyond the straps
+    dx = strap_vdd + 2.0
+    previous = None
+    for up, down in chain:
+        contact, output, n, p = inverter(sheet, up, down, dx)
+        if previous is None:
+            sheet.hwire("m2", outputs[-1], contact, YR)
+            sheet.vwire("m2", contact, YR - 0.1, YG + 0.1)
+            sheet.via(contact, YG, "m1", "m2", patch="v")
+        else:
+            sheet.hwire("m1", previous.left, contact + 0.13, YG)
+        sources_to(sheet, n, buffer_vss_row)
+        sources_to(sheet, p, ntap_y)
+        previous = output
+        dx = max(n.box.right, p.box.right) + 1.6
+    buffer_end = dx - 0.8
+
+    # taps, well and straps at the outer end of the ring
+    if feet:
+        ptap_row(sheet, strap_vss - 0.6, buffer_end, buffer_vss_row)
+        sheet.via(strap_vss, buffer_vss_row, "m1", "m3")
+    else:
+        ptap_row(sheet, 1.0, buffer_end, vss_row)
+    ntap_row(sheet, 1.5, buffer_end, ntap_y)
+    sheet.box("nwell", 0.5, 1.9, buffer_end + 0.5, ntap_y + 1.0)
+    sheet.via(strap_vss, vss_row, "m1", "m3")
+    sheet.via(strap_vdd, ntap_y, "m1", "m3")
+
+    pins = draw_bias(sheet, bias, ports, stages[0].starve.nets[1], vss_row - 1.5,
+                     strap_vss, strap_vdd, gate_y)
+    sheet.vwire("m3", strap_vss, pins["bottom"], plate_top)
+    sheet.vwire("m3", strap_vdd, pins["bottom"] if pins["rail"] == vddr else ntap_y, ntap_y)
+
+    return sheet, {
+        "top": ntap_y + 1.0, "vin": pins["vin"], "clock": ((previous.left + previous.right) / 2, YG),
+        "vss": (strap_vss, plate_top), "vdd": (strap_vdd, ntap_y),
+    }
+
+
+def draw_bias(sheet, bias, ports, gate_net, top, strap_vss, strap_vdd, gate_y):
+    """Divider from VIN to the gate net and on to a rail, with the filter MIM beside it."""
+    vin, run, out, vddr, vss = ports
+    resistors = [d for d in bias if d.kind in ("rhigh", "rppd", "rsil")]
+    caps = [d for d in bias if d.kind == "cmim"]
+    if len(resistors) != 2 or len(caps) != 1 or len(resistors) + len(caps) != len(bias):
+        raise RuntimeError("bias section: expected a divider of two resistors and a filter MIM")
+    upper = [r for r in resistors if vin in r.nets[:2]][0]
+    lower = [r for r in resistors if r is not upper][0]
+    rail = [n for n in lower.nets[:2] if n != gate_net][0]
+
+    bottom = top - 0.61 - max(resistor_segments(r.l * 1e6)[1] for r in resistors)
+    upper_ends, right = resistor(sheet, upper, 2.0, bottom)
+    lower_ends, right = resistor(sheet, lower, right + 1.5, bottom)
+    cap = caps[0]
+    cap_x = right + 3.0
+    box = mim(sheet, cap, cap_x, top - 0.6 - cap.l * 1e6)
+    lowest = min(bottom - 0.5, box.bottom - 1.8)
+
+    # one M2 track each for the input, the gate net and the rail
+    vin_y = lowest - 1.0
+    filter_y = lowest - 2.0
+    rail_y = lowest - 3.0
+    sheet.box("m1", upper_ends[1][0] - 0.23, upper_ends[1][1] - 0.13, lower_ends[0][0] + 0.23, upper_ends[1][1] + 0.13)
+    for (x, y), track in ((upper_ends[0], vin_y), (lower_ends[0], filter_y), (lower_ends[1], rail_y)):
+        sheet.vwire("m1", x, track - 0.1, y + 0.13, width=0.26)
+        sheet.via(x, track, "m1", "m2")
+    sheet.hwire("m2", -AXIS_GAP, upper_ends[0][0], vin_y)
+    strap = strap_vdd if rail == vddr else strap_vss
+    sheet.hwire("m2", lower_ends[1][0], strap, rail_y)
+    sheet.via(strap, rail_y, "m2", "m3")
+
+    # filter MIM: top plate on the gate net, bottom plate to VSS
+    via_x = cap_x + cap.w * 1e6 / 2
+    sheet.via(via_x, filter_y, "m2", "tm1")
+    sheet.box("tm1", via_x - 0.82, filter_y, via_x + 0.82, box.bottom + 1.0)
+    sheet.hwire("m2", 0.3, via_x, filter_y)
+    sheet.vwire("m3", 0.3, filter_y - 0.1, gate_y + 0.1)
+    sheet.via(0.3, filter_y, "m2", "m3")
+    sheet.box("m5", box.right, box.bottom, strap_vss + 0.5, box.bottom + 1.0)
+    sheet.via(strap_vss, box.bottom + 0.5, "m3", "m5")
+    return {"vin": (-AXIS_GAP, vin_y), "bottom": rail_y - 1.0, "rail": rail}
+
+
+# header, clamps and decoupling
+
+def draw_hdr(layout, subckts, name):
+    """One row of switches and clamps around the gate driver, the decoupling MIMs above it."""
+    sheet = Sheet(layout, name)
+    devices = elements(subckts, name)
+    vdda, vss, enable, rail_n, rail_p, clock_n, clock_p = subckts[name].ports[:7]
+    mos = [d for d in devices if d.kind in ("nmos", "pmos")]
+    driver_p = [d for d in mos if d.kind == "pmos" and d.nets[1] == enable][0]
+    driver_n = [d for d in mos if d.kind == "nmos" and d.nets[1] == enable][0]
+    off = driver_p.nets[0]
+    gated = [d for d in mos if d.nets[1] == off]
+    if len(gated) + 2 != len(mos):
+        raise RuntimeError("hdr: every switch and clamp must hang on the gate driver")
+
+    def driving(net, kind):
+        return [d for d in gated if d.kind == kind and d.nets[0] == net]
+
+    row = (driving(clock_n, "nmos") + driving(rail_n, "nmos") + driving(rail_n, "pmos") + [None] +
+           driving(rail_p, "pmos") + driving(rail_p, "nmos") + driving(clock_p, "nmos"))
+    if len(row) != len(gated) + 1:
+        raise RuntimeError("hdr: a switch or clamp drives an unexpected net")
+
+    widths = []
+    for d in row:
+        group = [driver_p, driver_n] if d is None else [d]
+        widths.append(max(g.fingers * (g.l * 1e6 + 0.38) + 0.3 for g in group) + 2.6)
+    vss_row = -max(d.finger_um for d in mos if d.kind == "nmos") - 1.4
+    ntap_y = YP + max(d.finger_um for d in mos if d.kind == "pmos") + 1.4
+
+    terminals = []
+    contacts = []
+    dx = -sum(widths) / 2 + 1.0
+    for d, width in zip(row, widths):
+        if d is None:
+            contact, output, n, p = inverter(sheet, driver_p, driver_n, dx, y=YR)
+            sheet.via(contact, YR, "m1", "m3")
+            sheet.vwire("m3", contact, vss_row - 1.0, YR)
+            enable_pin = (contact, vss_row - 1.0)
+            sheet.via((output.left + output.right) / 2, YG, "m1", "m2")
+            sources_to(sheet, n, vss_row)
+            sources_to(sheet, p, ntap_y)
+        elif d.kind == "nmos":
+            n = place_n(sheet, d, dx)
+            contacts.append(gate_to(sheet, n, YG))
+            drains_to(sheet, n, 0.76)
+            middle = (n.drains[0].left + n.drains[-1].right) / 2
+            sheet.via(middle, 0.76, "m1", "m3")
+            terminals.append((d.nets[0], middle, 0.76))
+            sources_to(sheet, n, vss_row)
+        else:
+            p = place_p(sheet, d, dx)
+            contacts.append(gate_to(sheet, p, YG))
+            drains_to(sheet, p, 1.84)
+            middle = (p.drains[0].left + p.drains[-1].right) / 2
+            sheet.via(middle, 1.84, "m1", "m3")
+            terminals.append((d.nets[0], middle, 1.84))
+            sources_to(sheet, p, ntap_y)
+        dx += width
+    for x in contacts:
+        sheet.via(x, YG, "m1", "m2", patch="v")
+    sheet.hwire("m2", min(contacts), max(contacts), YG)
+
+    row_left = -sum(widths) / 2 - 1.0
+    row_right = sum(widths) / 2 + 1.0
+    ptap_row(sheet, row_left, row_right, vss_row)
+    sheet.via(row_right - 1.0, vss_row, "m1", "m3")
+    terminals.append((vss, row_right - 1.0, vss_row))
+    ntap_row(sheet, row_left, row_right, ntap_y)
+    sheet.box("nwell", row_left - 0.5, 1.9, row_right + 0.5, ntap_y + 1.0)
+
+    # decoupling above the row, VDDRN on the left and VDDRP on the right
+    caps = [d for d in devices if d.kind == "cmim"]
+    if len(caps) != 2:
+        raise RuntimeError("hdr: expected one decoupling MIM per rail")
+    plate_bottom = ntap_y + 3.5
+    for net, side in ((rail_n, -1), (rail_p, 1)):
+        cap = [c for c in caps if c.nets[0] == net][0]
+        x0 = 0.5 if side > 0 else -0.5 - cap.w * 1e6
+        box = mim(sheet, cap, x0, plate_bottom + 0.6)
+        # both stacks near the outer edge, clear of the row's own terminals
+        outer = box.right - 4.0 if side > 0 else box.left + 4.0
+        inner = outer - 4.0 * side
+        via_y = plate_bottom - 1.2
+        sheet.via(outer, via_y, "m3", "tm1")
+        sheet.box("tm1", outer - 0.82, via_y, outer + 0.82, box.bottom + 1.5)
+        terminals.append((net, outer, via_y))
+        sheet.via(inner, plate_bottom + 0.3, "m3", "m5")
+        terminals.append((vss, inner, plate_bottom + 0.3))
+
+    return sheet, {"terminals": terminals, "bottom": vss_row - 1.0, "enable": enable_pin,
+                   "vdda": (0.0, ntap_y)}
+
+
+def main():
+    files = [os.path.join(ip_folder, name + ".sp") for name in ("core", "nring", "pring", "buf", "hdr")]
+    subckts = read_spice(files)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top = Sheet(layout, "core")
+    core = elements(subckts, "core")
+    vdda, vss, vin, enable, run, clock_n, clock_p = subckts["core"].ports[:7]
+
+    # the two halves, pring as drawn and nring mirrored about x = 0
+    terminals = []
+    tops = []
+    vin_points = []
+    for ring, sign in (("nring", -1), ("pring", 1)):
+        instance = [d for d in core if d.model == ring][0]
+        buf = [b for b in core if b.model == "buf" and b.nets[0] == instance.nets[2]][0]
+        sheet, pins = draw_half(layout, subckts, ring, buf.params)
+        if sign > 0:
+            top.place(sheet, pya.DTrans(AXIS_GAP, 0.0))
+        else:
+            top.place(sheet, pya.DTrans(pya.DTrans.M90, -AXIS_GAP, 0.0))
+
+        def across(x):
+            return sign * (x + AXIS_GAP)
+        terminals.append((instance.nets[4], across(pins["vss"][0]), pins["vss"][1]))
+        terminals.append((instance.nets[3], across(pins["vdd"][0]), pins["vdd"][1]))
+        terminals.append((buf.nets[1], across(pins["clock"][0]), pins["clock"][1]))
+        top.via(across(pins["clock"][0]), pins["clock"][1], "m1", "m3")
+        tops.append(pins["top"])
+        vin_points.append(pins["vin"][1])
+
+    # input and RUN meet on the axis
+    for y in vin_points:
+        top.via(0.0, y, "m2", "m3")
+    top.vwire("m3", 0.0, min(vin_points) - 0.1, max(vin_points) + 0.1)
+    top.label("m3", vin, 0.0, min(vin_points))
+    top.label("m1", run, 0.0, YR)
+
+    # header row above a channel of M4 tracks
+    rails = sorted({net for net, _, _ in terminals} - {vss, clock_n, clock_p})
+    nets = [vss] + rails + [clock_n, clock_p]
+    channel = max(tops) + 1.5
+    track = {net: channel + 0.6 + 1.5 * i for i, net in enumerate(nets)}
+    hdr = [d for d in core if d.model == "hdr"][0]
+    sheet, pins = draw_hdr(layout, subckts, "hdr")
+    rename = dict(zip(subckts["hdr"].ports, hdr.nets))
+    hdr_y = channel + 1.5 * len(nets) + 0.5 - pins["bottom"]
+    top.place(sheet, pya.DTrans(0.0, hdr_y))
+    for net, x, y in pins["terminals"]:
+        terminals.append((rename[net], x, y + hdr_y))
+    top.label("m3", enable, pins["enable"][0], pins["enable"][1] + hdr_y)
+    top.label("m1", vdda, pins["vdda"][0], pins["vdda"][1] + hdr_y)
+
+    for a in terminals:
+        for b in terminals:
+            if a[0] != b[0] and abs(a[1] - b[1]) < 0.9:
+                raise RuntimeError("terminals of %s and %s too close at x = %.2f" % (a[0], b[0], a[1]))
+    for net in nets:
+        xs = [x for n, x, _ in terminals if n == net]
+        if not xs:
+            raise RuntimeError("no terminal on " + net)
+        top.hwire("m4", min(xs) - 0.3, max(xs) + 0.3, track[net], width=0.6)
+        for n, x, y in terminals:
+            if n == net:
+                top.vwire("m3", x, min(y, track[net]) - 0.1, max(y, track[net]) + 0.1)
+                top.via(x, track[net], "m3", "m4")
+    top.label("m4", vss, min(x for n, x, _ in terminals if n == vss), track[vss])
+    top.label("m4", clock_n, min(x for n, x, _ in terminals if n == clock_n), track[clock_n])
+    top.label("m4", clock_p, max(x for n, x, _ in terminals if n == clock_p), track[clock_p])
+
+    os.makedirs(os.path.dirname(os.path.abspath(gds_file)), exist_ok=True)
+    layout.write(gds_file)
+
+
+main()
