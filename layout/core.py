@@ -22,9 +22,9 @@ VIA_LAYER = {"poly": "GatPoly", "m1": "Metal1", "m2": "Metal2", "m3": "Metal3",
              "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 
-# Every row of transistors shares these heights: NMOS tops at YN, PMOS
+# every row of transistors shares these heights: NMOS tops at YN, PMOS
 # bottoms at YP, gate contacts and stage nodes at YG, RUN and the ring
-# output track at YR.
+# output track at YR
 YN = 0.0
 YP = 2.6
 YG = 1.3
@@ -122,7 +122,6 @@ def read_spice(paths):
 
 
 def elements(subckts, name, overrides=None):
-    """The kit devices and instances of a subckt, sizes in metres."""
     sub = subckts[name]
     scope = {}
     for key, value in sub.defaults.items():
@@ -246,12 +245,10 @@ def place_p(sheet, element, x):
 
 
 def upright(sheet, element, right, bottom):
-    """Long-channel device turned by 90 degrees: one strip at the bottom, one on top."""
     return Mos(sheet, element, right, bottom, rotation=1)
 
 
 def gate_to(sheet, mos, y, contact_x=None):
-    """Joins the fingers on the side facing the gap and brings the gate to a contact at y."""
     first = mos.gates[0]
     if mos.box.top <= YN + 1e-6:
         end = first.top
@@ -270,10 +267,10 @@ def gate_to(sheet, mos, y, contact_x=None):
     return contact_x
 
 
-def side_contact(sheet, mos):
-    """Contact beside the gate of an upright device, halfway along it, up to Metal2."""
+def side_contact(sheet, mos, y):
     gate = mos.gates[0]
-    y = (gate.bottom + gate.top) / 2
+    if not gate.bottom + 0.15 <= y <= gate.top - 0.15:
+        raise RuntimeError("%s: gate contact off the gate" % mos.element.name)
     x = gate.right + 0.35
     sheet.box("poly", gate.right - 0.1, y - 0.15, gate.right + 0.5, y + 0.15)
     sheet.contact(x, y)
@@ -282,7 +279,6 @@ def side_contact(sheet, mos):
 
 
 def drains_to(sheet, mos, y):
-    """Extends the drain strips into the gap and joins them on a bar at y."""
     for strip in mos.drains:
         sheet.box("m1", strip.left, min(strip.bottom, y), strip.right, max(strip.top, y))
     sheet.box("m1", mos.drains[0].left, y - 0.1, mos.drains[-1].right, y + 0.1)
@@ -294,7 +290,6 @@ def sources_to(sheet, mos, y):
 
 
 def inverter(sheet, up, down, dx, y=YG):
-    """Inverter at dx, gate contact at y; returns the contact x, output strip and devices."""
     p = place_p(sheet, up, dx)
     n = place_n(sheet, down, dx)
     contact = gate_to(sheet, n, y)
@@ -321,13 +316,12 @@ def ntap_row(sheet, x1, x2, y):
 
 
 def mim(sheet, element, x, y):
-    """MIM with its lower left corner at (x, y); returns the MIM box."""
     sheet.pcell("cmim", {"w": micron(element.w), "l": micron(element.l)}, x, y)
     return pya.DBox(snap(x), snap(y), snap(x + element.w * 1e6), snap(y + element.l * 1e6))
 
 
+# an even count of equal segments, so that both ends are at the bottom
 def resistor_segments(length):
-    """Even number of equal segments of at most 10 um, each on the grid."""
     count = 2
     while True:
         segment = length / count
@@ -337,7 +331,6 @@ def resistor_segments(length):
 
 
 def resistor(sheet, element, x, bottom):
-    """Serpentine of the kit's PCell, both ends at the bottom; returns the ends and right edge."""
     count, segment = resistor_segments(element.l * 1e6)
     width = element.w * 1e6
     pitch = 2.0
@@ -354,7 +347,6 @@ class Stage:
 
 
 def ring_stages(subckts, name):
-    """Stages in signal order from the NAND on RUN, and the devices left for the bias section."""
     devices = elements(subckts, name)
     vin, run, out, vddr, vss = subckts[name].ports[:5]
     mos = [d for d in devices if d.kind in ("nmos", "pmos")]
@@ -383,6 +375,10 @@ def ring_stages(subckts, name):
         order.append([s for s in stages.values() if s.input == order[-1].node][0])
     if order[-1].node != out or order[0].input != out:
         raise RuntimeError("%s: the stages do not close on %s" % (name, out))
+    for s in order:
+        for d, most in ((s.up, 2), (s.down, 2), (s.run_up, 1), (s.run_down, 1)):
+            if d is not None and d.fingers > most:
+                raise RuntimeError("%s: drawn with at most %d finger(s)" % (d.name, most))
     used = {d.name for s in order
             for d in (s.up, s.down, s.run_up, s.run_down, s.starve, s.load) if d is not None}
     bias = [d for d in devices if d.name not in used]
@@ -390,7 +386,6 @@ def ring_stages(subckts, name):
 
 
 def buffer_chain(subckts, overrides):
-    """Inverters of buf from its input to its output, as (PMOS, NMOS) pairs."""
     devices = elements(subckts, "buf", overrides)
     net, out = subckts["buf"].ports[:2]
     chain = []
@@ -406,8 +401,8 @@ def buffer_chain(subckts, overrides):
     return chain
 
 
+# one ring with its bias section and buffer, stage 1 next to the axis at x = 0
 def draw_half(layout, subckts, ring_name, buffer_overrides):
-    """One ring with its bias section and its buffer, stage 1 next to the axis at x = 0."""
     sheet = Sheet(layout, ring_name)
     stages, bias, ports, feet = ring_stages(subckts, ring_name)
     vin, run, out, vddr, vss = ports
@@ -428,7 +423,7 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
     strap_vss = ring_end + 0.5
     strap_vdd = ring_end + 1.5
 
-    # stage devices: inverter pair at the column's standard place, RUN pair to its left
+    # stage devices, the RUN pair left of the inverter pair
     outputs = []
     contacts = []
     pull_ups = []
@@ -454,27 +449,29 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
             gate_to(sheet, p_run, YR)
             sheet.box("m1", p_run.drains[0].left, 1.9, p_run.drains[0].right, p_run.drains[0].top)
             sheet.box("m1", p_run.drains[0].left, 1.9, node.right, 2.1)
-            sheet.box("m1", n_run.drains[0].left, -0.6, n.sources[0].right, -0.4)
+            series_y = -min(stage.down.finger_um, stage.run_down.finger_um) / 2
+            sheet.box("m1", n_run.drains[0].left, series_y - 0.1, n.sources[0].right, series_y + 0.1)
             ups.append(p_run)
             bottom = n_run
         pull_ups.append(ups)
         pull_downs.append(bottom)
 
-    # stage nodes: M1 to the next gate, a stack to the MIM load above the P band
+    # stage nodes and their MIM loads above the P band
     loads = []
+    load_top = 2.9 + max(s.load.l * 1e6 for s in stages)
     for k, stage in enumerate(stages):
         x_cap = outputs[k] + 1.5
         x_end = contacts[k + 1] + 0.13 if k + 1 < len(stages) else x_cap + 0.145
         sheet.hwire("m1", outputs[k] - 0.08, x_end, YG)
         sheet.via(x_cap, YG, "m1", "tm1")
-        box = mim(sheet, stage.load, x_cap - stage.load.w * 1e6 / 2, 2.9)
+        box = mim(sheet, stage.load, x_cap - stage.load.w * 1e6 / 2, load_top - stage.load.l * 1e6)
         loads.append(box)
         sheet.box("tm1", x_cap - 0.82, YG, x_cap + 0.82, box.bottom + 1.0)
-    plate_top = max(b.top for b in loads) + 0.6
+    plate_top = load_top + 0.6
     sheet.box("m5", loads[0].left - 0.6, plate_top - 0.5, strap_vss + 0.5, plate_top)
     sheet.via(strap_vss, plate_top - 0.25, "m3", "m5")
 
-    # ring output back to stage 1 and on to the buffer, one M2 track
+    # ring output to stage 1 and the buffer
     sheet.via(outputs[-1], YR, "m1", "m2")
     sheet.hwire("m2", contacts[0] - 0.1, outputs[-1], YR)
     sheet.vwire("m2", contacts[0], YR - 0.1, YG + 0.1)
@@ -482,10 +479,13 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
 
     sheet.hwire("m1", -AXIS_GAP, run_contact, YR)
 
-    # starving devices: feet below the N band, or heads above the P band
+    # starving devices
+    # the gate contacts sit 1 um into the channel from the aligned end, so that
+    # one M2 track reaches them all whatever the lengths
     starve_pins = []
     if feet:
         foot_top = ring_bottom - 0.6
+        feet_bottom = foot_top - max(s.starve.l * 1e6 for s in stages) - 0.68
         for k, stage in enumerate(stages):
             for p in pull_ups[k]:
                 sources_to(sheet, p, p_top + 1.0)
@@ -493,15 +493,16 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
             length = stage.starve.l * 1e6 + 0.68
             foot = upright(sheet, stage.starve, source.left - 0.32 + stage.starve.w * 1e6, foot_top - length)
             sheet.box("m1", source.left, foot.strips[-1].bottom, source.right, source.top)
-            starve_pins.append(side_contact(sheet, foot))
+            starve_pins.append(side_contact(sheet, foot, foot_top - 1.34))
             low = foot.strips[0]
-            sheet.box("m1", low.left, foot.box.bottom - 1.2, low.right, low.top)
-        vss_row = foot.box.bottom - 1.4
+            sheet.box("m1", low.left, feet_bottom - 1.2, low.right, low.top)
+        vss_row = feet_bottom - 1.4
         buffer_vss_row = buffer_bottom - 1.4
         ntap_y = p_top + 1.4
         ptap_row(sheet, 1.0, strap_vss + 0.6, vss_row)
     else:
         head_bottom = p_top + 0.6
+        heads_top = head_bottom + max(s.starve.l * 1e6 for s in stages) + 0.68
         for k, stage in enumerate(stages):
             ups = pull_ups[k]
             sources_to(sheet, pull_downs[k], buffer_bottom - 1.2)
@@ -511,21 +512,21 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
             source = ups[-1].sources[0]
             head = upright(sheet, stage.starve, source.left - 0.87 + stage.starve.w * 1e6, head_bottom)
             sheet.box("m1", source.left, source.bottom, source.right, head.strips[0].top)
-            starve_pins.append(side_contact(sheet, head))
+            starve_pins.append(side_contact(sheet, head, head_bottom + 1.34))
             high = head.strips[-1]
-            sheet.box("m1", high.left, high.bottom, high.right, head.box.top + 1.2)
+            sheet.box("m1", high.left, high.bottom, high.right, heads_top + 1.2)
         # one implant over the P band and the heads, so that no narrow pSD gap is left
-        sheet.box("psd", columns[0], YP - 0.3, ring_end - 0.5, head.box.top + 0.3)
+        sheet.box("psd", columns[0], YP - 0.3, ring_end - 0.5, heads_top + 0.3)
         vss_row = buffer_bottom - 1.4
         buffer_vss_row = vss_row
-        ntap_y = head.box.top + 1.4
+        ntap_y = heads_top + 1.4
 
-    # gate net of the starving devices, down to the bias section near the axis
+    # gate net down to the bias section
     gate_y = starve_pins[0][1]
     sheet.hwire("m2", 0.3, starve_pins[-1][0] + 0.15, gate_y)
     sheet.via(0.3, gate_y, "m2", "m3")
 
-    # buffer beyond the straps
+    # buffer
     dx = strap_vdd + 2.0
     previous = None
     for up, down in chain:
@@ -542,7 +543,7 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
         dx = max(n.box.right, p.box.right) + 1.6
     buffer_end = dx - 0.8
 
-    # taps, well and straps at the outer end of the ring
+    # taps, well and straps
     if feet:
         ptap_row(sheet, strap_vss - 0.6, buffer_end, buffer_vss_row)
         sheet.via(strap_vss, buffer_vss_row, "m1", "m3")
@@ -565,7 +566,6 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
 
 
 def draw_bias(sheet, bias, ports, gate_net, top, strap_vss, strap_vdd, gate_y):
-    """Divider from VIN to the gate net and on to a rail, with the filter MIM beside it."""
     vin, run, out, vddr, vss = ports
     resistors = [d for d in bias if d.kind in ("rhigh", "rppd", "rsil")]
     caps = [d for d in bias if d.kind == "cmim"]
@@ -583,7 +583,7 @@ def draw_bias(sheet, bias, ports, gate_net, top, strap_vss, strap_vdd, gate_y):
     box = mim(sheet, cap, cap_x, top - 0.6 - cap.l * 1e6)
     lowest = min(bottom - 0.5, box.bottom - 1.8)
 
-    # one M2 track each for the input, the gate net and the rail
+    # input, gate net and rail tracks
     vin_y = lowest - 1.0
     filter_y = lowest - 2.0
     rail_y = lowest - 3.0
@@ -596,7 +596,7 @@ def draw_bias(sheet, bias, ports, gate_net, top, strap_vss, strap_vdd, gate_y):
     sheet.hwire("m2", lower_ends[1][0], strap, rail_y)
     sheet.via(strap, rail_y, "m2", "m3")
 
-    # filter MIM: top plate on the gate net, bottom plate to VSS
+    # filter MIM
     via_x = cap_x + cap.w * 1e6 / 2
     sheet.via(via_x, filter_y, "m2", "tm1")
     sheet.box("tm1", via_x - 0.82, filter_y, via_x + 0.82, box.bottom + 1.0)
@@ -611,7 +611,6 @@ def draw_bias(sheet, bias, ports, gate_net, top, strap_vss, strap_vdd, gate_y):
 # header, clamps and decoupling
 
 def draw_hdr(layout, subckts, name):
-    """One row of switches and clamps around the gate driver, the decoupling MIMs above it."""
     sheet = Sheet(layout, name)
     devices = elements(subckts, name)
     vdda, vss, enable, rail_n, rail_p, clock_n, clock_p = subckts[name].ports[:7]
@@ -679,7 +678,7 @@ def draw_hdr(layout, subckts, name):
     ntap_row(sheet, row_left, row_right, ntap_y)
     sheet.box("nwell", row_left - 0.5, 1.9, row_right + 0.5, ntap_y + 1.0)
 
-    # decoupling above the row, VDDRN on the left and VDDRP on the right
+    # decoupling above the row
     caps = [d for d in devices if d.kind == "cmim"]
     if len(caps) != 2:
         raise RuntimeError("hdr: expected one decoupling MIM per rail")
@@ -711,7 +710,7 @@ def main():
     core = elements(subckts, "core")
     vdda, vss, vin, enable, run, clock_n, clock_p = subckts["core"].ports[:7]
 
-    # the two halves, pring as drawn and nring mirrored about x = 0
+    # halves, nring mirrored about x = 0
     terminals = []
     tops = []
     vin_points = []
@@ -740,7 +739,7 @@ def main():
     top.label("m3", vin, 0.0, min(vin_points))
     top.label("m1", run, 0.0, YR)
 
-    # header row above a channel of M4 tracks
+    # header above a channel of M4 tracks
     rails = sorted({net for net, _, _ in terminals} - {vss, clock_n, clock_p})
     nets = [vss] + rails + [clock_n, clock_p]
     channel = max(tops) + 1.5
