@@ -88,6 +88,7 @@ proc wiring::report {netlist schematic} {
     set worstNode ""
     set worstStage -1.0
     set missing {}
+    set lines {}
     foreach node [concat $stages OUT $bias] {
         set values {}
         foreach ring {nring pring} {
@@ -99,7 +100,7 @@ proc wiring::report {netlist schematic} {
             }
             set femto [expr {[dict get $totals $net] * 1e15}]
             lappend values $femto
-            puts [format "%s_%s_ff = %.4f" $ring $node $femto]
+            lappend lines [format "%s_%s_ff = %.4f" $ring $node $femto]
         }
         if {[llength $values] == 2} {
             set difference [expr {abs([lindex $values 0] - [lindex $values 1])}]
@@ -115,6 +116,7 @@ proc wiring::report {netlist schematic} {
     if {[llength $missing] > 0} {
         error "$netlist: no capacitance on [join $missing {, }]"
     }
+    puts [join $lines \n]
     puts "worst node: $worstNode"
     puts [format "wiring_mismatch_ff = %.4f" $worst]
     puts [format "stage_mismatch_ff = %.4f" $worstStage]
