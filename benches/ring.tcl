@@ -29,7 +29,7 @@ caggp aggp vss 0.5p}
 .include @HEADER@
 .include @CELLS@
 .include @NETLIST@
-.include @CORE@
+@CORE@
 .options @OPTIONS@
 
 * supply and ground networks: bond wires, chip decoupling, grid
@@ -110,7 +110,8 @@ proc ring::check_setup {} {
         error "header [setting SIGNOFF_HEADER] does not load the $process MOS corner"
     }
     set netlist [read_text [existing [setting SIGNOFF_NETLIST]]]
-    foreach cell {nring pring buf hdr} {
+    set cells [expr {[regexp -nocase {\.subckt\s+core\M} $netlist] ? {core} : {nring pring buf hdr}}]
+    foreach cell $cells {
         if {![regexp -nocase "\\.subckt\\s+$cell\\M" $netlist]} {
             error "netlist [setting SIGNOFF_NETLIST] has no subcircuit $cell"
         }
@@ -118,6 +119,14 @@ proc ring::check_setup {} {
     if {![regexp {sg13_lv_nmos} $netlist] || ![regexp {sg13_lv_pmos} $netlist]} {
         error "netlist [setting SIGNOFF_NETLIST] holds no sg13_lv transistors"
     }
+}
+
+# the drawn core comes in the netlist, the schematic core from ip/
+proc ring::core_include {} {
+    if {[regexp -nocase {\.subckt\s+core\M} [read_text [existing [setting SIGNOFF_NETLIST]]]]} {
+        return ""
+    }
+    return ".include [existing ip/core.sp]"
 }
 
 # 0.4 -> 0p40
@@ -138,7 +147,7 @@ proc ring::write_deck {path vin stop wave} {
         @HEADER@ [existing [setting SIGNOFF_HEADER]] \
         @CELLS@ [existing $kit] \
         @NETLIST@ [existing [setting SIGNOFF_NETLIST]] \
-        @CORE@ [existing ip/core.sp] \
+        @CORE@ [core_include] \
         @OPTIONS@ $options \
         @RUNAT@ $runAt \
         @LOAD@ $clockLoad \

@@ -97,3 +97,35 @@ failing case. Each serious finding has a test or run in the project.
        words are used two cycles later.
      - Bench system takes rings_started at the opening capture edge. The
        Icarus testbench of ctrl checks the window against the capture edges.
+   * - R10
+     - Rings that lock within a few MHz of each other through VSS, VDDA or
+       the substrate hold the code at 0 over some 10 mV near the crossing
+       and lose about 20 codes. The nine transfer inputs lie 12 to 25 MHz
+       from the crossing and the model integrates two free phases, so no row
+       sees it.
+     - serious
+     - Crossing runs in the transfer bench at every corner: the inputs that
+       put fN - fP at -2, -1, 1 and 2 MHz on the interpolated transfer, each
+       timed over two beat periods, with the supply and ground network on
+       VDDA, VDDD and VSS.
+     - Row crossing of the project's own configuration (worst departure of
+       fN - fP from the interpolated transfer, at most 0.5 MHz), run on the
+       extracted core.
+   * - R11
+     - A slow-corner schematic at 320 codes whose wiring slows both rings by
+       a quarter gives 240 codes, while code_span still reports the
+       schematic.
+     - serious
+     - Once the core is drawn, every transistor row simulates its
+       extraction, and a row whose layout is missing fails.
+     - The models configuration lists core with its layout key. The README
+       names the netlist of each figure.
+   * - R12
+     - Each ring clock carried one flip-flop pin and 40 fF, while ctrl
+       presents 24 pins (about 71 fF) and its wire. At 150 MHz the missing
+       charge is some 10 uA per ring, and the buffer's edges at the fast
+       corner were never seen with the real load.
+     - moderate
+     - CKN and CKP carry 101 fF in every bench (24 pins of 2.95 fF and
+       30 fF of estimated wire) until the flow reports the ports' load.
+     - Rows supply_current and ring_fmax with that load.
