@@ -129,3 +129,82 @@ failing case. Each serious finding has a test or run in the project.
      - CKN and CKP carry 101 fF in every bench (24 pins of 2.95 fF and
        30 fF of estimated wire) until the flow reports the ports' load.
      - Rows supply_current and ring_fmax with that load.
+   * - R13
+     - The first cut's linearity is 2.56 % FS at tt, 4.70 % at slow and
+       2.83 % at fast. Each ring's cubic term has its own sign
+       (c3N = -1179, c3P = 930 MHz/V^3 at tt), so the odd order adds, and
+       the curvatures match at no corner.
+     - serious
+     - @R13FIX@
+     - Bench transfer prints even_pct and odd_pct at every corner beside
+       linearity_pct and each ring's cubic.
+   * - R14
+     - The whole CI run took 83 minutes and 517 core-minutes on 8 cores and
+       failed by time-out, because each ring point cost about 2 core-minutes
+       and every command bench ran three ngspice processes inside signoff's
+       own parallel runs.
+     - serious
+     - Ring points run one at a time with a 101 fF clock load in place of
+       kit flip-flops and from an earlier window; the ring_fmax row has its
+       own four-point bench.
+     - @R14RUN@
+   * - R15
+     - A buffer's skewed first stage trips inside the partial swing of a
+       starved tap, and a corner crossing or a mismatch draw can move the
+       swing past the trip point unseen.
+     - moderate
+     - @R15FIX@
+     - @R15RUN@
+   * - R16
+     - The gate dividers load VIN (about 1.8 uA at the range ends in the
+       first cut, also in power-down), and the code moves with VDDA.
+     - minor
+     - None in the circuit. The datasheet is to give the input current
+       against VIN and the code's supply sensitivity.
+     - Not run yet; listed in signoff/pending with the datasheet.
+   * - R17
+     - A degenerated starving device can keep its gate far above the rail
+       while its own overdrive is gone, since the resistor's drop and the
+       body effect take the rest. A gate-to-rail headroom figure passes it.
+     - serious
+     - Headroom is each device's own Vgs - Vt after the resistor's drop and
+       body effect, at ss, -40 C, 1.14 V with the rail at its dip minimum.
+     - Rows foot_headroom and head_headroom, measured on the devices by
+       bench headroom.
+   * - R18
+     - rhigh spreads 2.2 times between ss, -40 C, wcs and ff, 85 C, bcs, so
+       a ring whose current it sets reaches about 410 MHz at ff, 85 C while
+       the ceiling was judged at -40 C.
+     - serious
+     - The current-setting resistor is rppd (1.2 times over the same
+       corners), with its value recorded at three corners and both
+       temperatures in the design notes. The ceiling is judged at both
+       temperatures.
+     - Row ring_fmax from bench fmax at -40 C and 85 C at every corner.
+   * - R19
+     - A capacitor as clock load carries a sixth of the clock trees' charge
+       and none of their current through VSS, so a bench reads a lock range
+       several times narrower than silicon. One ring at twice the other can
+       lock on a harmonic.
+     - serious
+     - In the crossing runs each ring domain's clock current is drawn from
+       VDDD by a kit buffer (sg13g2_buf_8) into 0.5 pF, with VDDD's own
+       network joined to VSS at the macro.
+     - Row crossing. The 1:2 and 2:1 points are run by make harmonic at
+       every corner and recorded in the design notes.
+   * - R20
+     - A separate model bench would repeat all 27 transfer points, the
+       crossing runs need two beat periods each, and ring_fmax ran the whole
+       transfer at two more temperatures.
+     - serious
+     - The transfer bench runs the crossing points (and later the model)
+       from its own runs; ring_fmax comes from the four-point fmax bench.
+     - @R20RUN@
+   * - R21
+     - Once the core is drawn, a slip patched into the schematic alone
+       changes no simulated figure, because every transistor row simulates
+       the extraction of the layout.
+     - serious
+     - layout/core.py reads every device and size from the schematic files,
+       and each planted circuit fault rebuilds the layout.
+     - @R21RUN@
