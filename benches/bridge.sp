@@ -1,6 +1,5 @@
 Ludix bridge test (finding R5): each ring edge reaches ctrl once
 
-.param vddd=1.2
 .csparam vth_c={vddd/2}
 .param rs=100 tedge=50p
 

@@ -5,8 +5,6 @@ Ludix power-down current: header off, rails and clocks clamped
 .include ../ip/buf.sp
 .include ../ip/hdr.sp
 
-.param vddd=1.26
-
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vsrc vsrc 0 0.6
@@ -20,12 +18,11 @@ xbrun run low_s vddd 0 sg13g2_buf_1
 
 xcore vdda 0 vin pwr_en run ckn ckp core
 
-xffn ffn_q ffn_qn ckn 0 vddd vddd 0 sg13g2_dfrbp_1
-xffp ffp_q ffp_qn ckp 0 vddd vddd 0 sg13g2_dfrbp_1
-cckn ckn 0 40f
-cckp ckp 0 40f
+* counter clock load, 24 flip-flop clock pins and their wiring
+cckn ckn 0 101f
+cckp ckp 0 101f
 
-.save i(vdda) v(xcore.vddrn) v(xcore.vddrp) v(ckn) v(ckp)
+.save i(vdda) v(xcore.vddrn) v(xcore.vddrp) v(xcore.vddrb) v(ckn) v(ckp)
 
 .control
 set num_threads=1
@@ -34,8 +31,9 @@ tran 1n 1u
 meas tran ileak avg i(vdda) from=0.5u to=1u
 meas tran rail_n max v(xcore.vddrn) from=0.5u to=1u
 meas tran rail_p max v(xcore.vddrp) from=0.5u to=1u
+meas tran rail_b max v(xcore.vddrb) from=0.5u to=1u
 let current_ua = -ileak * 1e6
-let rail_mv = max(rail_n, rail_p) * 1e3
+let rail_mv = max(max(rail_n, rail_p), rail_b) * 1e3
 echo "current_ua = $&current_ua"
 echo "rail_mv = $&rail_mv"
 .endc

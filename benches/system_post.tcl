@@ -8,7 +8,7 @@ set window 2e-6
 set stop 11.6e-6
 
 set edges [meas::read_wrdata [file join $dir edges.txt] 3 $stop]
-set slow [meas::read_wrdata [file join $dir slow.txt] 16 $stop]
+set slow [meas::read_wrdata [file join $dir slow.txt] 14 $stop]
 set time [meas::times $edges]
 set ckn [meas::vec $edges 0]
 set ckp [meas::vec $edges 1]
@@ -90,30 +90,29 @@ foreach wave [list $ckn $ckp] ringEdges [list $ckEdgesN $ckEdgesP] {
     }
 }
 
-# rail error over the 50 ns before the opening edge against the settled rail in the gap
-proc mean_between {times values from to} {
-    set sum 0.0
-    set count 0
-    foreach t $times v $values {
-        if {$t >= $from && $t <= $to} {
-            set sum [expr {$sum + $v}]
-            incr count
-        }
+# the deck measures levels over fixed windows, so they must be where READY says
+set expectedOpen {1.125e-6 5.125e-6 9.125e-6}
+foreach window $windows expected $expectedOpen {
+    if {abs([lindex $window 0] - $expected) > 1e-9} {
+        error "window opens at [lindex $window 0] s, the deck measures levels from $expected s"
     }
-    if {$count == 0} {
-        error "no samples in \[$from, $to\]"
-    }
-    return [expr {$sum / $count}]
-}
-set railErrors {}
-foreach column {14 15} {
-    set rail [meas::vec $slow $column]
-    set atOpen [mean_between $slowTime $rail [expr {$wakeOpen - 50e-9}] $wakeOpen]
-    set settled [mean_between $slowTime $rail $steadyFrom $steadyTo]
-    lappend railErrors [expr {($atOpen - $settled) * 1e3}]
 }
 
-puts [meas::format_figures [list \
+# levels that the deck measured, printed after the codes
+set f [open [file join $dir levels.txt] r]
+set levels {}
+foreach line [split [string trim [read $f]] \n] {
+    if {![regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        error "levels.txt: unreadable line \"$line\""
+    }
+    lappend levels $name $value
+}
+close $f
+if {[llength $levels] != 2 * 23} {
+    error "levels.txt: [expr {[llength $levels] / 2}] levels, expected 23"
+}
+
+puts [meas::format_figures [concat [list \
     code_span [expr {[lindex $codes 2] - [lindex $codes 1]}] \
     code_wake [lindex $codes 0] \
     code_0p40 [lindex $codes 1] \
@@ -124,6 +123,4 @@ puts [meas::format_figures [list \
     count_error $countError \
     ready_period_us $worstPeriod \
     fn_0p60_mhz [expr {$fn / 1e6}] \
-    fp_0p60_mhz [expr {$fp / 1e6}] \
-    rail_n_error_mv [lindex $railErrors 0] \
-    rail_p_error_mv [lindex $railErrors 1]]]
+    fp_0p60_mhz [expr {$fp / 1e6}]] $levels]]
