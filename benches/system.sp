@@ -5,7 +5,6 @@ Ludix system bench: wake at 0.60 V, then conversions at 0.40 V and 0.80 V
 .include ../ip/buf.sp
 .include ../ip/hdr.sp
 
-.csparam vth_d={vddd/2}
 .csparam half_vdd={vdd/2}
 .csparam supply={vdd}
 
