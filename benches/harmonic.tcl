@@ -11,7 +11,7 @@ foreach weights {{2 1} {1 2}} ratio {ptwice ntwice} {
     lappend figures ${ratio}_vin [meas::difference_input $points 0 $weights]
     foreach run [ring::difference_runs $points {-2e6 -1e6 1e6 2e6} $ratio $weights] {
         lassign $run target vin measured
-        set name [string map {- m . p} [format %+.0f [expr {$target / 1e6}]]]
+        set name [string map {- m + p . p} [format %+.0f [expr {$target / 1e6}]]]
         lappend departures [expr {($measured - $target) / 1e6}]
         lappend figures ${ratio}_${name}_mhz [expr {$measured / 1e6}]
     }

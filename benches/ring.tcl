@@ -247,7 +247,7 @@ proc ring::difference_runs {points targets prefix {weights {1 1}}} {
     foreach target $targets {
         set vin [meas::difference_input $points $target $weights]
         set stop [expr {$windowStart + 2.0 / abs($target)}]
-        set name ${prefix}_[string map {- m . p} [format %+.1f [expr {$target / 1e6}]]]
+        set name ${prefix}_[string map {- m + p . p} [format %+.1f [expr {$target / 1e6}]]]
         lassign [run_deck $name $vin $stop] edgesN edgesP
         set measured [expr {$weightN * [meas::edge_freq $edgesN $windowStart $stop $minEdges]
                             - $weightP * [meas::edge_freq $edgesP $windowStart $stop $minEdges]}]
