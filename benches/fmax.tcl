@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] ring.tcl]
 
 # a shorter window than the transfer's, since the ceiling needs no 0.1 LSB
-set ring::windowStart 200e-9
-set ring::windowStop 350e-9
+set ring::windowStart 150e-9
+set ring::windowStop 280e-9
 
 # each ring at its fast end and one step inside it
 set points [ring::frequencies {0.40 0.45 0.75 0.80}]

@@ -1,8 +1,9 @@
 source [file join [file dirname [info script]] ring.tcl]
 
-# a shorter window than the transfer's, since the offset needs no 0.1 LSB
-set ring::windowStart 200e-9
-set ring::windowStop 350e-9
+# an earlier, shorter window than the transfer's: what the rings still
+# lack of their settled rate is nearly the same in every sample
+set ring::windowStart 150e-9
+set ring::windowStop 280e-9
 
 # the three decks of a sample draw the same mismatch, since they differ in
 # the input value alone and the header fixes the seed
