@@ -1,40 +1,71 @@
 * nring: five-stage NMOS-starved ring, frequency rises with VIN
 .subckt nring VIN RUN OUT VDDR VSS
 
-* gate net, divider toward VDDR and input filter
-* 0.2 of the way to the rail keeps the feet 0.1 V over threshold at VIN = 0.40 V, ss, -40 C
-xra VIN vg VSS rhigh w=0.5u l=17u
-xrb VDDR vg VSS rhigh w=0.5u l=68u
-xcg vg VSS cap_cmim w=10u l=10u
+* input and reference gate nets, both divided toward VSS
+* a = 0.5 keeps the pair sources 0.1 V below the rail at ss, -40 C, 1.10 V
+xra VIN vg1 VSS rppd w=0.5u l=230.8u
+xrb vg1 VSS VSS rppd w=0.5u l=230.8u
+* vg2 weighs VDDR against an NMOS diode, so the pair balances near 0.6 V at tt, slow and fast
+xrc VDDR vg2 VSS rppd w=0.5u l=2024u
+xre vb vg2 VSS rppd w=0.5u l=1772u
+xrd vg2 VSS VSS rppd w=0.5u l=648.6u
+xcg1 vg1 VSS cap_cmim w=5u l=5u
+
+* tail current, set by rppd for its low spread and TC
+xtb tb tb VDDR VDDR sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrt tb VSS VSS rppd w=0.5u l=1346u
+xctb tb VDDR cap_cmim w=5u l=5u
+* NMOS diode for vg2, fed from the tail reference
+xtc vb tb VDDR VDDR sg13_lv_pmos w=0.8u l=4u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xnb vb vb VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* PMOS pair with two tails, degenerated between the sources
+* input devices small enough for vg2 to settle, W/L for 0.1 V of overdrive at the smallest current
+xm1 dx vg1 s1 s1 sg13_lv_pmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm2 bn vg2 s2 s2 sg13_lv_pmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* rhigh on purpose: its spread lowers the gain at slow, where the tail current is lowest
+xrh s1 s2 VSS rhigh w=0.5u l=73.53u
+* tails at low density, so they keep 0.12 V of drain room at ss, -40 C, 1.10 V
+xt1 s1 tb VDDR VDDR sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xt2 s2 tb VDDR VDDR sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* half of the other side's current is taken from bn, which doubles the modulation
+* mirror area is a compromise between matching and settling within the wake
+xmx dx dx VSS VSS sg13_lv_nmos w=4u l=12u ng=2 ad=1.06p as=1.06p pd=7.06u ps=7.06u
+xmk bn dx VSS VSS sg13_lv_nmos w=2u l=12u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* feet diode, dense for 0.1 V of foot overdrive at ss, -40 C, short enough to settle
+xn0 bn bn VSS VSS sg13_lv_nmos w=0.5u l=18.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xcb bn VSS cap_cmim w=3u l=3u
 
 * stage 1, NAND2 on RUN
 xp1a n1 OUT VDDR VDDR sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xp1b n1 RUN VDDR VDDR sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xn1a n1 OUT s1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xn1b s1 RUN f1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* long feet, 8.8 um2 each for matching
-xf1 f1 vg VSS VSS sg13_lv_nmos w=0.8u l=11u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xn1a n1 OUT s1x VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xn1b s1x RUN f1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* small feet, so their gate charge does not bend the frequency against the current
+xf1 f1 bn VSS VSS sg13_lv_nmos w=0.77u l=2.8u ng=1 ad=0.262p as=0.262p pd=2.22u ps=2.22u
 
 * stages 2 to 5
 xp2 n2 n1 VDDR VDDR sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn2 n2 n1 f2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xf2 f2 vg VSS VSS sg13_lv_nmos w=0.8u l=11u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xf2 f2 bn VSS VSS sg13_lv_nmos w=0.77u l=2.8u ng=1 ad=0.262p as=0.262p pd=2.22u ps=2.22u
 xp3 n3 n2 VDDR VDDR sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn3 n3 n2 f3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xf3 f3 vg VSS VSS sg13_lv_nmos w=0.8u l=11u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xf3 f3 bn VSS VSS sg13_lv_nmos w=0.77u l=2.8u ng=1 ad=0.262p as=0.262p pd=2.22u ps=2.22u
 xp4 n4 n3 VDDR VDDR sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn4 n4 n3 f4 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xf4 f4 vg VSS VSS sg13_lv_nmos w=0.8u l=11u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xf4 f4 bn VSS VSS sg13_lv_nmos w=0.77u l=2.8u ng=1 ad=0.262p as=0.262p pd=2.22u ps=2.22u
 xp5 OUT n4 VDDR VDDR sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn5 OUT n4 f5 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xf5 f5 vg VSS VSS sg13_lv_nmos w=0.8u l=11u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xf5 f5 bn VSS VSS sg13_lv_nmos w=0.77u l=2.8u ng=1 ad=0.262p as=0.262p pd=2.22u ps=2.22u
 
-* stage loads, MIM so that C V / I sets the delay
-xc1 n1 VSS cap_cmim w=3.2u l=3.2u
-xc2 n2 VSS cap_cmim w=3.2u l=3.2u
-xc3 n3 VSS cap_cmim w=3.2u l=3.2u
-xc4 n4 VSS cap_cmim w=3.2u l=3.2u
-xc5 OUT VSS cap_cmim w=3.2u l=3.2u
+* stage loads, small so that the rings and buffers stay near 90 uA
+xc1 n1 VSS cap_cmim w=1.6u l=1.6u
+xc2 n2 VSS cap_cmim w=1.6u l=1.6u
+xc3 n3 VSS cap_cmim w=1.6u l=1.6u
+xc4 n4 VSS cap_cmim w=1.6u l=1.6u
+xc5 OUT VSS cap_cmim w=1.6u l=1.6u
 
 * estimated wire loads
 cw1 n1 VSS 1f
@@ -42,6 +73,8 @@ cw2 n2 VSS 1f
 cw3 n3 VSS 1f
 cw4 n4 VSS 1f
 cw5 OUT VSS 1.5f
-cwg vg VSS 2f
-
+cwg1 vg1 VSS 2f
+cwg2 vg2 VSS 2f
+cwt tb VSS 2f
+cwb bn VSS 2f
 .ends nring

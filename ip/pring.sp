@@ -1,40 +1,81 @@
 * pring: five-stage PMOS-starved ring, frequency falls with VIN
 .subckt pring VIN RUN OUT VDDR VSS
 
-* gate net, divider toward VSS and input filter
-* 0.3 of the way to ground keeps the heads 0.1 V over threshold at VIN = 0.80 V, ss, -40 C
-xra VIN vg VSS rhigh w=0.5u l=25u
-xrb vg VSS VSS rhigh w=0.5u l=60u
-xcg vg VSS cap_cmim w=10u l=10u
+* input and reference gate nets, both divided toward VSS
+* a = 0.5 keeps the pair sources 0.1 V below the rail at ss, -40 C, 1.10 V
+xra VIN vg1 VSS rppd w=0.5u l=230.8u
+xrb vg1 VSS VSS rppd w=0.5u l=230.8u
+* vg2 weighs VDDR against an NMOS diode, so the pair balances near 0.6 V at tt, slow and fast
+xrc VDDR vg2 VSS rppd w=0.5u l=2024u
+xre vb vg2 VSS rppd w=0.5u l=1772u
+xrd vg2 VSS VSS rppd w=0.5u l=648.6u
+xcg1 vg1 VSS cap_cmim w=5u l=5u
+
+* tail current, set by rppd for its low spread and TC
+xtb tb tb VDDR VDDR sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrt tb VSS VSS rppd w=0.5u l=1346u
+xctb tb VDDR cap_cmim w=5u l=5u
+* NMOS diode for vg2, fed from the tail reference
+xtc vb tb VDDR VDDR sg13_lv_pmos w=0.8u l=4u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xnb vb vb VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* PMOS pair with two tails, degenerated between the sources
+* input devices small enough for vg2 to settle, W/L for 0.1 V of overdrive at the smallest current
+xm1 d0 vg1 s1 s1 sg13_lv_pmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm2 dx vg2 s2 s2 sg13_lv_pmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* rhigh on purpose: its spread lowers the gain at slow, where the tail current is lowest
+xrh s1 s2 VSS rhigh w=0.5u l=73.53u
+* tails at low density, so they keep 0.12 V of drain room at ss, -40 C, 1.10 V
+xt1 s1 tb VDDR VDDR sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xt2 s2 tb VDDR VDDR sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* half of the other side's current is taken from d0, which doubles the modulation
+* mirror area is a compromise between matching and settling within the wake
+xmx dx dx VSS VSS sg13_lv_nmos w=4u l=12u ng=2 ad=1.06p as=1.06p pd=7.06u ps=7.06u
+xmk d0 dx VSS VSS sg13_lv_nmos w=2u l=12u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* cascoded mirror to the heads diode, so the mirror ratio does not follow bp
+xn0 c0 d0 VSS VSS sg13_lv_nmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnc0 d0 cg c0 VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xn1 cp d0 VSS VSS sg13_lv_nmos w=2u l=16u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnc bp cg cp VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* cascode gate from a diode stack, so the mirror keeps its drain voltage at every corner
+xcbp cg tb VDDR VDDR sg13_lv_pmos w=0.8u l=4u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+xcs1 cg cg cm VSS sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcs2 cm cm VSS VSS sg13_lv_nmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+
+* heads diode, dense for 0.1 V of head overdrive at ss, -40 C, short enough to settle
+xp0 bp bp VDDR VDDR sg13_lv_pmos w=0.7u l=10.7u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+xcb bp VDDR cap_cmim w=3u l=3u
 
 * stage 1, NAND2 on RUN
-* long heads, 12.6 um2 each for matching
-xh1 h1 vg VDDR VDDR sg13_lv_pmos w=2.1u l=6u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* small heads, so their gate charge does not bend the frequency against the current
+xh1 h1 bp VDDR VDDR sg13_lv_pmos w=1.53u l=1.7u ng=1 ad=0.52p as=0.52p pd=3.74u ps=3.74u
 xp1a n1 OUT h1 VDDR sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xp1b n1 RUN h1 VDDR sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xn1a n1 OUT s1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xn1b s1 RUN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xn1a n1 OUT s1x VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xn1b s1x RUN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* stages 2 to 5
-xh2 h2 vg VDDR VDDR sg13_lv_pmos w=2.1u l=6u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xp2 n2 n1 h2 VDDR sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xn2 n2 n1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xh3 h3 vg VDDR VDDR sg13_lv_pmos w=2.1u l=6u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xp3 n3 n2 h3 VDDR sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xn3 n3 n2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xh4 h4 vg VDDR VDDR sg13_lv_pmos w=2.1u l=6u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xp4 n4 n3 h4 VDDR sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xn4 n4 n3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xh5 h5 vg VDDR VDDR sg13_lv_pmos w=2.1u l=6u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xp5 OUT n4 h5 VDDR sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xn5 OUT n4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* stages 2 to 5, wide switches and pull-downs leave the heads their drain voltage
+xh2 h2 bp VDDR VDDR sg13_lv_pmos w=1.53u l=1.7u ng=1 ad=0.52p as=0.52p pd=3.74u ps=3.74u
+xp2 n2 n1 h2 VDDR sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xn2 n2 n1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xh3 h3 bp VDDR VDDR sg13_lv_pmos w=1.53u l=1.7u ng=1 ad=0.52p as=0.52p pd=3.74u ps=3.74u
+xp3 n3 n2 h3 VDDR sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xn3 n3 n2 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xh4 h4 bp VDDR VDDR sg13_lv_pmos w=1.53u l=1.7u ng=1 ad=0.52p as=0.52p pd=3.74u ps=3.74u
+xp4 n4 n3 h4 VDDR sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xn4 n4 n3 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xh5 h5 bp VDDR VDDR sg13_lv_pmos w=1.53u l=1.7u ng=1 ad=0.52p as=0.52p pd=3.74u ps=3.74u
+xp5 OUT n4 h5 VDDR sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xn5 OUT n4 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* stage loads, MIM so that C V / I sets the delay
-xc1 n1 VSS cap_cmim w=3.2u l=3.2u
-xc2 n2 VSS cap_cmim w=3.2u l=3.2u
-xc3 n3 VSS cap_cmim w=3.2u l=3.2u
-xc4 n4 VSS cap_cmim w=3.2u l=3.2u
-xc5 OUT VSS cap_cmim w=3.2u l=3.2u
+* stage loads, small so that the rings and buffers stay near 90 uA
+xc1 n1 VSS cap_cmim w=1.6u l=1.6u
+xc2 n2 VSS cap_cmim w=1.6u l=1.6u
+xc3 n3 VSS cap_cmim w=1.6u l=1.6u
+xc4 n4 VSS cap_cmim w=1.6u l=1.6u
+xc5 OUT VSS cap_cmim w=1.6u l=1.6u
 
 * estimated wire loads
 cw1 n1 VSS 1f
@@ -42,5 +83,8 @@ cw2 n2 VSS 1f
 cw3 n3 VSS 1f
 cw4 n4 VSS 1f
 cw5 OUT VSS 1.5f
-cwg vg VSS 2f
+cwg1 vg1 VSS 2f
+cwg2 vg2 VSS 2f
+cwt tb VSS 2f
+cwb bp VSS 2f
 .ends pring
