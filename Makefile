@@ -12,13 +12,12 @@ build/rtl/ctrl.vvp: rtl/ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s ctrl -o $@ $<
 
-# drawn core from the kit's PCells, and schematic copies for LVS without the
-# estimated wire loads, which the extraction replaces
+# drawn core from the kit's PCells
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BLOCKS := core nring pring buf hdr
 
-layout: build/layout/core.gds $(BLOCKS:%=build/layout/%.sp)
+layout: build/layout/core.gds
 
 # the picture in doc/, redrawn by hand after a layout change
 layout-image: build/layout/core.gds
@@ -27,10 +26,6 @@ layout-image: build/layout/core.gds
 build/layout/core.gds: layout/core.py $(BLOCKS:%=ip/%.sp)
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd ip=ip -rd gds=$@ -r layout/core.py
-
-build/layout/%.sp: ip/%.sp
-	mkdir -p build/layout
-	sed -E '/^[cC]/d' $< > $@
 
 # measurement code and the Icarus testbench of ctrl
 test:

@@ -18,9 +18,4 @@ xp3 c b VDDB VDDB sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.68p as=1.0p pd=4.7u ps=6.4
 xn3 c b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xp4 OUT c VDDB VDDB sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.0p as=2.4p pd=13u ps=16u
 xn4 OUT c VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.2p as=1.6p pd=8u ps=10u
-
-* estimated wire loads
-cwa a VSS 0.5f
-cwb b VSS 0.5f
-cwc c VSS 1f
 .ends buf

@@ -8,12 +8,4 @@ xnring VIN RUN tapn VDDRN VSS nring
 xbufn tapn CKN VDDRN VDDRB VSS buf pwidth=2u plength=0.13u nwidth=0.3u nlength=1u
 xpring VIN RUN tapp VDDRP VSS pring
 xbufp tapp CKP VDDRP VDDRB VSS buf pwidth=0.3u plength=1u nwidth=1u nlength=0.13u
-
-* estimated wire loads
-cwin VIN VSS 5f
-cwrun RUN VSS 5f
-cwckn CKN VSS 8f
-cwckp CKP VSS 8f
-cwtn tapn VSS 1f
-cwtp tapp VSS 1f
 .ends core

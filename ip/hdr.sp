@@ -25,10 +25,4 @@ xcp VDDRP off VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 xcb VDDRB off VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xkn CKN off VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xkp CKP off VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* estimated wire loads
-cwo off VSS 3f
-cwn VDDRN VSS 10f
-cwp VDDRP VSS 10f
-cwb VDDRB VSS 10f
 .ends hdr

@@ -76,15 +76,4 @@ xc2 n2 VSS cap_cmim w=1.6u l=1.6u
 xc3 n3 VSS cap_cmim w=1.6u l=1.6u
 xc4 n4 VSS cap_cmim w=1.6u l=1.6u
 xc5 OUT VSS cap_cmim w=1.6u l=1.6u
-
-* estimated wire loads
-cw1 n1 VSS 1f
-cw2 n2 VSS 1f
-cw3 n3 VSS 1f
-cw4 n4 VSS 1f
-cw5 OUT VSS 1.5f
-cwg1 vg1 VSS 2f
-cwg2 vg2 VSS 2f
-cwt tb VSS 2f
-cwb bp VSS 2f
 .ends pring

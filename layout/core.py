@@ -236,12 +236,12 @@ class Mos:
         return self.strips[1::2] if self.swapped else self.strips[0::2]
 
 
-def place_n(sheet, element, x):
-    return Mos(sheet, element, x, YN - element.finger_um)
+def place_n(sheet, element, x, top=YN):
+    return Mos(sheet, element, x, top - element.finger_um)
 
 
-def place_p(sheet, element, x):
-    return Mos(sheet, element, x, YP)
+def place_p(sheet, element, x, bottom=YP):
+    return Mos(sheet, element, x, bottom)
 
 
 def upright(sheet, element, right, bottom):
@@ -320,26 +320,6 @@ def mim(sheet, element, x, y):
     return pya.DBox(snap(x), snap(y), snap(x + element.w * 1e6), snap(y + element.l * 1e6))
 
 
-# an even count of equal segments, so that both ends are at the bottom
-def resistor_segments(length):
-    count = 2
-    while True:
-        segment = length / count
-        if segment <= 10.0 + 1e-9 and abs(segment / GRID - round(segment / GRID)) < 1e-6:
-            return count, round(segment / GRID) * GRID
-        count += 2
-
-
-def resistor(sheet, element, x, bottom):
-    count, segment = resistor_segments(element.l * 1e6)
-    width = element.w * 1e6
-    pitch = 2.0
-    sheet.pcell(element.kind, {"w": micron(element.w), "l": micron(segment * 1e-6),
-                               "NumberOfSegments": count, "b": "0"}, x, bottom)
-    ends = [(x + width / 2, bottom - 0.28), (x + (count - 1) * pitch + width / 2, bottom - 0.28)]
-    return ends, x + (count - 1) * pitch + width
-
-
 # ring and its buffer
 
 class Stage:
@@ -350,39 +330,48 @@ def ring_stages(subckts, name):
     devices = elements(subckts, name)
     vin, run, out, vddr, vss = subckts[name].ports[:5]
     mos = [d for d in devices if d.kind in ("nmos", "pmos")]
-    nodes = {d.nets[0] for d in mos if d.kind == "pmos"} & {d.nets[0] for d in mos if d.kind == "nmos"}
-    stages = {}
-    for node in nodes:
+
+    def find(kind, terminal, net):
+        return [d for d in mos if d.kind == kind and d.nets[terminal] == net]
+
+    # walk the loop from the ring output, one inverting stage per node
+    stages = []
+    node = out
+    while not stages or node != out:
+        pairs = [(up, down) for up in find("pmos", 1, node) for down in find("nmos", 1, node)
+                 if up.nets[0] == down.nets[0]]
+        if len(pairs) != 1 or len(stages) > 20:
+            raise RuntimeError("%s: no single stage driven by %s" % (name, node))
         stage = Stage()
-        stage.node = node
-        ups = [d for d in mos if d.kind == "pmos" and d.nets[0] == node]
-        downs = [d for d in mos if d.kind == "nmos" and d.nets[0] == node]
-        stage.up = [d for d in ups if d.nets[1] != run][0]
-        stage.down = [d for d in downs if d.nets[1] != run][0]
-        stage.input = stage.up.nets[1]
-        stage.run_up = ([d for d in ups if d.nets[1] == run] or [None])[0]
+        stage.up, stage.down = pairs[0]
+        stage.input = node
+        stage.node = stage.up.nets[0]
+        stage.run_up = ([d for d in find("pmos", 1, run) if d.nets[0] == stage.node] or [None])[0]
         stage.run_down = None
         if stage.run_up is not None:
-            stage.run_down = [d for d in mos if d.kind == "nmos" and d.nets[0] == stage.down.nets[2]][0]
+            stage.run_down = [d for d in find("nmos", 1, run) if d.nets[0] == stage.down.nets[2]][0]
         bottom = stage.run_down or stage.down
-        feet = [d for d in mos if d.kind == "nmos" and d.nets[0] == bottom.nets[2] != vss]
-        heads = [d for d in mos if d.kind == "pmos" and d.nets[0] == stage.up.nets[2] != vddr]
+        feet = [d for d in find("nmos", 0, bottom.nets[2]) if bottom.nets[2] != vss]
+        heads = [d for d in find("pmos", 0, stage.up.nets[2]) if stage.up.nets[2] != vddr]
+        if len(feet) + len(heads) != 1:
+            raise RuntimeError("%s: stage %s has no single starving device" % (name, stage.node))
         stage.starve = (feet or heads)[0]
-        stage.load = [d for d in devices if d.kind == "cmim" and d.nets[0] == node][0]
-        stages[node] = stage
-    order = [s for s in stages.values() if s.run_up is not None]
-    while len(order) < len(stages):
-        order.append([s for s in stages.values() if s.input == order[-1].node][0])
-    if order[-1].node != out or order[0].input != out:
-        raise RuntimeError("%s: the stages do not close on %s" % (name, out))
-    for s in order:
+        stage.load = [d for d in devices if d.kind == "cmim" and d.nets[0] == stage.node][0]
+        stages.append(stage)
+        node = stage.node
+    if stages[0].run_up is None or any(s.run_up is not None for s in stages[1:]):
+        raise RuntimeError("%s: stage 1 must be the only NAND on %s" % (name, run))
+    for s in stages:
         for d, most in ((s.up, 2), (s.down, 2), (s.run_up, 1), (s.run_down, 1)):
             if d is not None and d.fingers > most:
                 raise RuntimeError("%s: drawn with at most %d finger(s)" % (d.name, most))
-    used = {d.name for s in order
+    gate = {s.starve.nets[1] for s in stages}
+    if len(gate) != 1:
+        raise RuntimeError("%s: the starving devices must share one gate net" % name)
+    used = {d.name for s in stages
             for d in (s.up, s.down, s.run_up, s.run_down, s.starve, s.load) if d is not None}
     bias = [d for d in devices if d.name not in used]
-    return order, bias, (vin, run, out, vddr, vss), order[0].starve.kind == "nmos"
+    return stages, bias, (vin, run, out, vddr, vss), stages[0].starve.kind == "nmos"
 
 
 def buffer_chain(subckts, overrides):
@@ -394,11 +383,236 @@ def buffer_chain(subckts, overrides):
         down = [d for d in devices if d.kind == "nmos" and d.nets[1] == net]
         if len(up) != 1 or len(down) != 1 or up[0].nets[0] != down[0].nets[0]:
             raise RuntimeError("buf: %s does not drive one inverter" % net)
+        if up[0].nets[2] != up[0].nets[3]:
+            raise RuntimeError("buf: %s must have its body on its source" % up[0].name)
         chain.append((up[0], down[0]))
         net = up[0].nets[0]
     if 2 * len(chain) != len(devices):
         raise RuntimeError("buf: devices outside the inverter chain")
     return chain
+
+
+# bias section: rows of items on either side of a channel of Metal2 tracks.
+# Every item is its own cell, drawn with its terminals along y = 0, and each
+# terminal drops to its net's track on a Metal3 stub of its own column.
+
+ITEM_GAP = 1.8          # NW.b1 between wells of different nets
+COLUMN = 0.85           # least distance between stubs of different nets
+TRACK = 0.9
+ACTIVE_Y = 1.0
+SEGMENT_PITCH = 0.86    # pSD and SalBlock of neighbouring segments merge
+SEGMENT_HEIGHT = 40.0
+
+
+class Item:
+    def __init__(self, layout, name):
+        self.sheet = Sheet(layout, name)
+        self.terminals = []
+        self.width = 0.0
+        self.height = 0.0
+
+    def terminal(self, net, x, y, layer="m1"):
+        if layer == "m1":
+            self.sheet.via(x, y, "m1", "m3")
+        else:
+            self.sheet.via(x, y, "m3", layer)
+        self.terminals.append((net, x, y))
+
+
+def mos_item(layout, name, devices, body, kind):
+    item = Item(layout, name)
+    sheet = item.sheet
+    widest = max(d.finger_um for d in devices)
+    contact_y = ACTIVE_Y + widest + 0.63
+    tap_y = contact_y + 1.3
+    x = 1.8
+    for d in devices:
+        if d.l * 1e6 < 1.5:
+            raise RuntimeError("%s: too short for the bias rows" % d.name)
+        mos = Mos(sheet, d, x, ACTIVE_Y)
+        middle = ACTIVE_Y + d.finger_um / 2
+        for strip in mos.sources:
+            item.terminal(d.nets[2], strip.center().x, middle)
+        for strip in mos.drains:
+            item.terminal(d.nets[0], strip.center().x, middle)
+        for gate in mos.gates:
+            sheet.box("poly", gate.left, gate.top - 0.1, gate.right, contact_y + 0.15)
+            sheet.contact(gate.center().x, contact_y)
+            item.terminal(d.nets[1], gate.center().x, contact_y)
+        x = mos.box.right + 1.2
+    item.width = x - 0.2
+    if kind == "pmos":
+        ntap_row(sheet, 0.3, item.width - 0.3, tap_y)
+        sheet.box("nwell", 0.0, ACTIVE_Y - 0.5, item.width, tap_y + 0.9)
+    else:
+        ptap_row(sheet, 0.3, item.width - 0.3, tap_y)
+    item.terminal(body, 0.8, tap_y)
+    item.height = tap_y + 0.9
+    return item
+
+
+def resistor_item(layout, name, element):
+    item = Item(layout, name)
+    length = element.l * 1e6
+    count = 2
+    while length / count > SEGMENT_HEIGHT:
+        count += 2
+    segment = snap(length / count)
+    width = element.w * 1e6
+    x0, y0 = 0.3, 1.3
+    item.sheet.pcell(element.kind, {"w": micron(element.w), "l": micron(segment * 1e-6), "b": "0",
+                                    "NumberOfSegments": count,
+                                    "SegmentSpacing": micron(SEGMENT_PITCH * 1e-6)}, x0, y0)
+    # an even count puts both ends at the bottom
+    item.terminal(element.nets[0], x0 + width / 2, y0 - 0.28)
+    item.terminal(element.nets[1], x0 + (count - 1) * SEGMENT_PITCH + width / 2, y0 - 0.28)
+    item.width = x0 + (count - 1) * SEGMENT_PITCH + width + 0.3
+    item.height = y0 + segment + 0.7
+    return item
+
+
+def mim_item(layout, name, element):
+    item = Item(layout, name)
+    sheet = item.sheet
+    x0, y0 = 0.6, 2.4
+    box = mim(sheet, element, x0, y0)
+    via_y = 0.7
+
+    # top plate through a TopMetal1 tab, bottom plate through a Metal5 tab;
+    # the tab covers the whole plate, since the PCell insets its own
+    # TopMetal1 on small sizes
+    top_x = x0 + 0.82
+    sheet.box("tm1", box.left - 0.02, via_y, max(top_x + 0.82, box.right + 0.02), box.top + 0.02)
+    item.terminal(element.nets[0], top_x, via_y, "tm1")
+    bottom_x = box.right + 0.3
+    sheet.box("m5", bottom_x - 0.15, via_y - 0.15, bottom_x + 0.15, box.bottom - 0.3)
+    item.terminal(element.nets[1], bottom_x, via_y, "m5")
+    item.width = box.right + 0.9
+    item.height = box.top + 0.6
+    return item
+
+
+def clashes(a, b):
+    # two stubs (net, x, y1, y2) that would touch
+    return (a[0] != b[0] and abs(a[1] - b[1]) < COLUMN - 1e-6
+            and min(a[3], b[3]) > max(a[2], b[2]) - 1.0)
+
+
+def place_row(items, start, taken):
+    x = start
+    placed = []
+    for item in items:
+        def free(x0):
+            return not any(net != other and abs(x0 + tx - ox) < COLUMN - 1e-6
+                           for net, tx, _ in item.terminals for other, ox in taken)
+        while not free(x):
+            x += 0.1
+        x = snap(x)
+        placed.append((item, x))
+        taken.extend((net, x + tx) for net, tx, _ in item.terminals)
+        x += item.width + ITEM_GAP
+    return placed
+
+
+def pack_tracks(spans, first):
+    # left-edge packing, with the nets in first on their own tracks at the top
+    tracks = []
+    order = [n for n in first if n in spans] + sorted((n for n in spans if n not in first),
+                                                      key=lambda n: spans[n][0])
+    assigned = {}
+    for net in order:
+        left, right = spans[net]
+        for k, end in enumerate(tracks):
+            if net not in first and k >= len(first) and end + 1.2 < left:
+                tracks[k] = right
+                assigned[net] = k
+                break
+        else:
+            tracks.append(right)
+            assigned[net] = len(tracks) - 1
+    return assigned, len(tracks)
+
+
+def draw_bias(layout, sheet, prefix, bias, ports, top, vin, gate_net):
+    # ports: (net, x, y) where a Metal3 strap comes down from above
+    groups = {}
+    resistors = []
+    caps = []
+    for d in bias:
+        if d.kind in ("nmos", "pmos"):
+            groups.setdefault((d.kind, d.nets[3]), []).append(d)
+        elif d.kind in ("rppd", "rhigh", "rsil"):
+            resistors.append(d)
+        elif d.kind == "cmim":
+            caps.append(d)
+        else:
+            raise RuntimeError("%s: %s cannot be drawn in the bias section" % (prefix, d.name))
+
+    def away(devices):
+        return not any(gate_net in d.nets[:3] for d in devices)
+
+    # the starving gate net first, so that its track stays short
+    row_a = []
+    for (kind, body), devices in sorted(groups.items(), key=lambda g: (away(g[1]), g[0][0] != "nmos")):
+        devices.sort(key=lambda d: away([d]))
+        row_a.append(mos_item(layout, "%s_%s" % (prefix, devices[0].name), devices, body, kind))
+    row_b = [resistor_item(layout, "%s_%s" % (prefix, r.name), r) for r in resistors]
+    caps.sort(key=lambda c: away([c]))
+    for k, cap in enumerate(caps):
+        item = mim_item(layout, "%s_%s" % (prefix, cap.name), cap)
+        if k == 0 and not away([cap]):
+            row_a.insert(0, item)
+        elif sum(i.width for i in row_a) < sum(i.width for i in row_b):
+            row_a.append(item)
+        else:
+            row_b.append(item)
+
+    taken = [(net, x) for net, x, _ in ports]
+    placed_a = place_row(row_a, 1.5, taken)
+    placed_b = place_row(row_b, 1.5, taken)
+
+    # stubs and spans in x, before the heights are known
+    spans = {}
+
+    def reach(net, x):
+        left, right = spans.get(net, (x, x))
+        spans[net] = (min(left, x), max(right, x))
+    for item, x in placed_a + placed_b:
+        for net, tx, _ in item.terminals:
+            reach(net, x + tx)
+    for net, x, _ in ports:
+        reach(net, x)
+    reach(vin, -AXIS_GAP)
+    assigned, count = pack_tracks(spans, [gate_net])
+
+    # heights
+    y_a = top - max(i.height for i in row_a)
+    track_y = {net: y_a - 0.6 - TRACK * k for net, k in assigned.items()}
+    y_b = y_a - 0.6 - TRACK * (count - 1) - 0.6
+    stubs = []
+    for item, x in placed_a:
+        sheet.place(item.sheet, pya.DTrans(x, y_a))
+        for net, tx, ty in item.terminals:
+            stubs.append((net, x + tx, track_y[net], y_a + ty))
+    for item, x in placed_b:
+        sheet.place(item.sheet, pya.DTrans(pya.DTrans.M0, x, y_b))
+        for net, tx, ty in item.terminals:
+            stubs.append((net, x + tx, y_b - ty, track_y[net]))
+    for net, x, y in ports:
+        stubs.append((net, x, track_y[net], y))
+    for a in stubs:
+        for b in stubs:
+            if clashes(a, b):
+                raise RuntimeError("%s: stubs of %s and %s clash at x = %.2f" % (prefix, a[0], b[0], a[1]))
+
+    for net, (left, right) in spans.items():
+        sheet.hwire("m2", left - 0.15, right + 0.15, track_y[net], width=0.3)
+    for net, x, y1, y2 in stubs:
+        sheet.vwire("m3", x, y1 - 0.1, y2 + 0.1)
+        sheet.via(x, track_y[net], "m2", "m3", patch="v")
+    bottom = y_b - max([i.height for i in row_b] or [0.0])
+    right = max(x + i.width for i, x in placed_a + placed_b)
+    return {"vin": (-AXIS_GAP, track_y[vin]), "bottom": bottom, "right": right, "stubs": stubs}
 
 
 # one ring with its bias section and buffer, stage 1 next to the axis at x = 0
@@ -407,6 +621,7 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
     stages, bias, ports, feet = ring_stages(subckts, ring_name)
     vin, run, out, vddr, vss = ports
     chain = buffer_chain(subckts, buffer_overrides)
+    buffer_in, buffer_out, buffer_vdd, buffer_vddb = subckts["buf"].ports[:4]
 
     ring_ups = [s.up for s in stages] + [s.run_up for s in stages if s.run_up is not None]
     ring_downs = [s.down for s in stages] + [s.run_down for s in stages if s.run_down is not None]
@@ -466,7 +681,7 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
         sheet.via(x_cap, YG, "m1", "tm1")
         box = mim(sheet, stage.load, x_cap - stage.load.w * 1e6 / 2, load_top - stage.load.l * 1e6)
         loads.append(box)
-        sheet.box("tm1", x_cap - 0.82, YG, x_cap + 0.82, box.bottom + 1.0)
+        sheet.box("tm1", x_cap - 0.82, YG, x_cap + 0.82, box.top + 0.02)
     plate_top = load_top + 0.6
     sheet.box("m5", loads[0].left - 0.6, plate_top - 0.5, strap_vss + 0.5, plate_top)
     sheet.via(strap_vss, plate_top - 0.25, "m3", "m5")
@@ -521,15 +736,20 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
         buffer_vss_row = vss_row
         ntap_y = heads_top + 1.4
 
-    # gate net down to the bias section
+    # gate net along the starving devices
     gate_y = starve_pins[0][1]
     sheet.hwire("m2", 0.3, starve_pins[-1][0] + 0.15, gate_y)
     sheet.via(0.3, gate_y, "m2", "m3")
 
-    # buffer
+    # buffer, the stages on the ring's rail in the ring's well and the rest
+    # in a well of their own rail
     dx = strap_vdd + 2.0
     previous = None
+    wells = []
     for up, down in chain:
+        rail = up.nets[2]
+        if wells and wells[-1][0] != rail:
+            dx += 2.0
         contact, output, n, p = inverter(sheet, up, down, dx)
         if previous is None:
             sheet.hwire("m2", outputs[-1], contact, YR)
@@ -539,164 +759,173 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
             sheet.hwire("m1", previous.left, contact + 0.13, YG)
         sources_to(sheet, n, buffer_vss_row)
         sources_to(sheet, p, ntap_y)
+        if wells and wells[-1][0] == rail:
+            wells[-1][2] = p.box.right
+        else:
+            wells.append([rail, p.box.left, p.box.right])
         previous = output
         dx = max(n.box.right, p.box.right) + 1.6
     buffer_end = dx - 0.8
+    if wells[0][0] != buffer_vdd or len(wells) != 2 or wells[1][0] != buffer_vddb:
+        raise RuntimeError("buf: the first stages must run from %s and the rest from %s"
+                           % (buffer_vdd, buffer_vddb))
 
-    # taps, well and straps
+    # taps, wells and straps
     if feet:
         ptap_row(sheet, strap_vss - 0.6, buffer_end, buffer_vss_row)
         sheet.via(strap_vss, buffer_vss_row, "m1", "m3")
     else:
         ptap_row(sheet, 1.0, buffer_end, vss_row)
-    ntap_row(sheet, 1.5, buffer_end, ntap_y)
-    sheet.box("nwell", 0.5, 1.9, buffer_end + 0.5, ntap_y + 1.0)
+    ring_well = (0.5, wells[0][2] + 0.8)
+    buffer_well = (wells[1][1] - 0.8, buffer_end + 0.5)
+    for left, right, start in ((ring_well[0], ring_well[1], 1.5), (buffer_well[0], buffer_well[1], buffer_well[0] + 0.3)):
+        ntap_row(sheet, start, right - 0.3, ntap_y)
+        sheet.box("nwell", left, 1.9, right, ntap_y + 1.0)
+    vddb_x = buffer_well[0] + 1.0
+    sheet.via(vddb_x, ntap_y, "m1", "m3")
     sheet.via(strap_vss, vss_row, "m1", "m3")
     sheet.via(strap_vdd, ntap_y, "m1", "m3")
 
-    pins = draw_bias(sheet, bias, ports, stages[0].starve.nets[1], vss_row - 1.5,
-                     strap_vss, strap_vdd, gate_y)
-    sheet.vwire("m3", strap_vss, pins["bottom"], plate_top)
-    sheet.vwire("m3", strap_vdd, pins["bottom"] if pins["rail"] == vddr else ntap_y, ntap_y)
+    straps = [(stages[0].starve.nets[1], 0.3, gate_y), (vss, strap_vss, plate_top), (vddr, strap_vdd, ntap_y)]
+    pins = draw_bias(layout, sheet, ring_name, bias, straps, min(vss_row, buffer_vss_row) - 1.5,
+                     vin, stages[0].starve.nets[1])
 
     return sheet, {
         "top": ntap_y + 1.0, "vin": pins["vin"], "clock": ((previous.left + previous.right) / 2, YG),
-        "vss": (strap_vss, plate_top), "vdd": (strap_vdd, ntap_y),
+        "vss": (strap_vss, plate_top), "vdd": (strap_vdd, ntap_y), "vddb": (vddb_x, ntap_y),
+        "bottom": pins["bottom"], "stubs": pins["stubs"],
     }
-
-
-def draw_bias(sheet, bias, ports, gate_net, top, strap_vss, strap_vdd, gate_y):
-    vin, run, out, vddr, vss = ports
-    resistors = [d for d in bias if d.kind in ("rhigh", "rppd", "rsil")]
-    caps = [d for d in bias if d.kind == "cmim"]
-    if len(resistors) != 2 or len(caps) != 1 or len(resistors) + len(caps) != len(bias):
-        raise RuntimeError("bias section: expected a divider of two resistors and a filter MIM")
-    upper = [r for r in resistors if vin in r.nets[:2]][0]
-    lower = [r for r in resistors if r is not upper][0]
-    rail = [n for n in lower.nets[:2] if n != gate_net][0]
-
-    bottom = top - 0.61 - max(resistor_segments(r.l * 1e6)[1] for r in resistors)
-    upper_ends, right = resistor(sheet, upper, 2.0, bottom)
-    lower_ends, right = resistor(sheet, lower, right + 1.5, bottom)
-    cap = caps[0]
-    cap_x = right + 3.0
-    box = mim(sheet, cap, cap_x, top - 0.6 - cap.l * 1e6)
-    lowest = min(bottom - 0.5, box.bottom - 1.8)
-
-    # input, gate net and rail tracks
-    vin_y = lowest - 1.0
-    filter_y = lowest - 2.0
-    rail_y = lowest - 3.0
-    sheet.box("m1", upper_ends[1][0] - 0.23, upper_ends[1][1] - 0.13, lower_ends[0][0] + 0.23, upper_ends[1][1] + 0.13)
-    for (x, y), track in ((upper_ends[0], vin_y), (lower_ends[0], filter_y), (lower_ends[1], rail_y)):
-        sheet.vwire("m1", x, track - 0.1, y + 0.13, width=0.26)
-        sheet.via(x, track, "m1", "m2")
-    sheet.hwire("m2", -AXIS_GAP, upper_ends[0][0], vin_y)
-    strap = strap_vdd if rail == vddr else strap_vss
-    sheet.hwire("m2", lower_ends[1][0], strap, rail_y)
-    sheet.via(strap, rail_y, "m2", "m3")
-
-    # filter MIM
-    via_x = cap_x + cap.w * 1e6 / 2
-    sheet.via(via_x, filter_y, "m2", "tm1")
-    sheet.box("tm1", via_x - 0.82, filter_y, via_x + 0.82, box.bottom + 1.0)
-    sheet.hwire("m2", 0.3, via_x, filter_y)
-    sheet.vwire("m3", 0.3, filter_y - 0.1, gate_y + 0.1)
-    sheet.via(0.3, filter_y, "m2", "m3")
-    sheet.box("m5", box.right, box.bottom, strap_vss + 0.5, box.bottom + 1.0)
-    sheet.via(strap_vss, box.bottom + 0.5, "m3", "m5")
-    return {"vin": (-AXIS_GAP, vin_y), "bottom": rail_y - 1.0, "rail": rail}
 
 
 # header, clamps and decoupling
 
-def draw_hdr(layout, subckts, name):
+def free_x(x, net, taken, step):
+    while any(t[0] != net and abs(x - t[1]) < COLUMN for t in taken):
+        x += step
+    return snap(x)
+
+
+def draw_hdr(layout, subckts, name, left, right):
     sheet = Sheet(layout, name)
     devices = elements(subckts, name)
-    vdda, vss, enable, rail_n, rail_p, clock_n, clock_p = subckts[name].ports[:7]
+    vdda, vss, enable = subckts[name].ports[:3]
     mos = [d for d in devices if d.kind in ("nmos", "pmos")]
-    driver_p = [d for d in mos if d.kind == "pmos" and d.nets[1] == enable][0]
-    driver_n = [d for d in mos if d.kind == "nmos" and d.nets[1] == enable][0]
+    drivers = [(p, n) for p in mos for n in mos if p.kind == "pmos" and n.kind == "nmos"
+               and p.nets[1] == n.nets[1] == enable and p.nets[0] == n.nets[0]]
+    if len(drivers) != 1:
+        raise RuntimeError("hdr: expected one gate driver on " + enable)
+    driver_p, driver_n = drivers[0]
     off = driver_p.nets[0]
-    gated = [d for d in mos if d.nets[1] == off]
-    if len(gated) + 2 != len(mos):
-        raise RuntimeError("hdr: every switch and clamp must hang on the gate driver")
+    switches = [d for d in mos if d is not driver_p and d is not driver_n]
+    rails = {d.nets[0] for d in switches if d.kind == "pmos"}
+    for d in switches:
+        if d.nets[0] not in left | right or d.nets[2] != (vdda if d.kind == "pmos" else vss):
+            raise RuntimeError("hdr: %s switches an unexpected net" % d.name)
 
-    def driving(net, kind):
-        return [d for d in gated if d.kind == kind and d.nets[0] == net]
+    # each ring's clamps and header on its own side, the shared rail beside the driver
+    def place(d):
+        if d is None:
+            return 0
+        rank = 2 if d.kind == "pmos" else 1 if d.nets[0] in rails else 0
+        if d.nets[0] not in right:
+            return rank - 10
+        if d.nets[0] not in left:
+            return 10 - rank
+        return -1 if d.kind == "pmos" else 1
+    row = sorted(switches + [None], key=place)
 
-    row = (driving(clock_n, "nmos") + driving(rail_n, "nmos") + driving(rail_n, "pmos") + [None] +
-           driving(rail_p, "pmos") + driving(rail_p, "nmos") + driving(clock_p, "nmos"))
-    if len(row) != len(gated) + 1:
-        raise RuntimeError("hdr: a switch or clamp drives an unexpected net")
+    # one Metal2 line per gate net between the bands
+    gate_nets = [off] + sorted({d.nets[1] for d in switches} - {off})
+    line_y = {net: YG + TRACK * k for k, net in enumerate(gate_nets)}
+    p_bottom = YG + TRACK * (len(gate_nets) - 1) + 1.3
+    p_bar = p_bottom - 0.76
 
     widths = []
     for d in row:
         group = [driver_p, driver_n] if d is None else [d]
         widths.append(max(g.fingers * (g.l * 1e6 + 0.38) + 0.3 for g in group) + 2.6)
     vss_row = -max(d.finger_um for d in mos if d.kind == "nmos") - 1.4
-    ntap_y = YP + max(d.finger_um for d in mos if d.kind == "pmos") + 1.4
+    ntap_y = p_bottom + max(d.finger_um for d in mos if d.kind == "pmos") + 1.4
 
     terminals = []
-    contacts = []
+    line_points = {net: [] for net in gate_nets}
     dx = -sum(widths) / 2 + 1.0
     for d, width in zip(row, widths):
         if d is None:
-            contact, output, n, p = inverter(sheet, driver_p, driver_n, dx, y=YR)
-            sheet.via(contact, YR, "m1", "m3")
-            sheet.vwire("m3", contact, vss_row - 1.0, YR)
+            p = place_p(sheet, driver_p, dx, p_bottom)
+            n = place_n(sheet, driver_n, dx)
+            input_y = line_y.get(enable, YR)
+            contact = gate_to(sheet, n, input_y)
+            gate_to(sheet, p, input_y)
+            drains_to(sheet, n, 0.76)
+            drains_to(sheet, p, p_bar)
+            right_edge = max(n.drains[-1].right, p.drains[-1].right)
+            sheet.box("m1", n.drains[-1].left, 0.66, right_edge, 0.86)
+            sheet.box("m1", p.drains[-1].left, p_bar - 0.1, right_edge, p_bar + 0.1)
+            sheet.box("m1", right_edge - 0.16, 0.66, right_edge, p_bar + 0.1)
+            line_points[off].append(right_edge - 0.08)
+            if enable in line_y:
+                line_points[enable].append(contact)
+            sheet.via(contact, input_y, "m1", "m3")
+            sheet.vwire("m3", contact, vss_row - 1.0, input_y)
             enable_pin = (contact, vss_row - 1.0)
-            sheet.via((output.left + output.right) / 2, YG, "m1", "m2")
+            terminals.append((enable, contact, input_y))
             sources_to(sheet, n, vss_row)
             sources_to(sheet, p, ntap_y)
         elif d.kind == "nmos":
             n = place_n(sheet, d, dx)
-            contacts.append(gate_to(sheet, n, YG))
+            line_points[d.nets[1]].append(gate_to(sheet, n, line_y[d.nets[1]]))
             drains_to(sheet, n, 0.76)
             middle = (n.drains[0].left + n.drains[-1].right) / 2
             sheet.via(middle, 0.76, "m1", "m3")
             terminals.append((d.nets[0], middle, 0.76))
             sources_to(sheet, n, vss_row)
         else:
-            p = place_p(sheet, d, dx)
-            contacts.append(gate_to(sheet, p, YG))
-            drains_to(sheet, p, 1.84)
+            p = place_p(sheet, d, dx, p_bottom)
+            line_points[d.nets[1]].append(gate_to(sheet, p, line_y[d.nets[1]]))
+            drains_to(sheet, p, p_bar)
             middle = (p.drains[0].left + p.drains[-1].right) / 2
-            sheet.via(middle, 1.84, "m1", "m3")
-            terminals.append((d.nets[0], middle, 1.84))
+            sheet.via(middle, p_bar, "m1", "m3")
+            terminals.append((d.nets[0], middle, p_bar))
             sources_to(sheet, p, ntap_y)
         dx += width
-    for x in contacts:
-        sheet.via(x, YG, "m1", "m2", patch="v")
-    sheet.hwire("m2", min(contacts), max(contacts), YG)
+    for net, xs in line_points.items():
+        for x in xs:
+            sheet.via(x, line_y[net], "m1", "m2", patch="v")
+        sheet.hwire("m2", min(xs), max(xs), line_y[net])
 
     row_left = -sum(widths) / 2 - 1.0
     row_right = sum(widths) / 2 + 1.0
     ptap_row(sheet, row_left, row_right, vss_row)
-    sheet.via(row_right - 1.0, vss_row, "m1", "m3")
-    terminals.append((vss, row_right - 1.0, vss_row))
+    vss_x = free_x(row_right - 1.0, vss, terminals, -0.1)
+    sheet.via(vss_x, vss_row, "m1", "m3")
+    terminals.append((vss, vss_x, vss_row))
     ntap_row(sheet, row_left, row_right, ntap_y)
-    sheet.box("nwell", row_left - 0.5, 1.9, row_right + 0.5, ntap_y + 1.0)
+    sheet.box("nwell", row_left - 0.5, p_bottom - 0.7, row_right + 0.5, ntap_y + 1.0)
 
-    # decoupling above the row
-    caps = [d for d in devices if d.kind == "cmim"]
-    if len(caps) != 2:
-        raise RuntimeError("hdr: expected one decoupling MIM per rail")
+    # decoupling above the row, each ring's rail on its own side
+    caps = sorted((d for d in devices if d.kind == "cmim"), key=lambda c: place(
+        [s for s in switches if s.kind == "pmos" and s.nets[0] == c.nets[0]][0]))
+    if len(caps) != len(rails) or {c.nets[0] for c in caps} != rails or any(c.nets[1] != vss for c in caps):
+        raise RuntimeError("hdr: expected one decoupling MIM from each rail to " + vss)
     plate_bottom = ntap_y + 3.5
-    for net, side in ((rail_n, -1), (rail_p, 1)):
-        cap = [c for c in caps if c.nets[0] == net][0]
-        x0 = 0.5 if side > 0 else -0.5 - cap.w * 1e6
+    x0 = -(sum(c.w * 1e6 for c in caps) + 1.0 * (len(caps) - 1)) / 2
+    for cap in caps:
         box = mim(sheet, cap, x0, plate_bottom + 0.6)
-        # both stacks near the outer edge, clear of the row's own terminals
-        outer = box.right - 4.0 if side > 0 else box.left + 4.0
-        inner = outer - 4.0 * side
+        x0 = box.right + 1.0
+        # stacks near the outer edge of the side caps, clear of the row's own terminals
+        side = -1 if box.center().x < -1.0 else 1
+        start = box.left + 4.0 if side < 0 else box.right - 4.0
+        outer = free_x(start, cap.nets[0], terminals, -side * 0.1)
+        terminals.append((cap.nets[0], outer, plate_bottom - 1.2))
+        inner = free_x(outer - side * 4.0, vss, terminals, -side * 0.1)
+        terminals.append((vss, inner, plate_bottom + 0.3))
         via_y = plate_bottom - 1.2
         sheet.via(outer, via_y, "m3", "tm1")
         sheet.box("tm1", outer - 0.82, via_y, outer + 0.82, box.bottom + 1.5)
-        terminals.append((net, outer, via_y))
         sheet.via(inner, plate_bottom + 0.3, "m3", "m5")
-        terminals.append((vss, inner, plate_bottom + 0.3))
 
+    terminals = [t for t in terminals if t[0] != enable]
     return sheet, {"terminals": terminals, "bottom": vss_row - 1.0, "enable": enable_pin,
                    "vdda": (0.0, ntap_y)}
 
@@ -709,14 +938,21 @@ def main():
     top = Sheet(layout, "core")
     core = elements(subckts, "core")
     vdda, vss, vin, enable, run, clock_n, clock_p = subckts["core"].ports[:7]
+    hdr = [d for d in core if d.model == "hdr"][0]
+    rename = dict(zip(subckts["hdr"].ports, hdr.nets))
 
     # halves, nring mirrored about x = 0
     terminals = []
     tops = []
     vin_points = []
+    sides = {}
     for ring, sign in (("nring", -1), ("pring", 1)):
         instance = [d for d in core if d.model == ring][0]
         buf = [b for b in core if b.model == "buf" and b.nets[0] == instance.nets[2]][0]
+        ring_nets = dict(zip(subckts[ring].ports, instance.nets))
+        buffer_nets = dict(zip(subckts["buf"].ports, buf.nets))
+        if buf.nets[2] != instance.nets[3] or buf.nets[4] != instance.nets[4]:
+            raise RuntimeError("core: %s's buffer must share the ring's rail and ground" % ring)
         sheet, pins = draw_half(layout, subckts, ring, buf.params)
         if sign > 0:
             top.place(sheet, pya.DTrans(AXIS_GAP, 0.0))
@@ -727,10 +963,12 @@ def main():
             return sign * (x + AXIS_GAP)
         terminals.append((instance.nets[4], across(pins["vss"][0]), pins["vss"][1]))
         terminals.append((instance.nets[3], across(pins["vdd"][0]), pins["vdd"][1]))
+        terminals.append((buf.nets[3], across(pins["vddb"][0]), pins["vddb"][1]))
         terminals.append((buf.nets[1], across(pins["clock"][0]), pins["clock"][1]))
         top.via(across(pins["clock"][0]), pins["clock"][1], "m1", "m3")
         tops.append(pins["top"])
         vin_points.append(pins["vin"][1])
+        sides[ring] = {instance.nets[3], buf.nets[1], buf.nets[3]}
 
     # input and RUN meet on the axis
     for y in vin_points:
@@ -744,19 +982,24 @@ def main():
     nets = [vss] + rails + [clock_n, clock_p]
     channel = max(tops) + 1.5
     track = {net: channel + 0.6 + 1.5 * i for i, net in enumerate(nets)}
-    hdr = [d for d in core if d.model == "hdr"][0]
-    sheet, pins = draw_hdr(layout, subckts, "hdr")
-    rename = dict(zip(subckts["hdr"].ports, hdr.nets))
+    back = {net: port for port, net in rename.items()}
+    sheet, pins = draw_hdr(layout, subckts, "hdr", {back[n] for n in sides["nring"]},
+                           {back[n] for n in sides["pring"]})
     hdr_y = channel + 1.5 * len(nets) + 0.5 - pins["bottom"]
     top.place(sheet, pya.DTrans(0.0, hdr_y))
     for net, x, y in pins["terminals"]:
         terminals.append((rename[net], x, y + hdr_y))
-    top.label("m3", enable, pins["enable"][0], pins["enable"][1] + hdr_y)
+    top.label("m3", rename[subckts["hdr"].ports[2]], pins["enable"][0], pins["enable"][1] + hdr_y)
     top.label("m1", vdda, pins["vdda"][0], pins["vdda"][1] + hdr_y)
 
-    for a in terminals:
-        for b in terminals:
-            if a[0] != b[0] and abs(a[1] - b[1]) < 0.9:
+    risers = []
+    for net, x, y in terminals:
+        if net not in track:
+            raise RuntimeError("no track for " + net)
+        risers.append((net, x, min(y, track[net]), max(y, track[net])))
+    for a in risers:
+        for b in risers:
+            if clashes(a, b):
                 raise RuntimeError("terminals of %s and %s too close at x = %.2f" % (a[0], b[0], a[1]))
     for net in nets:
         xs = [x for n, x, _ in terminals if n == net]
