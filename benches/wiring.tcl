@@ -2,10 +2,11 @@
 # with SIGNOFF_NETLIST holding the extracted core
 
 namespace eval wiring {
-    # nodes inside each ring by their schematic names; the ring output comes
-    # from the core schematic
-    variable stages {n1 n2 n3 n4}
-    variable bias {vg}
+    # matching nodes of nring and pring by their schematic names; OUT is the
+    # ring output, whose name comes from the core schematic
+    variable stages {{n1 n1} {n2 n2} {n3 n3} {n4 n4} {OUT OUT}}
+    variable starving {{bn bp}}
+    variable bias {{vg1 vg1} {vg2 vg2} {tb tb}}
 }
 
 proc wiring::value {text} {
@@ -81,35 +82,36 @@ proc wiring::rings {path} {
 
 proc wiring::report {netlist schematic} {
     variable stages
+    variable starving
     variable bias
     set totals [totals $netlist core]
     set rings [rings $schematic]
-    set worst -1.0
+    set worst [dict create stage -1.0 starving -1.0 bias -1.0]
     set worstNode ""
-    set worstStage -1.0
     set missing {}
     set lines {}
-    foreach node [concat $stages OUT $bias] {
-        set values {}
-        foreach ring {nring pring} {
-            lassign [dict get $rings $ring] instance output
-            set net [expr {$node eq "OUT" ? $output : "${instance}_$node"}]
-            if {![dict exists $totals $net]} {
-                lappend missing $net
-                continue
+    foreach group {stage starving bias} pairs [list $stages $starving $bias] {
+        foreach pair $pairs {
+            set values {}
+            foreach ring {nring pring} node $pair {
+                lassign [dict get $rings $ring] instance output
+                set net [expr {$node eq "OUT" ? $output : "${instance}_[string tolower $node]"}]
+                if {![dict exists $totals $net]} {
+                    lappend missing $net
+                    continue
+                }
+                set femto [expr {[dict get $totals $net] * 1e15}]
+                lappend values $femto
+                lappend lines [format "%s_%s_ff = %.4f" $ring $node $femto]
             }
-            set femto [expr {[dict get $totals $net] * 1e15}]
-            lappend values $femto
-            lappend lines [format "%s_%s_ff = %.4f" $ring $node $femto]
-        }
-        if {[llength $values] == 2} {
-            set difference [expr {abs([lindex $values 0] - [lindex $values 1])}]
-            if {$difference > $worst} {
-                set worst $difference
-                set worstNode $node
-            }
-            if {$node ni $bias} {
-                set worstStage [expr {max($worstStage, $difference)}]
+            if {[llength $values] == 2} {
+                set difference [expr {abs([lindex $values 0] - [lindex $values 1])}]
+                if {$difference > [dict get $worst $group]} {
+                    dict set worst $group $difference
+                    if {$group ne "bias"} {
+                        set worstNode [join $pair /]
+                    }
+                }
             }
         }
     }
@@ -117,9 +119,12 @@ proc wiring::report {netlist schematic} {
         error "$netlist: no capacitance on [join $missing {, }]"
     }
     puts [join $lines \n]
-    puts "worst node: $worstNode"
-    puts [format "wiring_mismatch_ff = %.4f" $worst]
-    puts [format "stage_mismatch_ff = %.4f" $worstStage]
+    puts "worst matched node: $worstNode"
+    set matched [expr {max([dict get $worst stage], [dict get $worst starving])}]
+    puts [format "wiring_mismatch_ff = %.4f" $matched]
+    puts [format "stage_mismatch_ff = %.4f" [dict get $worst stage]]
+    puts [format "starving_mismatch_ff = %.4f" [dict get $worst starving]]
+    puts [format "bias_mismatch_ff = %.4f" [dict get $worst bias]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

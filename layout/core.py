@@ -400,8 +400,8 @@ ITEM_GAP = 1.8          # NW.b1 between wells of different nets
 COLUMN = 0.85           # least distance between stubs of different nets
 TRACK = 0.9
 ACTIVE_Y = 1.0
-SEGMENT_PITCH = 0.86    # pSD and SalBlock of neighbouring segments merge
-SEGMENT_HEIGHT = 40.0
+SEGMENT_PITCH = 0.7     # pSD and SalBlock of neighbouring segments merge
+SEGMENT_HEIGHT = 60.0
 
 
 class Item:
@@ -435,10 +435,12 @@ def mos_item(layout, name, devices, body, kind):
             item.terminal(d.nets[2], strip.center().x, middle)
         for strip in mos.drains:
             item.terminal(d.nets[0], strip.center().x, middle)
+        # a narrow neck to the contact, since poly over field loads the gate net
         for gate in mos.gates:
-            sheet.box("poly", gate.left, gate.top - 0.1, gate.right, contact_y + 0.15)
-            sheet.contact(gate.center().x, contact_y)
-            item.terminal(d.nets[1], gate.center().x, contact_y)
+            middle = gate.center().x
+            sheet.box("poly", middle - 0.25, gate.top - 0.1, middle + 0.25, contact_y + 0.15)
+            sheet.contact(middle, contact_y)
+            item.terminal(d.nets[1], middle, contact_y)
         x = mos.box.right + 1.2
     item.width = x - 0.2
     if kind == "pmos":
@@ -455,7 +457,7 @@ def resistor_item(layout, name, element):
     item = Item(layout, name)
     length = element.l * 1e6
     count = 2
-    while length / count > SEGMENT_HEIGHT:
+    while length / count > SEGMENT_HEIGHT or (count - 1) * SEGMENT_PITCH < COLUMN:
         count += 2
     segment = snap(length / count)
     width = element.w * 1e6
@@ -495,7 +497,27 @@ def mim_item(layout, name, element):
 def clashes(a, b):
     # two stubs (net, x, y1, y2) that would touch
     return (a[0] != b[0] and abs(a[1] - b[1]) < COLUMN - 1e-6
-            and min(a[3], b[3]) > max(a[2], b[2]) - 1.0)
+            and min(a[3], b[3]) > max(a[2], b[2]) - 0.5)
+
+
+# wiring load of the starving gate net, from the kit's Magic extraction rules
+# (area and perimeter capacitance to substrate, aF/um2 and aF/um); the two
+# rings differ in the devices on that net, so their wire is evened out by it
+LOAD = {"poly": (87.43, 44.54), "m1": (35.02, 39.59), "m2": (18.18, 34.80), "m3": (11.99, 31.35)}
+
+
+def wire_load(layer, length, width):
+    area, perimeter = LOAD[layer]
+    return length * (area * width + 2 * perimeter)
+
+
+def device_load(d, net):
+    load = 0.0
+    if d.nets[1] == net:
+        # the PCell's end caps over field
+        load += d.fingers * (LOAD["poly"][0] * 0.36 * d.l * 1e6 + LOAD["poly"][1] * (2 * d.l * 1e6 + 0.72))
+    strips = ((d.fingers + 1) // 2 if d.nets[0] == net else 0) + (d.fingers // 2 + 1 if d.nets[2] == net else 0)
+    return load + strips * wire_load("m1", d.finger_um, 0.16)
 
 
 def place_row(items, start, taken):
@@ -514,109 +536,172 @@ def place_row(items, start, taken):
     return placed
 
 
-def pack_tracks(spans, first):
-    # left-edge packing, with the nets in first on their own tracks at the top
-    tracks = []
-    order = [n for n in first if n in spans] + sorted((n for n in spans if n not in first),
-                                                      key=lambda n: spans[n][0])
+def plan_tracks(above, below, columns, fixed):
+    # stubs from above and below the channel as (track key, x); a key from
+    # above that shares a column with a key from below needs the upper track
+    spans = {}
+
+    def reach(key, x):
+        left, right = spans.get(key, (x, x))
+        spans[key] = (min(left, x), max(right, x))
+    for key, x in above + columns + below:
+        reach(key, x)
+    reach(*fixed)
+    # a supply strap from above goes on to the supply's lower track
+    power = {net for net, _ in columns}
+    for net, x in columns:
+        if net + "/below" in spans:
+            reach(net + "/below", x)
+    under = {key: set() for key in spans}
+    for a, xa in above + columns:
+        for b, xb in below:
+            if a != b and abs(xa - xb) < COLUMN:
+                under[a].add(b)
+    # the supplies take the outer tracks, so they never close a cycle
+    for key in spans:
+        for net in power:
+            if key not in power and key in spans and net in spans:
+                under[net].add(key)
+            if not key.endswith("/below") and net + "/below" in spans:
+                under[key].add(net + "/below")
+    over = {key: {a for a in spans if key in under[a]} for key in spans}
     assigned = {}
-    for net in order:
-        left, right = spans[net]
-        for k, end in enumerate(tracks):
-            if net not in first and k >= len(first) and end + 1.2 < left:
-                tracks[k] = right
-                assigned[net] = k
-                break
-        else:
-            tracks.append(right)
-            assigned[net] = len(tracks) - 1
-    return assigned, len(tracks)
+    track = 0
+    while len(assigned) < len(spans):
+        end = None
+        ready = [k for k in spans if k not in assigned and all(assigned.get(a, track) < track for a in over[k])]
+        if not ready:
+            raise ValueError("no track order")
+        for key in sorted(ready, key=lambda k: spans[k][0]):
+            if end is None or end + 1.2 < spans[key][0]:
+                assigned[key] = track
+                end = spans[key][1]
+        track += 1
+    return assigned, track, spans
 
 
-def draw_bias(layout, sheet, prefix, bias, ports, top, vin, gate_net):
-    # ports: (net, x, y) where a Metal3 strap comes down from above
+def draw_bias(layout, sheet, prefix, bias, ports, top, vin, starving, width, extra):
+    # ports: (net, x, y) where a Metal3 strap comes down from above; the
+    # starving gate net (net, x, y) has a line of its own under the ring
+    gate_net, gate_x, gate_y = starving
     groups = {}
     resistors = []
     caps = []
     for d in bias:
         if d.kind in ("nmos", "pmos"):
-            groups.setdefault((d.kind, d.nets[3]), []).append(d)
+            near = gate_net in d.nets[:3]
+            groups.setdefault((not near, d.kind, d.nets[3]), []).append(d)
         elif d.kind in ("rppd", "rhigh", "rsil"):
             resistors.append(d)
         elif d.kind == "cmim":
             caps.append(d)
         else:
             raise RuntimeError("%s: %s cannot be drawn in the bias section" % (prefix, d.name))
+    resistor_row = [resistor_item(layout, "%s_%s" % (prefix, r.name), r) for r in resistors]
+    width = max(width, sum(i.width + ITEM_GAP for i in resistor_row) - ITEM_GAP + 1.5)
 
-    def away(devices):
-        return not any(gate_net in d.nets[:3] for d in devices)
-
-    # the starving gate net first, so that its track stays short
+    # the items on the starving gate net first, in the row next to its line;
+    # the rest above and below the channel, the resistors further below
+    items = []
+    for c in sorted(caps, key=lambda c: gate_net not in c.nets):
+        items.append((gate_net not in c.nets, mim_item(layout, "%s_%s" % (prefix, c.name), c)))
+    for (away, kind, body), devices in sorted(groups.items(), key=lambda g: (g[0][0], g[0][1] != "nmos")):
+        chunk = []
+        for d in devices + [None]:
+            size = sum(m.fingers * (m.l * 1e6 + 0.38) + 1.2 for m in chunk)
+            if d is None or (chunk and size + d.fingers * (d.l * 1e6 + 0.38) > width / 2 - 3.0):
+                items.append((away, mos_item(layout, "%s_%s" % (prefix, chunk[0].name), chunk, body, kind)))
+                chunk = []
+            if d is not None:
+                chunk.append(d)
+    items.sort(key=lambda pair: pair[0])
     row_a = []
-    for (kind, body), devices in sorted(groups.items(), key=lambda g: (away(g[1]), g[0][0] != "nmos")):
-        devices.sort(key=lambda d: away([d]))
-        row_a.append(mos_item(layout, "%s_%s" % (prefix, devices[0].name), devices, body, kind))
-    row_b = [resistor_item(layout, "%s_%s" % (prefix, r.name), r) for r in resistors]
-    caps.sort(key=lambda c: away([c]))
-    for k, cap in enumerate(caps):
-        item = mim_item(layout, "%s_%s" % (prefix, cap.name), cap)
-        if k == 0 and not away([cap]):
-            row_a.insert(0, item)
-        elif sum(i.width for i in row_a) < sum(i.width for i in row_b):
+    row_b = []
+    for away, item in items:
+        if not away or sum(i.width + ITEM_GAP for i in row_a) + item.width <= width:
             row_a.append(item)
         else:
             row_b.append(item)
 
-    taken = [(net, x) for net, x, _ in ports]
-    placed_a = place_row(row_a, 1.5, taken)
-    placed_b = place_row(row_b, 1.5, taken)
+    # the resistors' stubs cross the row below the channel, which keeps clear of them
+    columns = [(net, x) for net, x, _ in ports]
+    placed_a = place_row(row_a, 1.5, list(columns))
+    above = [(net, x + tx) for item, x in placed_a for net, tx, _ in item.terminals if net != gate_net]
+    if any(net == gate_net for item in row_b for net, _, _ in item.terminals):
+        raise RuntimeError("%s: the devices on %s do not fit in one row" % (prefix, gate_net))
+    power = {net for net, _, _ in ports}
+    for attempt in range(40):
+        placed_c = place_row(resistor_row, 1.5 + 0.3 * attempt, list(columns))
+        placed_b = place_row(row_b, 1.5 + 0.3 * attempt,
+                             columns + [(net, x + tx) for item, x in placed_c for net, tx, _ in item.terminals])
+        below = [(net + "/below" if net in power else net, x + tx)
+                 for item, x in placed_b + placed_c for net, tx, _ in item.terminals]
+        try:
+            assigned, count, spans = plan_tracks(above, below, columns, (vin, -AXIS_GAP))
+            break
+        except ValueError:
+            continue
+    else:
+        raise RuntimeError("%s: no order of the channel tracks" % prefix)
+    line_end = max(x + tx for item, x in placed_a for net, tx, _ in item.terminals if net == gate_net) + extra
 
-    # stubs and spans in x, before the heights are known
-    spans = {}
-
-    def reach(net, x):
-        left, right = spans.get(net, (x, x))
-        spans[net] = (min(left, x), max(right, x))
-    for item, x in placed_a + placed_b:
-        for net, tx, _ in item.terminals:
-            reach(net, x + tx)
-    for net, x, _ in ports:
-        reach(net, x)
-    reach(vin, -AXIS_GAP)
-    assigned, count = pack_tracks(spans, [gate_net])
-
-    # heights
-    y_a = top - max(i.height for i in row_a)
-    track_y = {net: y_a - 0.6 - TRACK * k for net, k in assigned.items()}
+    # heights, from the starving line down
+    line_y = top
+    y_a = line_y - 1.0 - max(i.height for i in row_a)
+    track_y = {key: y_a - 0.6 - TRACK * k for key, k in assigned.items()}
+    track_y[gate_net] = line_y
     y_b = y_a - 0.6 - TRACK * (count - 1) - 0.6
-    stubs = []
+    y_c = y_b - max([i.height + 2.0 for i in row_b] or [0.0])
+    stubs = [(gate_net, gate_x, line_y, gate_y, [gate_net])]
     for item, x in placed_a:
         sheet.place(item.sheet, pya.DTrans(x, y_a))
         for net, tx, ty in item.terminals:
-            stubs.append((net, x + tx, track_y[net], y_a + ty))
-    for item, x in placed_b:
-        sheet.place(item.sheet, pya.DTrans(pya.DTrans.M0, x, y_b))
-        for net, tx, ty in item.terminals:
-            stubs.append((net, x + tx, y_b - ty, track_y[net]))
+            if net == gate_net:
+                stubs.append((net, x + tx, y_a + ty, line_y, [net]))
+            else:
+                stubs.append((net, x + tx, track_y[net], y_a + ty, [net]))
+    for placed, y in ((placed_b, y_b), (placed_c, y_c)):
+        for item, x in placed:
+            sheet.place(item.sheet, pya.DTrans(pya.DTrans.M0, x, y))
+            for net, tx, ty in item.terminals:
+                key = net + "/below" if net in power else net
+                stubs.append((net, x + tx, y - ty, track_y[key], [key]))
     for net, x, y in ports:
-        stubs.append((net, x, track_y[net], y))
+        keys = [k for k in (net, net + "/below") if k in track_y]
+        stubs.append((net, x, min(track_y[k] for k in keys), y, keys))
     for a in stubs:
         for b in stubs:
             if clashes(a, b):
                 raise RuntimeError("%s: stubs of %s and %s clash at x = %.2f" % (prefix, a[0], b[0], a[1]))
 
-    for net, (left, right) in spans.items():
-        sheet.hwire("m2", left - 0.15, right + 0.15, track_y[net], width=0.3)
-    for net, x, y1, y2 in stubs:
+    # tracks, stubs, and one via where stubs of a net stand closer than a column
+    sheet.hwire("m2", gate_x - 0.15, line_end + 0.15, line_y, width=0.3)
+    for key, (left, right) in spans.items():
+        sheet.hwire("m2", left - 0.15, right + 0.15, track_y[key], width=0.3)
+    vias = []
+    for net, x, y1, y2, keys in stubs:
         sheet.vwire("m3", x, y1 - 0.1, y2 + 0.1)
-        sheet.via(x, track_y[net], "m2", "m3", patch="v")
-    bottom = y_b - max([i.height for i in row_b] or [0.0])
-    right = max(x + i.width for i, x in placed_a + placed_b)
-    return {"vin": (-AXIS_GAP, track_y[vin]), "bottom": bottom, "right": right, "stubs": stubs}
+        for key in keys:
+            if not any(abs(x - vx) < 0.45 and abs(track_y[key] - vy) < 1e-6 for vx, vy in vias):
+                sheet.via(x, track_y[key], "m2", "m3")
+                vias.append((x, track_y[key]))
+    for a in stubs:
+        for b in stubs:
+            if a[0] == b[0] and 1e-6 < b[1] - a[1] < COLUMN:
+                low, high = max(a[2], b[2]) - 0.1, min(a[3], b[3]) + 0.1
+                if high > low:
+                    sheet.box("m3", a[1], low, b[1], high)
+
+    # drawn length of the starving net's wiring, for matching the two rings
+    starving_load = (wire_load("m2", line_end - gate_x + 0.3, 0.3)
+                     + sum(wire_load("m3", b[3] - b[2], 0.2) for b in stubs if b[0] == gate_net)
+                     + sum(device_load(d, gate_net) for d in bias if d.kind in ("nmos", "pmos")))
+    bottom = y_c - max([i.height for i in resistor_row] or [0.0])
+    return {"vin": (-AXIS_GAP, track_y[vin]), "bottom": bottom, "starving": starving_load}
 
 
 # one ring with its bias section and buffer, stage 1 next to the axis at x = 0
-def draw_half(layout, subckts, ring_name, buffer_overrides):
+def draw_half(layout, subckts, ring_name, buffer_overrides, extra=0.0):
     sheet = Sheet(layout, ring_name)
     stages, bias, ports, feet = ring_stages(subckts, ring_name)
     vin, run, out, vddr, vss = ports
@@ -739,6 +824,8 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
     # gate net along the starving devices
     gate_y = starve_pins[0][1]
     sheet.hwire("m2", 0.3, starve_pins[-1][0] + 0.15, gate_y)
+    gate_load = (wire_load("m2", starve_pins[-1][0] + 0.15 - 0.3, 0.2)
+                 + sum(device_load(s.starve, s.starve.nets[1]) for s in stages))
     sheet.via(0.3, gate_y, "m2", "m3")
 
     # buffer, the stages on the ring's rail in the ring's well and the rest
@@ -786,14 +873,14 @@ def draw_half(layout, subckts, ring_name, buffer_overrides):
     sheet.via(strap_vss, vss_row, "m1", "m3")
     sheet.via(strap_vdd, ntap_y, "m1", "m3")
 
-    straps = [(stages[0].starve.nets[1], 0.3, gate_y), (vss, strap_vss, plate_top), (vddr, strap_vdd, ntap_y)]
+    straps = [(vss, strap_vss, plate_top), (vddr, strap_vdd, ntap_y)]
     pins = draw_bias(layout, sheet, ring_name, bias, straps, min(vss_row, buffer_vss_row) - 1.5,
-                     vin, stages[0].starve.nets[1])
+                     vin, (stages[0].starve.nets[1], 0.3, gate_y), buffer_end, extra)
 
     return sheet, {
         "top": ntap_y + 1.0, "vin": pins["vin"], "clock": ((previous.left + previous.right) / 2, YG),
         "vss": (strap_vss, plate_top), "vdd": (strap_vdd, ntap_y), "vddb": (vddb_x, ntap_y),
-        "bottom": pins["bottom"], "stubs": pins["stubs"],
+        "bottom": pins["bottom"], "starving": pins["starving"] + gate_load,
     }
 
 
@@ -941,19 +1028,32 @@ def main():
     hdr = [d for d in core if d.model == "hdr"][0]
     rename = dict(zip(subckts["hdr"].ports, hdr.nets))
 
+    halves = {}
+    for ring in ("nring", "pring"):
+        instance = [d for d in core if d.model == ring][0]
+        buf = [b for b in core if b.model == "buf" and b.nets[0] == instance.nets[2]][0]
+        if buf.nets[2] != instance.nets[3] or buf.nets[4] != instance.nets[4]:
+            raise RuntimeError("core: %s's buffer must share the ring's rail and ground" % ring)
+        halves[ring] = (instance, buf)
+
+    # the starving gate net of the lighter ring gets a longer line, so a first
+    # drawing of both estimates their loads
+    loads = {}
+    for ring, (instance, buf) in halves.items():
+        scratch = pya.Layout()
+        scratch.dbu = layout.dbu
+        loads[ring] = draw_half(scratch, subckts, ring, buf.params)[1]["starving"]
+
     # halves, nring mirrored about x = 0
     terminals = []
     tops = []
     vin_points = []
     sides = {}
     for ring, sign in (("nring", -1), ("pring", 1)):
-        instance = [d for d in core if d.model == ring][0]
-        buf = [b for b in core if b.model == "buf" and b.nets[0] == instance.nets[2]][0]
-        ring_nets = dict(zip(subckts[ring].ports, instance.nets))
-        buffer_nets = dict(zip(subckts["buf"].ports, buf.nets))
-        if buf.nets[2] != instance.nets[3] or buf.nets[4] != instance.nets[4]:
-            raise RuntimeError("core: %s's buffer must share the ring's rail and ground" % ring)
-        sheet, pins = draw_half(layout, subckts, ring, buf.params)
+        instance, buf = halves[ring]
+        extra = (max(loads.values()) - loads[ring]) / wire_load("m2", 1.0, 0.3)
+        sheet, pins = draw_half(layout, subckts, ring, buf.params, extra)
+        print("%s: starving net %.2f fF estimated, line %.1f um longer" % (ring, loads[ring] * 1e-3, extra))
         if sign > 0:
             top.place(sheet, pya.DTrans(AXIS_GAP, 0.0))
         else:
