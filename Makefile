@@ -19,13 +19,18 @@ BLOCKS := core nring pring buf hdr
 
 layout: build/layout/core.gds
 
+# The kit's PCell library writes and deletes files of fixed names in the
+# temporary folder as it loads, so two KLayout runs at once (the fault builds
+# of sign-off) break each other. Each build gets a folder of its own.
+KLAYOUT := TMPDIR=build/layout/tmp KLAYOUT_PATH=$(KLAYOUT_TECH) klayout
+
 # the picture in doc/, redrawn by hand after a layout change
 layout-image: build/layout/core.gds
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=$< -rd png=doc/core_layout.png -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -r layout/render.py
+	$(KLAYOUT) -zz -rd gds=$< -rd png=doc/core_layout.png -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -r layout/render.py
 
 build/layout/core.gds: layout/core.py $(BLOCKS:%=ip/%.sp)
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd ip=ip -rd gds=$@ -r layout/core.py
+	mkdir -p build/layout/tmp
+	$(KLAYOUT) -zz -rd ip=ip -rd gds=$@ -r layout/core.py
 
 # measurement code and the Icarus testbench of ctrl
 test:
