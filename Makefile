@@ -12,25 +12,25 @@ build/rtl/ctrl.vvp: rtl/ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s ctrl -o $@ $<
 
-# drawn core from the kit's PCells, and schematic copies for LVS without the
-# estimated wire loads, which the extraction replaces
+# drawn core from the kit's PCells
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BLOCKS := core nring pring buf hdr
 
-layout: build/layout/core.gds $(BLOCKS:%=build/layout/%.sp)
+layout: build/layout/core.gds
+
+# The kit's PCell library writes and deletes files of fixed names in the
+# temporary folder as it loads, so two KLayout runs at once (the fault builds
+# of sign-off) break each other. Each build gets a folder of its own.
+KLAYOUT := TMPDIR=build/layout/tmp KLAYOUT_PATH=$(KLAYOUT_TECH) klayout
 
 # the picture in doc/, redrawn by hand after a layout change
 layout-image: build/layout/core.gds
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=$< -rd png=doc/core_layout.png -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -r layout/render.py
+	$(KLAYOUT) -zz -rd gds=$< -rd png=doc/core_layout.png -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -r layout/render.py
 
 build/layout/core.gds: layout/core.py $(BLOCKS:%=ip/%.sp)
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd ip=ip -rd gds=$@ -r layout/core.py
-
-build/layout/%.sp: ip/%.sp
-	mkdir -p build/layout
-	sed -E '/^[cC]/d' $< > $@
+	mkdir -p build/layout/tmp
+	$(KLAYOUT) -zz -rd ip=ip -rd gds=$@ -r layout/core.py
 
 # measurement code and the Icarus testbench of ctrl
 test:
