@@ -8,9 +8,12 @@ namespace eval ring {
     variable minEdges 5
     variable codeWindow 2e-6
 
-    # The frequencies need 0.1 LSB (0.05 MHz in 2 us), about 0.03 % of a
-    # ring, which trap at reltol=1e-4 and trtol=1 holds.
-    variable options "method=trap reltol=1e-4 trtol=1"
+    # The figures need the difference of the rings to 0.1 LSB (0.05 MHz in
+    # 2 us). At 0.60 V, tt, on the extracted core, trap at reltol=1e-4 with
+    # the default trtol against trtol=1 moved each ring by 0.1 % but their
+    # difference by 0.01 MHz, in 55 s against 101 s; reltol=3e-4 moved the
+    # difference by 0.24 MHz.
+    variable options "method=trap reltol=1e-4"
 
     # 24 flip-flop clock pins of a ring domain and their estimated wire
     variable clockLoad 101f
@@ -160,8 +163,17 @@ proc ring::write_deck {path vin stop wave} {
 }
 
 # ngspice exits 0 after many failures in batch mode, so the log is read too
+# A singular matrix in the first Newton steps of the operating point (some
+# mismatch draws meet it on an internal noise node of a kit buffer's PSP
+# device) is passed only where gmin stepping then completed the point.
 proc ring::check_log {log} {
-    foreach line [split [read_text $log] \n] {
+    set text [read_text $log]
+    set opRecovered [regexp {Note: Dynamic gmin stepping completed} $text]
+    foreach line [split $text \n] {
+        if {$opRecovered && [regexp {^Warning: singular matrix:\s+check node \S+$} $line]
+                && [string first "Warning: singular matrix" $text] < [string first "gmin stepping completed" $text]} {
+            continue
+        }
         if {[regexp -nocase {error|fail|too small|abort|singular|no convergence|no such file|cannot|can't} $line]} {
             error "$log: [string trim $line]"
         }

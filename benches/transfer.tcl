@@ -29,16 +29,4 @@ foreach ring {n p} key {cubicN cubicP} {
         ${ring}_c3_mhz_per_v3 [expr {$c3 / 1e6}]
 }
 
-# crossing runs
-lappend figures crossing_vin [meas::difference_input $points 0]
-set departures {}
-foreach run [ring::difference_runs $points {-2e6 -1e6 1e6 2e6} crossing] {
-    lassign $run target vin measured
-    set name [string map {- m + p . p} [format %+.0f [expr {$target / 1e6}]]]
-    lappend departures [expr {($measured - $target) / 1e6}]
-    lappend figures difference_${name}_mhz [expr {$measured / 1e6}]
-}
-lassign [meas::worst $departures] index departure
-lappend figures crossing_mhz [expr {abs($departure)}]
-
 puts -nonewline [meas::format_figures $figures]

@@ -73,6 +73,268 @@ have far more headroom than the heads (2.1 um by 6 um), and the pring divider
 shifts its gate net further (0.29 of the way to VSS) than the nring divider
 (0.2 of the way to VDDR).
 
+Ring V-I and its attempts
+-------------------------
+
+Design
+~~~~~~
+
+Each ring derives its starving current from its own PMOS differential pair.
+The input VIN is divided by two toward VSS onto one gate (vg1), and the other
+gate (vg2) is a reference near 0.30 V. Two PMOS tails feed the sources, and an
+rhigh resistor between the sources degenerates the pair. The tails mirror a
+PMOS diode whose current is set by an rppd resistor to VSS.
+
+The two rings use the same pair and take opposite outputs:
+
+* nring takes the reference-side current and subtracts half of the input-side
+  current (an NMOS mirror), so the current into the feet diode is
+  I_ref - 0.5 I_in.
+* pring takes the input-side current and subtracts half of the reference-side
+  current, then passes I_in - 0.5 I_ref through a cascoded NMOS mirror into the
+  heads diode.
+
+Because the tails fix I_ref + I_in, the two ring currents are mirror images
+about the balance point of the pair, so the even order of the V-I cancels in
+fN - fP by construction. What is left of the even part is the difference of the
+two rings' own frequency-against-current curvature. The subtraction raises the
+modulation depth without a larger gate swing, which the slow-corner headroom
+does not allow.
+
+vg2 is taken from VDDR and from an NMOS diode through three rppd resistors.
+The diode voltage rises at the slow corner while VDDR falls, so the balance
+point of the pair stays near 0.6 V at tt, slow and fast.
+
+The starving devices are small (feet 0.77 um by 2.8 um, heads 1.53 um by 1.7 um).
+A starving device in triode holds about half its gate charge on its drain, which
+is dumped into the ring node when the switch turns on. With feet and heads of
+10 um2 and more this charge sharing dominated the delay and bent the frequency
+against the current differently at each corner.
+
+Results
+~~~~~~~
+
+The figures below come from a design-level sweep of both rings with their
+buffers (first stages skewed as in the core, later stages on a rail of their
+own) and a 101 fF clock load each, on ideal rails at vdd - 5 mV, at the nine
+inputs 0.40 to 0.80 V through 5 kOhm and 1 pF, 400 ns per point, frequencies
+from the edges in 150 to 400 ns. The nine-point linearity and the even and odd
+parts follow the transfer definitions of the architecture. The current is the
+sum of the three rails (rings, bias, buffers) at VIN = 0.40 V and 0.80 V.
+
+.. list-table:: Final rings, design-level sweep
+   :header-rows: 1
+
+   * - corner
+     - span (codes)
+     - linearity (% FS)
+     - even / odd (% FS)
+     - cubic residual N / P (% FS)
+     - fN, fP at 0.40 V (MHz)
+     - fN, fP at 0.80 V (MHz)
+     - current (uA)
+   * - tt
+     - 558
+     - 0.19
+     - 0.02 / 0.17
+     - 0.02 / 0.04
+     - 58, 189
+     - 203, 56
+     - 94, 89
+   * - slow
+     - 359
+     - 0.46
+     - 0.40 / 0.05
+     - 0.02 / 0.03
+     - 29, 125
+     - 118, 35
+     - 54, 50
+   * - fast
+     - 774
+     - 0.61
+     - 0.04 / 0.62
+     - 0.07 / 0.07
+     - 92, 253
+     - 309, 83
+     - 150, 150
+   * - fast, -40 C
+     - 673
+     - 0.37
+     - 0.18 / 0.22
+     - 0.05 / 0.04
+     - 64, 231
+     - 245, 75
+     - 125, 122
+
+The fastest ring runs at 309 MHz at the fast corner (85 C) and 245 MHz at
+ff, -40 C, 1.26 V. The slowest runs at 29 MHz at the slow corner.
+
+Headroom was read with the headroom bench (``signoff sim signoff/ludix.toml
+headroom --corner slow``) on the rail 40 mV low. Each device's own overdrive is
+its Vgs after the degeneration drop minus its threshold at 100 nA times W/L
+(50 mV across, bulk on source, which is how the pair devices are wired).
+
+.. list-table:: Own overdrive at ss, -40 C, VDDR = 1.10 V, over 0.40 to 0.80 V
+   :header-rows: 1
+
+   * - device
+     - minimum (mV)
+   * - feet
+     - 143
+   * - nring pair
+     - 140
+   * - heads
+     - 113
+   * - pring pair
+     - 140
+   * - tails, drain to source
+     - 123
+
+The current-setting resistors were simulated alone at each corner header.
+
+.. list-table:: Resistance (kOhm)
+   :header-rows: 1
+
+   * - resistor
+     - tt, 27 C
+     - tt, -40 C
+     - tt, 85 C
+     - slow, -40 C
+     - slow, 85 C
+     - fast, 85 C
+     - fast, -40 C
+   * - tail reference, rppd 0.5 um by 1346 um
+     - 684
+     - 677
+     - 691
+     - 745
+     - 760
+     - 622
+     - 609
+   * - degeneration, rhigh 0.5 um by 73.5 um
+     - 238
+     - 277
+     - 208
+     - 347
+     - 260
+     - 156
+     - 208
+
+rppd sets the tail current because it spreads by about 1.2 times and has a small
+TC. rhigh degenerates the pair because its larger value at the slow corner
+lowers the gain where the tail current is lowest, which keeps the smallest ring
+current, and with it the headroom, at the slow corner. Its lower value at the
+fast corner raises the span there, which the frequency ceiling allows.
+
+Offset was estimated with the kit's mismatch libraries (mos_tt_mismatch,
+res_typ_mismatch, cap_typ_mismatch) at tt, seeds 1 to 10, with the same sweep at
+0.40, 0.60 and 0.80 V, as the mid-scale code over the span. The sigma was
+2.12 % FS (mean 2.94 % FS). A DC estimate of the pair and mirrors alone over
+30 seeds gave 1.02 % FS, so about 1.9 % FS comes from the feet, heads, diodes
+and trip points.
+
+Settling was run at tt from the rails rising at 0 (10 ns ramp) with RUN at
+250 ns. The frequency, averaged over four periods, was within 0.3 % of its
+final value at these times after RUN:
+
+.. list-table:: Settling after RUN, tt
+   :header-rows: 1
+
+   * - VIN (V)
+     - fN within 1 % / 0.3 % (ns)
+     - fP within 1 % / 0.3 % (ns)
+   * - 0.40
+     - 120 / 385
+     - 324 / 366
+   * - 0.60
+     - 76 / 316
+     - 431 / 531
+   * - 0.80
+     - 82 / 235
+     - 640 / 994
+
+At 0.60 V the edges counted from 250 ns after RUN to 1.25 us fell short of the
+settled rate by 0.4 counts in each ring.
+
+Attempts
+~~~~~~~~
+
+Every attempt below was run in the same design-level sweep at tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - linearity tt / slow / fast (% FS)
+     - span tt / slow / fast
+     - fmax at fast (MHz)
+     - current at tt (uA)
+     - outcome
+   * - degenerated device with a degenerated reference device subtracted (earlier candidate, nring diode 0.5 um wide)
+     - 0.56 / 2.26 / 2.43
+     - 523 / 299 / 814
+     - 400
+     - 122 to 138
+     - dropped: even part 1.7 % FS at slow and fast, current and ceiling over budget
+   * - PMOS pair, two tails, half subtraction, first-cut stages
+     - 0.23 / 0.10 / 0.46
+     - 281 / 200 / 386
+     - 160
+     - 86 to 87
+     - kept the V-I; span half the budget at the budgeted current
+   * - same with stage capacitors 1.6 um square
+     - 0.50 / 0.14 / 0.66
+     - 709 / 422 / 946
+     - 425
+     - 120 to 127
+     - dropped: ceiling and current
+   * - small feet and heads, mirrors rescaled
+     - 0.75 / 1.75 / 0.27
+     - 370 / 264 / 466
+     - 219
+     - 63 to 69
+     - kept the small starving devices; even part at slow from the pring mirror, whose ratio followed its drain (bp)
+   * - tail current from \|Vtp\| - Vtn across rppd
+     - 
+     - 
+     - 
+     - 
+     - dropped: about 1.7 % FS of offset from the reference alone (DC estimate, 20 seeds), since only 0.12 V lies across the resistor
+   * - cascoded pring mirror, rppd tail reference, large mirrors for matching
+     - 0.20 / 0.72 / 0.72
+     - 521 / 397 / 656
+     - 368
+     - 94 to 106
+     - dropped: the mirrors' gate charge kept the frequencies 20 to 50 % low 200 ns after RUN, and the ceiling
+   * - small mirrors for settling, rhigh degeneration
+     - 0.28 / 0.69 / 0.54
+     - 482 / 328 / 644
+     - 273
+     - 84 to 87
+     - dropped: offset sigma 2.67 % FS (10 seeds) against the 3 % row
+   * - final: feet and heads twice the area, mirrors enlarged
+     - 0.19 / 0.46 / 0.61
+     - 558 / 359 / 774
+     - 309
+     - 89 to 94
+     - kept
+
+Open items of the V-I
+~~~~~~~~~~~~~~~~~~~~~
+
+* Offset sigma is 2.12 % FS over 10 seeds at tt against a budget of 1 % FS and a
+  row of 3 %. The pair's mirrors trade matching against settling, and the small
+  starving devices trade matching against the linearity of frequency against
+  current.
+* Settling to 0.3 % takes 235 to 994 ns after RUN at tt, against about 200 ns.
+  The slowest case is pring at 0.80 V, where the heads diode is pulled down
+  from VDDR by the smallest current.
+* The span is 558 codes at tt against about 600, and the current is 89 to
+  94 uA against 90 uA. The buffers take about 0.22 uA per MHz of their ring, so
+  more span costs current at that rate.
+* The reference dividers are long rppd resistors (about 4.4 mm of 0.5 um rppd
+  per ring) and the tail reference another 1.35 mm.
+
 Failures met
 ------------
 
@@ -253,3 +515,147 @@ below (24 core-minutes for the three corners):
    * - fast
      - 641
      - 638
+
+**Icarus shim time reversal.** The first fast-corner system run on the new
+rings stopped at 11.5 us with "time reversal (1.1500065e-05 ->
+1.150006388e-05) in Icarus Shim VPI", which voids the run. ngspice's Icarus
+shim steps the logic in ticks of the simulation's time precision (1 ps with
+ctrl's former time scale) and reports an error when the analog solver takes
+back a step longer than one tick; here it took back 1.1 ps. ctrl now has a
+time scale of 1 ns / 1 ns, so no step of the 1 ns record can be taken back by
+more than a tick. ctrl has no delays, each event reaches it at most 1 ns late,
+and two edges of one ring clock are never closer than 1.4 ns. The Icarus
+testbench of ctrl (make test) passed all 158 checks after the change.
+
+**Transfer bench too slow on the extraction.** On the extracted core a ring
+point cost 101 CPU seconds at tt against 56 s on the schematic, and the
+transfer bench with its crossing runs passed the 30-minute limit of a command
+bench at tt while other runs shared the machine. Runs of the 0.60 V point at tt
+on the extraction (trap, 450 ns, by hand outside signoff):
+
+.. list-table:: Tolerance of a ring point, extracted core, tt, 0.60 V
+   :header-rows: 1
+
+   * - reltol, trtol
+     - CPU (s)
+     - fN, fP (MHz)
+   * - 1e-4, 1
+     - 101
+     - 117.009, 129.922
+   * - 1e-4, 7 (default)
+     - 56
+     - 116.872, 129.795
+   * - 3e-4, 7
+     - 40
+     - 116.506, 129.658
+   * - 1e-3, 1
+     - 48
+     - 116.862, 130.366
+   * - 1e-3, 7
+     - 21
+     - 116.225, 128.734
+
+The default trtol moves each ring by 0.1 % but their difference by 0.01 MHz
+(0.02 LSB), so the ring benches now run trap at reltol 1e-4 with the default
+trtol. The crossing runs moved to a bench of their own (crossing), with their
+own four reference points, so that the transfer bench runs its nine points
+alone.
+
+**Rings lock at the crossing at the fast corner.** The first crossing runs on
+the schematic (transfer bench, supply and ground network, clock-tree current
+from VDDD) gave departures of at most 0.22 MHz at tt and 0.27 MHz at slow, but
+1.78 MHz at fast: at the input for -1 MHz both rings ran at 174.66 MHz from
+about 700 ns on. A long run at tt, 0.60 V also locked (118.03 MHz). The path
+was looked for in decks of the fast-corner -1 MHz point run by hand (schematic,
+1.2 to 1.5 us, by hand outside signoff), each with one change. The pull is read
+as K, half the peak-to-peak swing of the instantaneous fN - fP (over four
+periods) while the rings beat; a locked pair is marked so.
+
+.. list-table:: Pull between the rings, fast corner, schematic
+   :header-rows: 1
+
+   * - change
+     - mean fN - fP (MHz)
+     - K (MHz)
+   * - none, at the -1 MHz input
+     - 0.00
+     - locked
+   * - none, 3 mV lower
+     - -2.61
+     - 1.15
+   * - each buffer's later stages on a rail of its own
+     - 0.00
+     - locked
+   * - VSS of the core on ideal ground
+     - 0.32
+     - 0.90
+   * - ground bond wire shorted
+     - 0.99
+     - 1.77
+   * - ring headers from an ideal VDDA
+     - 0.02
+     - locked
+   * - 12 pF more on each ring rail
+     - 0.07
+     - about 0.1, nearly locked
+   * - vg1 capacitor 20 um square in place of 5 um
+     - 0.00
+     - locked
+   * - header gates on an ideal net
+     - -2.64
+     - 1.16
+   * - no clock-tree current from VDDD
+     - 0.02
+     - nearly locked
+   * - 300 Ohm between each ring header and its rail
+     - -3.69
+     - 0.72
+   * - 300 Ohm and 12 pF
+     - -1.82
+     - 0.52
+   * - 1 kOhm
+     - 8.31
+     - 0.31
+   * - ring headers 2 um wide in place of 16 um
+     - 3.65
+     - 0.41
+
+Only resistance between the ring header and the ring's rail reduces the pull,
+by letting the rail decoupling carry the ring's own edges instead of VDDA and
+VSS. Below K of about 0.87 MHz the departure at 1 MHz from the crossing is under
+0.5 MHz. The narrow header that gets there drops 21 mV on VDDRN and 30 mV on
+VDDRP at fast against 3 mV now, and that drop follows the ring current; the
+pring heads move by about 0.5 MHz per mV of VDDRP (header note above), so the
+transfer would bend by several times the linearity that the SNDR row allows.
+The circuit therefore stays as it is, and the crossing row is listed as open
+at the fast corner with the extracted figure of the sign-off run.
+
+**Ring points not settled at 250 ns.** At the fast corner, -1 MHz input, the
+rings run 8 and 12 % fast in the first 100 ns after RUN and come within
+0.05 % after about 600 ns (hand run above). The feet gate bn rises by 40 mV
+and the heads gate bp falls by 68 mV when RUN rises, as the starving devices
+leave triode and give up gate charge, and both recover with about 70 ns
+through their diodes, whose current is a tenth of a starving device's. The
+nine transfer points (250 to 450 ns) therefore read each ring about 0.3 %
+fast at fast, and their difference about 0.15 MHz high. The mismatch
+bench's earlier window (150 to 280 ns) reads a larger part of the same error,
+which is nearly equal in every sample. A later window would cost about 80 %
+more time per point, so the windows stay, and the settling is listed as open.
+
+**A singular matrix on a kit cell's noise node.** Three of the 30 samples of
+the first mismatch run on the new rings failed in the bench's own log check
+on "Warning: singular matrix: check node n.xen.xn0.nsg13_lv_nmos#NOI", an
+internal node of the PSP model in the kit buffer that drives PWR_EN. ngspice
+prints it in the first Newton steps of the operating point and then completes
+the point by gmin stepping. The check now passes that warning only in a log
+where gmin stepping then completed the operating point.
+
+**Operating point of power-down now defined.** On the new rings, the
+power-down deck at ss, -40 C converges by gmin stepping on the extracted core
+without the 1e14 Ohm shunt that the first drawn core needed there, and so does
+the system deck's operating point (both by hand, with the shunt removed), so
+no node of the circuit floats in power-down. The shunt stays in both
+configurations, because without it the operating point of a ring deck at the
+fast corner met a singular matrix on a resistor body's node of the
+extraction (crossing bench, reference at 0.52 V), which carries only
+capacitance.

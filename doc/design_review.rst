@@ -104,8 +104,9 @@ failing case. Each serious finding has a test or run in the project.
        from the crossing and the model integrates two free phases, so no row
        sees it.
      - serious
-     - Crossing runs in the transfer bench at every corner: the inputs that
-       put fN - fP at -2, -1, 1 and 2 MHz on the interpolated transfer, each
+     - Crossing runs in a bench of their own at every corner: the inputs that
+       put fN - fP at -2, -1, 1 and 2 MHz on the transfer interpolated
+       through four reference points at least 20 mV from the crossing, each
        timed over two beat periods, with the supply and ground network on
        VDDA, VDDD and VSS.
      - Row crossing of the project's own configuration (worst departure of
@@ -135,7 +136,11 @@ failing case. Each serious finding has a test or run in the project.
        (c3N = -1179, c3P = 930 MHz/V^3 at tt), so the odd order adds, and
        the curvatures match at no corner.
      - serious
-     - @R13FIX@
+     - Each ring's V-I is a PMOS differential pair with two tails, degenerated
+       by rhigh between its sources, and the rings take its opposite outputs
+       (nring I_ref - I_in / 2, pring I_in - I_ref / 2), so the even order
+       cancels in fN - fP by construction; small starving devices keep each
+       ring's own curvature low (design notes, Ring V-I and its attempts).
      - Bench transfer prints even_pct and odd_pct at every corner beside
        linearity_pct and each ring's cubic.
    * - R14
@@ -147,14 +152,19 @@ failing case. Each serious finding has a test or run in the project.
      - Ring points run one at a time with a 101 fF clock load in place of
        kit flip-flops and from an earlier window; the ring_fmax row has its
        own four-point bench.
-     - @R14RUN@
+     - The CI benchmark in the design notes: core-minutes of every bench and
+       of the whole run from the sign-off's logs.
    * - R15
      - A buffer's skewed first stage trips inside the partial swing of a
        starved tap, and a corner crossing or a mismatch draw can move the
        swing past the trip point unseen.
      - moderate
-     - @R15FIX@
-     - @R15RUN@
+     - Each buffer's first stage is skewed by its instance sizes, so that its
+       trip point lies inside its tap's swing with margin on both sides.
+     - Bench system at every corner prints each tap's swing at 0.40, 0.60 and
+       0.80 V, each first stage's trip point (from replicas with the
+       instance sizes) and the smaller margin of each in mV (margin_n_mv,
+       margin_p_mv).
    * - R16
      - The gate dividers load VIN (about 1.8 uA at the range ends in the
        first cut, also in power-down), and the code moves with VDDA.
@@ -197,9 +207,15 @@ failing case. Each serious finding has a test or run in the project.
        crossing runs need two beat periods each, and ring_fmax ran the whole
        transfer at two more temperatures.
      - serious
-     - The transfer bench runs the crossing points (and later the model)
-       from its own runs; ring_fmax comes from the four-point fmax bench.
-     - @R20RUN@
+     - The transfer bench runs the nine points alone (and later the model
+       from them); the crossing bench finds the crossing from its own
+       reference points; ring_fmax comes from the four-point fmax bench.
+     - Benches transfer (nine points), crossing (four reference points at
+       none of the nine inputs, then the four crossing runs) and fmax (four
+       points at -40 C and 85 C). Only fmax at 85 C on the fast corner sits
+       at four of the fast corner's transfer inputs, over a shorter window
+       and without the clock-tree current. Their times are in the CI
+       benchmark of the design notes.
    * - R21
      - Once the core is drawn, a slip patched into the schematic alone
        changes no simulated figure, because every transistor row simulates
@@ -207,4 +223,7 @@ failing case. Each serious finding has a test or run in the project.
      - serious
      - layout/core.py reads every device and size from the schematic files,
        and each planted circuit fault rebuilds the layout.
-     - @R21RUN@
+     - The planted fault tests/faults/header_gate_on_enable.patch changes
+       ip/hdr.sp alone; its build (make layout) redraws the core from the
+       patched schematic, and the analog configuration's faults check runs
+       row powerdown_core on that extraction.

@@ -1,4 +1,10 @@
-`timescale 1ps / 1ps
+// ngspice's Icarus shim under d_cosim steps the logic in ticks of the
+// simulation's time precision, and reports an error whenever the analog
+// solver takes back a step longer than one tick. A 1 ns precision outlasts
+// any step that the benches' 1 ns record allows. ctrl has no delays; each
+// event reaches it at most 1 ns late, and two ring edges are never closer
+// than 1.4 ns (half a period at 360 MHz), so none is lost.
+`timescale 1ns / 1ns
 `default_nettype none
 
 // binary count with a registered Gray word, reset released on the ring clock
