@@ -37,26 +37,28 @@ test:
 	tclsh tests/all.tcl
 
 # one conversion run at one corner, codes printed
-convert: rtl
+convert: rtl layout
 	signoff sim $(CONFIG) system --corner $(CORNER)
 
 # any bench at one corner, e.g. make sim BENCH=transfer CORNER=slow
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # runs outside CI, whose results are recorded in doc/design_notes.rst
 SWEEPS := benches/sweeps.toml
 
 # one ring at twice the other, -2 to 2 MHz around each point, every corner
-harmonic: rtl
+harmonic: rtl layout
 	signoff sim $(SWEEPS) harmonic --corner tt,slow,fast --out build/sweeps/harmonic
 
 # each block's shortest benches at the crossings of the specification's ranges
-crossings: rtl
-	signoff sim $(SWEEPS) transfer fmax powerdown system --out build/sweeps/crossings \
+# (the system bench, at 25 to 35 core-minutes a corner on the extraction,
+# is left out)
+crossings: rtl layout
+	signoff sim $(SWEEPS) transfer fmax powerdown headroom --out build/sweeps/crossings \
 	    --corner slow_hv,fast_lv,tt_vdda_low,tt_vdda_high,ff_rc_wcs,ss_rc_bcs
 
 clean:

@@ -2,52 +2,58 @@ source [file join [file dirname [info script]] ring.tcl]
 
 # Where fN = fP the rings can lock through the supply and ground network
 # (finding R10), with each domain's clock tree drawing from VDDD (R19).
-# Runs at -2, -1, 1 and 2 MHz of fN - fP, each over two beat periods, are held
-# against the transfer interpolated through four reference points, all at
-# least 20 mV (some 18 MHz) from the crossing, so that none of them is pulled,
-# and none at an input of the transfer bench (R20).
+# Runs at -2 and -1 MHz of fN - fP (below) or at 1 and 2 MHz (above), each
+# over two beat periods, are held against the transfer interpolated through
+# four reference points of the bench's own (a cubic, as the transfer's odd
+# part needs: a quadratic through three points missed it by up to 0.6 MHz at
+# the fast corner), at none of the transfer's inputs (R20). The crossing lies
+# between 0.60 and 0.65 V at tt, slow and fast (design notes), at least 15 mV
+# (some 7 MHz at slow, 18 MHz at fast) from every reference, so that none is
+# pulled; the bench fails if a reference comes within 5 MHz of it.
+#
+# tclsh benches/crossing.tcl below|above: two benches, so that each ends well
+# within a command bench's time-out at the fast corner.
+set sides {
+    below {references {0.52 0.56 0.66 0.71} targets {-2e6 -1e6}}
+    above {references {0.54 0.58 0.68 0.72} targets {1e6 2e6}}
+}
+if {[llength $argv] != 1 || ![dict exists $sides [lindex $argv 0]]} {
+    error "usage: tclsh benches/crossing.tcl below|above"
+}
+set side [dict get $sides [lindex $argv 0]]
 set ring::aggressor 1
 
-# The departures compare runs of the same tolerance at inputs a few mV apart,
-# so the bench runs at reltol=3e-4; see the design notes for the check of
-# this against reltol=1e-4 at the fast corner.
-set ring::options "method=trap reltol=3e-4"
+# Every run is timed from 650 ns: at the fast corner pring runs about 1.5 MHz
+# fast 250 ns after RUN and within 0.1 MHz from 650 ns (design notes), and the
+# runs must agree on that to well within the departures they judge.
+set ring::windowStart 650e-9
+set ring::windowStop 850e-9
 
-# first estimate of the crossing from two points either side of it
-set outer [ring::frequencies {0.52 0.68} reference]
-lassign $outer low high
-lassign $low vlow fnlow fplow
-lassign $high vhigh fnhigh fphigh
-set dlow [expr {$fnlow - $fplow}]
-set dhigh [expr {$fnhigh - $fphigh}]
-if {$dlow >= 0 || $dhigh <= 0} {
-    error "fN - fP does not change sign between $vlow V and $vhigh V\
-           ([expr {$dlow / 1e6}] and [expr {$dhigh / 1e6}] MHz)"
+set points [ring::frequencies [dict get $side references] reference]
+set differences [lmap point $points {expr {[lindex $point 1] - [lindex $point 2]}}]
+if {[lindex $differences 0] >= 0 || [lindex $differences end] <= 0} {
+    error "fN - fP does not cross zero between the reference points\
+           ([lindex $differences 0] to [lindex $differences end] Hz)"
 }
-set estimate [expr {$vlow - $dlow * ($vhigh - $vlow) / ($dhigh - $dlow)}]
-if {$estimate - 0.02 <= $vlow || $estimate + 0.02 >= $vhigh} {
-    error "the crossing near $estimate V leaves no room for the inner reference points"
+foreach point $points difference $differences {
+    if {abs($difference) < 5e6} {
+        error "reference [lindex $point 0] V lies [expr {$difference / 1e6}] MHz from the crossing"
+    }
 }
 
-# two more, 20 mV either side of the estimate
-set inner [ring::frequencies [list [expr {$estimate - 0.02}] [expr {$estimate + 0.02}]] reference]
-set points [list $low {*}$inner $high]
-
-set figures [list crossing_estimate_vin $estimate]
+set figures {}
 foreach point $points {
     lassign $point vin fn fp
-    set label [string map {. p} [format %.3f $vin]]
-    lappend figures reference_${label}_vin $vin \
-        reference_${label}_difference_mhz [expr {($fn - $fp) / 1e6}]
+    lappend figures reference_[ring::label $vin]_difference_mhz [expr {($fn - $fp) / 1e6}]
 }
 lappend figures crossing_vin [meas::difference_input $points 0]
 
 set departures {}
-foreach run [ring::difference_runs $points {-2e6 -1e6 1e6 2e6} crossing] {
+foreach run [ring::difference_runs $points [dict get $side targets] crossing] {
     lassign $run target vin measured
     set name [string map {- m + p . p} [format %+.0f [expr {$target / 1e6}]]]
     lappend departures [expr {($measured - $target) / 1e6}]
-    lappend figures difference_${name}_mhz [expr {$measured / 1e6}]
+    lappend figures difference_${name}_mhz [expr {$measured / 1e6}] vin_${name} $vin
 }
 lassign [meas::worst $departures] index departure
 lappend figures crossing_mhz [expr {abs($departure)}]

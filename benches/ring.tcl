@@ -165,12 +165,14 @@ proc ring::write_deck {path vin stop wave} {
 # ngspice exits 0 after many failures in batch mode, so the log is read too
 # A singular matrix in the first Newton steps of the operating point (some
 # mismatch draws meet it on an internal noise node of a kit buffer's PSP
-# device) is passed only where gmin stepping then completed the point.
+# device, and the extracted pring on a head drain near cut-off) is passed only
+# where gmin stepping then completed the point. The kit's OSDI models print on
+# the same stream, so the warning can follow other text on its line.
 proc ring::check_log {log} {
     set text [read_text $log]
     set opRecovered [regexp {Note: Dynamic gmin stepping completed} $text]
     foreach line [split $text \n] {
-        if {$opRecovered && [regexp {^Warning: singular matrix:\s+check node \S+$} $line]
+        if {$opRecovered && [regexp {Warning: singular matrix:\s+check node \S+$} $line]
                 && [string first "Warning: singular matrix" $text] < [string first "gmin stepping completed" $text]} {
             continue
         }

@@ -557,9 +557,18 @@ on the extraction (trap, 450 ns, by hand outside signoff):
 
 The default trtol moves each ring by 0.1 % but their difference by 0.01 MHz
 (0.02 LSB), so the ring benches now run trap at reltol 1e-4 with the default
-trtol. The crossing runs moved to a bench of their own (crossing), with their
-own four reference points, so that the transfer bench runs its nine points
-alone.
+trtol. The crossing runs left the transfer bench, which now runs its nine
+points alone. A first crossing bench of their own, with four reference points
+and all four runs, took 24 minutes alone at the fast corner (`signoff sim`,
+other runs sharing the machine). At reltol 3e-4 it took 17 minutes, but its
+departures moved by up to 0.35 MHz against reltol 1e-4, too much against a
+0.5 MHz row, so the tolerance stays. The runs are now two benches,
+crossing_below (-2 and -1 MHz) and crossing_above (1 and 2 MHz), each with
+four reference points of its own. With two reference points each, the line
+between them missed the transfer near the crossing by 0.3 MHz at the fast
+corner, and with three the quadratic missed its odd part by up to 0.6 MHz
+(the two benches put the crossing 1 mV apart); a cubic through four points
+is what the nine-point transfer uses as well.
 
 **Rings lock at the crossing at the fast corner.** The first crossing runs on
 the schematic (transfer bench, supply and ground network, clock-tree current
@@ -627,17 +636,42 @@ VSS. Below K of about 0.87 MHz the departure at 1 MHz from the crossing is under
 VDDRP at fast against 3 mV now, and that drop follows the ring current; the
 pring heads move by about 0.5 MHz per mV of VDDRP (header note above), so the
 transfer would bend by several times the linearity that the SNDR row allows.
-The circuit therefore stays as it is, and the crossing row is listed as open
-at the fast corner with the extracted figure of the sign-off run.
+The circuit therefore stays as it is.
+
+On the extracted core, with every run timed from 650 ns (crossing benches,
+`signoff sim signoff/ludix.toml crossing_below --corner fast` and likewise),
+the rings no longer lock at 1 MHz at the fast corner, but they pull: the
+instantaneous fN - fP swings by +-1.0 MHz in the run for -1 MHz, which reads
+-1.67 MHz, and by +-0.9 MHz in the run for 1 MHz, which reads 0.79 MHz.
+crossing_below reads 0.67 MHz there and is listed as open; crossing_above
+reads 0.21 MHz. At tt and slow both rows are met. The eight reference points
+of the two benches at the fast corner scatter by up to 0.7 MHz about one
+cubic through all of them (residuals -0.44 to +0.69 MHz), alternating
+between the two benches' inputs, which are 20 mV apart; at reltol 1e-4 a ring
+point is not known better than that at the fast corner, so the row's 0.5 MHz
+is near what the bench can resolve there.
+
+**Crossing runs read the settling, not the lock.** The first crossing bench
+timed its reference points from 250 to 450 ns and its runs from 250 ns over
+two beat periods. At the fast corner on the extraction (`signoff sim
+signoff/ludix.toml crossing --corner fast`) every departure came out between
++0.90 and +1.50 MHz. The run at 1 MHz, split into windows, read fN - fP =
+0.84 MHz from 250 to 450 ns and 2.24 to 2.36 MHz in every window after
+450 ns; fP fell from 176.97 to 175.38 MHz while fN held. The run at -1 MHz
+read -0.93 MHz early and then locked at 176.263 MHz from 650 ns on. Against
+settled references the -1 MHz input sits some 0.5 MHz above the crossing. All
+crossing runs and their references are now timed from 650 ns.
 
 **Ring points not settled at 250 ns.** At the fast corner, -1 MHz input, the
 rings run 8 and 12 % fast in the first 100 ns after RUN and come within
 0.05 % after about 600 ns (hand run above). The feet gate bn rises by 40 mV
 and the heads gate bp falls by 68 mV when RUN rises, as the starving devices
 leave triode and give up gate charge, and both recover with about 70 ns
-through their diodes, whose current is a tenth of a starving device's. The
-nine transfer points (250 to 450 ns) therefore read each ring about 0.3 %
-fast at fast, and their difference about 0.15 MHz high. The mismatch
+through their diodes, whose current is a tenth of a starving device's. On
+the extracted core at the fast corner near mid-scale, pring reads 0.9 % fast
+from 250 to 450 ns and fN is within 0.1 MHz (crossing runs above), so the
+nine transfer points (250 to 450 ns) read fN - fP there about 1.4 MHz
+(2.8 codes) low. The mismatch
 bench's earlier window (150 to 280 ns) reads a larger part of the same error,
 which is nearly equal in every sample. A later window would cost about 80 %
 more time per point, so the windows stay, and the settling is listed as open.

@@ -33,46 +33,42 @@ VIN --------+      | gate net,  |  +-----+           |               |--> OVR
 ## Results
 
 Every figure below is from `signoff run signoff/ludix.toml`, run whole by
-`.ci/run` on a clean clone of the revision that holds the present circuits, on the schematic with estimated wire loads (the core is not
-drawn yet). The corners are tt (1.20 V, 27 C), slow (ss, 1.14 V, -40 C) and
-fast (ff, 1.26 V, 85 C). Figures marked "no" under "met" stand in
-`signoff/pending`.
+`.ci/run` on a clean clone of revision @REV@ (@RUNDATE@). The corners are tt
+(1.20 V, 27 C), slow (ss, 1.14 V, -40 C, resistors and capacitors wcs) and
+fast (ff, 1.26 V, 85 C, bcs). The netlist column says what each bench
+simulates: "extracted" is the drawn core (layout/core.py) as Magic extracts
+it, capacitance only; "schematic" is ip/*.sp. Figures marked "no" under "met"
+stand in `signoff/pending`.
 
-| figure | limit | tt | slow | fast | bench | met |
-|---|---|---|---|---|---|---|
-| code span, 0.40 to 0.80 V, 2 us (codes) | at least 256 | 544.5 | 345.7 | 735.2 | transfer | yes |
-| linearity against best-fit line (% FS) | at most 3 | 2.56 | 4.70 | 2.83 | transfer | no |
-| highest ring frequency (MHz) | at most 400 | 178 | 114 | 259 | transfer | yes |
-| highest ring frequency at -40 C (MHz) | at most 400 | 199 | 114 | 303 | transfer | yes |
-| highest ring frequency at 85 C (MHz) | at most 400 | 168 | 105 | 259 | transfer | yes |
-| cubic residual of nring, pring (% FS) | 0.3 (budget) | 0.06, 0.09 | 0.26, 0.12 | 0.34, 0.12 | transfer | budget missed at fast |
-| system code span (codes) | at least 256 | 544 | 347 | 734 | system | yes |
-| rings started before the first window | 1 | 1 | 1 | 1 | system | yes |
-| wake-up error at 0.60 V (LSB) | at most 4 | 0.002 | 0.03 | 0.10 | system | yes |
-| VDDA current at 250 kS/s (uA) | at most 150 at tt | 60.3 | 31.9 | 97.0 | system | yes |
-| code against counted edges (LSB) | | 0 | 0 | 0 | system | |
-| READY period (us) | | 4.000 | 4.000 | 4.000 | system | |
-| VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | -0.60, -0.30 | 0.19, -0.42 | 2.91, 0.88 | system | budget missed at tt and fast |
-| mid-scale offset sigma, 30 seeds (% FS) | at most 3 | 0.74 | | | mismatch | yes |
-| power-down current (uA) | at most 1 at fast | 0.0008 | 0.00003 | 0.060 | powerdown | yes |
-| 100 MHz into CKN, code error (LSB) | at most 1 | 0 | 0 | 0 | bridge | yes |
-| foot, head headroom at ss, -40 C (mV) | at least 100 | | 293, 139 | | headroom | yes |
-| SNDR, model agreement, logic bench, flow | | | | | | not built |
+@TABLE@
 
 The system bench releases the core from power-down at 0.60 V, converts once,
-times both rings in the gap, then converts at 0.40 V and 0.80 V. The mid-scale
-codes at 0.60 V are 25 (tt), 55 (slow) and -65 (fast).
+times both rings in the gap, then converts at 0.40 V and 0.80 V. The transfer
+bench times both rings from 250 to 450 ns after RUN at nine inputs; the
+crossing benches time them from 650 ns, after the rings have settled (design
+notes, settling).
+
+The drawn core (`make layout`, then `make layout-image`), 212 um by 212 um:
+both rings mirrored about the axis between them with their bias sections and
+buffers, the header with the three 40 um MIM decoupling capacitors above, the
+long rppd resistors of the gate dividers below. The analog configuration
+`signoff/ludix_core.toml` holds its DRC (KLayout, zero errors), LVS (Magic and
+netgen, match), the power-down row on the extraction, the wiring match of the
+two rings and its two planted faults.
+
+![layout of the core](doc/core_layout.png)
 
 ## Blocks
 
 | block | file | content |
 |---|---|---|
-| nring | ip/nring.sp | five NMOS-starved stages, stage 1 a NAND2 on RUN, long-channel feet on a gate net divided toward VDDRN and filtered by a MIM capacitor |
-| pring | ip/pring.sp | the mirror image, long-channel heads on a gate net divided toward VSS |
-| buf | ip/buf.sp | inverter chain from a ring tap to the counter clock |
-| hdr | ip/hdr.sp | PMOS headers from VDDA to VDDRN and VDDRP with MIM decoupling, gate driver, NMOS clamps on the rails and on CKN and CKP |
+| nring | ip/nring.sp | five NMOS-starved stages, stage 1 a NAND2 on RUN; the starving current from a degenerated PMOS pair (VIN divided by two against a reference from VDDRN), reference side less half the input side, into the feet diode |
+| pring | ip/pring.sp | five PMOS-starved stages on the same pair, input side less half the reference side, through a cascoded mirror into the heads diode |
+| buf | ip/buf.sp | skewed first stage on the ring's rail, so that it trips inside the tap's partial swing, then an inverter chain on VDDRB to the counter clock |
+| hdr | ip/hdr.sp | PMOS headers from VDDA to VDDRN, VDDRP and VDDRB, each with a 40 um MIM decoupling capacitor, gate driver, NMOS clamps on the rails and on CKN and CKP |
 | core | ip/core.sp | wiring of the four blocks |
 | ctrl | rtl/ctrl.sv | sequencer, window, two 11-bit Gray counters, synchronisers, subtraction, saturation, READY |
+| layout | layout/core.py | places the kit's PCells for core, reading every device, size and net from the five schematic files |
 
 ## Ports
 
@@ -103,11 +99,13 @@ codes at 0.60 V are 25 (tt), 55 (slow) and -65 (fast).
 ## Setting up
 
 Required tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Tcl 8.6 with
-tcllib, GNU make, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is
+tcllib, GNU make, KLayout (which draws the core from the kit's PCells), the
+IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `.ci/run` installs the Debian packages (tcl, tcllib, make).
 
-Convert at the typical corner and print the codes:
+Convert at the typical corner and print the codes (the system bench on the
+extracted core, about 25 minutes of one core):
 
     make convert
 
