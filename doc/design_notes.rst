@@ -644,7 +644,9 @@ the rings no longer lock at 1 MHz at the fast corner, but they pull: the
 instantaneous fN - fP swings by +-1.0 MHz in the run for -1 MHz, which reads
 -1.67 MHz, and by +-0.9 MHz in the run for 1 MHz, which reads 0.79 MHz.
 crossing_below reads 0.67 MHz there and is listed as open; crossing_above
-reads 0.21 MHz. At tt and slow both rows are met. The eight reference points
+reads 0.21 MHz. At tt and slow both rows are met. In the CI run the system
+bench at the fast corner timed both rings at 0.60 V, within about 1 MHz of the
+crossing, at 177.3218 and 177.3223 MHz: locked, so the steady code there is 0. The eight reference points
 of the two benches at the fast corner scatter by up to 0.7 MHz about one
 cubic through all of them (residuals -0.44 to +0.69 MHz), alternating
 between the two benches' inputs, which are 20 mV apart; at reltol 1e-4 a ring
@@ -693,3 +695,81 @@ configurations, because without it the operating point of a ring deck at the
 fast corner met a singular matrix on a resistor body's node of the
 extraction (crossing bench, reference at 0.52 V), which carries only
 capacitance.
+
+CI benchmark
+------------
+
+The whole `.ci/run` on a clean clone of revision 2668038 (2026-12-23, 8 cores,
+empty HOME, one other simulation sharing the machine for its first two
+minutes) took 36.9 minutes of wall time and 216 core-minutes (user and
+system time of the run, /usr/bin/time). It ended SIGNOFF OPEN for
+signoff/ludix.toml and SIGNOFF PASS for signoff/ludix_core.toml, and the
+tests passed. The time of each run below is that of its folder under
+build/signoff/ludix/spec, from the command line that signoff writes first to
+the last file written; every run is one ngspice at a time, so its wall time
+is its core time.
+
+.. list-table:: Core-minutes of each bench in that run
+   :header-rows: 1
+
+   * - bench
+     - netlist
+     - tt
+     - slow
+     - fast
+     - total
+   * - system (11.6 us, d_cosim)
+     - extracted
+     - 21.0
+     - 15.7
+     - 29.3
+     - 66.0
+   * - crossing_below (four references, two runs)
+     - extracted
+     - 15.6
+     - 12.1
+     - 18.7
+     - 46.4
+   * - crossing_above
+     - extracted
+     - 15.6
+     - 12.1
+     - 19.0
+     - 46.7
+   * - transfer (nine points)
+     - extracted
+     - 7.7
+     - 6.0
+     - 9.5
+     - 23.2
+   * - mismatch (30 samples, three points each, tt)
+     - schematic
+     - 21.0
+     -
+     -
+     - 21.0
+   * - fmax (four points, -40 C and 85 C)
+     - extracted
+     - 3.6
+     - 3.4
+     - 4.3
+     - 11.3
+   * - bridge, powerdown, headroom
+     - deck
+     - 0.3
+     - 0.3
+     - 0.4
+     - 1.0
+
+The benches sum to 215 core-minutes; layout, DRC, LVS, extraction, the two
+planted faults and the tests take about one more. The critical path is the
+fast-corner system run (29.3 minutes), which passes the 15 minutes of the
+architecture and the 30 minutes of a deck's default limit, so the system
+bench runs with minutes = 60. Against the first cut's 517 core-minutes and
+83 minutes, the levers were: ring points one at a time with a 101 fF clock
+load, the fmax bench, the default trtol, and the crossing runs in two
+benches of their own. The extraction costs about 1.8 times the schematic's
+time per point (101 s against 56 s at tt, 0.60 V, trtol 1), and the crossing
+runs need two beat periods from settled rings (6 us of ringing and four
+settling starts per corner), so the run stays above the 200 core-minutes of
+the architecture; it is listed in signoff/pending.

@@ -66,12 +66,10 @@ failing case. Each serious finding has a test or run in the project.
      - serious
      - The budget is a schedule in core-minutes, with the system run as the
        critical path.
-     - The whole CI run on a clean clone took 57 minutes on 8 cores, with
-       other simulations sharing the machine, and the fast-corner system run
-       inside it took 43 minutes (420,000 time points). In an earlier run of
-       the system bench at three corners together it took 25 minutes. The
-       fast-corner run timed alone is not done yet and is listed in
-       signoff/pending.
+     - The CI benchmark in the design notes: the whole run on a clean clone
+       took 36.9 minutes and 216 core-minutes on 8 cores, and the
+       fast-corner system run on the extracted core inside it 29.3 minutes,
+       against the 15 of the budget; both are listed in signoff/pending.
    * - R7
      - A 10-bit counter wraps near 0.95 V, so VIN = 1.0 V reads a plausible
        mid-scale code.
@@ -227,3 +225,23 @@ failing case. Each serious finding has a test or run in the project.
        ip/hdr.sp alone; its build (make layout) redraws the core from the
        patched schematic, and the analog configuration's faults check runs
        row powerdown_core on that extraction.
+
+Second reading of the plan
+--------------------------
+
+Three cases came from a second reading of the plan and the specification,
+made without simulation. Each held for the plan, and each is a row above.
+
+1. No bench could see the rings lock where their frequencies cross (R10).
+   Still open: the crossing benches run the extracted core at -2, -1, 1 and
+   2 MHz around the crossing at every corner; they are met at tt and slow and
+   above the crossing at fast, and crossing_below misses at fast (0.67 MHz
+   against 0.5), where the system bench also finds the rings locked at
+   0.60 V. It is listed in signoff/pending.
+2. The binding transfer rows were not put on the extracted core (R11).
+   Fixed: every transistor bench simulates the extraction and fails without
+   it; the mismatch bench stays on the schematic as the specification asks.
+   The model's rows are not built yet.
+3. The benches loaded each ring clock with one flip-flop pin (R12). Fixed:
+   CKN and CKP carry 101 fF in every bench until the flow reports the ports'
+   load.

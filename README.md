@@ -33,17 +33,42 @@ VIN --------+      | gate net,  |  +-----+           |               |--> OVR
 ## Results
 
 Every figure below is from `signoff run signoff/ludix.toml`, run whole by
-`.ci/run` on a clean clone of revision @REV@ (@RUNDATE@). The corners are tt
+`.ci/run` on a clean clone of revision 2668038 (2026-12-23: SIGNOFF OPEN for ludix, SIGNOFF PASS for ludix_core, 36.9 minutes and 216 core-minutes on 8 cores). The corners are tt
 (1.20 V, 27 C), slow (ss, 1.14 V, -40 C, resistors and capacitors wcs) and
 fast (ff, 1.26 V, 85 C, bcs). The netlist column says what each bench
 simulates: "extracted" is the drawn core (layout/core.py) as Magic extracts
 it, capacitance only; "schematic" is ip/*.sp. Figures marked "no" under "met"
 stand in `signoff/pending`.
 
-@TABLE@
+| figure | limit | tt | slow | fast | bench | netlist | met |
+|---|---|---|---|---|---|---|---|
+| code span, 0.40 to 0.80 V, 2 us (codes) | at least 256 | 543.4 | 350.4 | 754.2 | transfer | extracted | yes |
+| linearity against best-fit line (% FS) | at most 3 (stretch 1) | 0.35 | 0.44 | 0.78 | transfer | extracted | yes |
+| even, odd part of the difference (% FS) | 0.3 each at tt (budget) | 0.13, 0.19 | 0.40, 0.03 | 0.13, 0.64 | transfer | extracted | yes at tt |
+| cubic residual of nring, pring (% FS) | 0.3 (budget) | 0.17, 0.02 | 0.04, 0.03 | 0.15, 0.14 | transfer | extracted | yes |
+| highest ring frequency at -40 C, 85 C (MHz) | at most 400 | 186.7, 215.1 | 132.6, 158.2 | 252.3, 277.7 | fmax | extracted | yes |
+| departure at -2, -1 MHz from the crossing (MHz) | at most 0.5 | 0.35 | 0.07 | 0.67 | crossing_below | extracted | no (fast) |
+| departure at 1, 2 MHz from the crossing (MHz) | at most 0.5 | 0.14 | 0.06 | 0.21 | crossing_above | extracted | yes |
+| system code span (codes) | at least 256 | 543 | 352 | 753 | system | extracted | yes |
+| rings started before the first window | 1 | 1 | 1 | 1 | system | extracted | yes |
+| wake-up error at 0.60 V (LSB) | at most 4 | 2.08 | 2.44 | 2.00 | system | extracted | yes |
+| VDDA current at 250 kS/s (uA) | at most 150 at tt | 91.5 | 52.8 | 148.8 | system | extracted | yes |
+| first-stage margin to the tap swing, nring, pring (mV) | | 468, 459 | 533, 525 | 400, 392 | system | extracted | |
+| VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | 0.003, 0.40 | 0.04, 0.59 | 0.001, 0.42 | system | extracted | no (slow) |
+| code against counted edges (LSB) | | 0 | 0 | 0 | system | extracted | |
+| mid-scale offset sigma, 30 seeds (% FS) | at most 3 | 1.30 | | | mismatch | schematic | yes |
+| power-down current (uA) | at most 1 | 0.0018 | 0.00002 | 0.146 | powerdown | extracted | yes |
+| 100 MHz into CKN, code error (LSB) | at most 1 | 0 | 0 | 0 | bridge | logic and kit cells | yes |
+| own overdrive of feet, heads at ss, -40 C (mV) | at least 100 | | 140, 113 | | headroom | schematic leaves (DC) | yes |
+| DRC errors, LVS | 0, match | 0, match | | | ludix_core | layout | yes |
+| wiring mismatch of the two rings (fF) | at most 1 | 0.64 | | | wiring (ludix_core) | extracted | yes |
+| SNDR, model agreement, logic bench, flow | | | | | | | not built |
 
 The system bench releases the core from power-down at 0.60 V, converts once,
-times both rings in the gap, then converts at 0.40 V and 0.80 V. The transfer
+times both rings in the gap, then converts at 0.40 V and 0.80 V. At the fast
+corner 0.60 V lies within about 1 MHz of the crossing, and there the two rings run
+locked in the gap (177.3218 and 177.3223 MHz), which is the open crossing
+row seen in the whole circuit. The transfer
 bench times both rings from 250 to 450 ns after RUN at nine inputs; the
 crossing benches time them from 650 ns, after the rings have settled (design
 notes, settling).
