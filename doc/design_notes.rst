@@ -773,3 +773,68 @@ time per point (101 s against 56 s at tt, 0.60 V, trtol 1), and the crossing
 runs need two beat periods from settled rings (6 us of ringing and four
 settling starts per corner), so the run stays above the 200 core-minutes of
 the architecture; it is listed in signoff/pending.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+`make crossings` (benches/sweeps.toml, revision a651f9a, 2026-12-23, 9.6
+minutes and 73 core-minutes on 8 cores) ran the transfer, fmax, powerdown and
+headroom benches, on the extracted core except headroom, at the crossings
+that the specification's ranges allow. The system bench is left out for its
+cost (25 to 35 core-minutes a corner on the extraction), so each buffer's
+trip margin at these crossings was not run.
+
+.. list-table:: Shortest benches at the crossings of the ranges
+   :header-rows: 1
+
+   * - crossing
+     - span (codes)
+     - linearity, even, odd (% FS)
+     - fmax at -40 C, 85 C (MHz)
+     - power-down (uA)
+     - foot, head headroom (mV)
+   * - slow_hv: ss, -40 C, 1.26 V
+     - 370.5
+     - 0.43, 0.33, 0.09
+     - 164.3, 191.3
+     - 0.00004
+     - 145, 168
+   * - fast_lv: ff, 85 C, 1.14 V
+     - 748.3
+     - 1.84, 1.19, 0.66
+     - 221.0, 283.8
+     - 0.133
+     - 222, 159
+   * - tt_vdda_low: VDDA 1.14 V, VDDD 1.26 V
+     - 532.7
+     - 0.35, 0.11, 0.18
+     - 169.3, 206.5
+     - 0.0017
+     - 178, 125
+   * - tt_vdda_high: VDDA 1.26 V, VDDD 1.14 V
+     - 548.9
+     - 0.29, 0.03, 0.19
+     - 202.3, 231.1
+     - 0.0019
+     - 210, 210
+   * - ff_rc_wcs: ff, 85 C, 1.26 V, res and cap wcs
+     - 535.8
+     - 0.33, 0.02, 0.16
+     - 186.7, 212.7
+     - 0.146
+     - 231, 229
+   * - ss_rc_bcs: ss, -40 C, 1.14 V, res and cap bcs
+     - 492.1
+     - 0.74, 0.59, 0.14
+     - 171.9, 197.0
+     - 0.00002
+     - 144, 79
+
+Two cases miss. At ss, -40 C, 1.14 V with bcs resistors the heads keep
+79 mV of their own overdrive against the 100 mV that head_headroom asks at
+the slow corner (pring pair 150 mV, feet 144 mV); only the resistors differ
+from the slow corner, where the heads keep 113 mV. At ff, 85 C, 1.14 V the
+linearity is 1.84 % FS (binding 3 % met, stretch 1 % missed), mostly even
+part (1.19 %), against 0.78 % at the fast corner's 1.26 V. The causes are
+not analysed yet, neither is mended, and both are listed in signoff/pending. Every other row held at every
+crossing, and the fastest ring stays at 284 MHz, under the 360 MHz budget.
