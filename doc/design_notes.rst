@@ -322,7 +322,9 @@ Every attempt below was run in the same design-level sweep at tt, slow and fast.
 Open items of the V-I
 ~~~~~~~~~~~~~~~~~~~~~
 
-* Offset sigma is 2.12 % FS over 10 seeds at tt against a budget of 1 % FS and a
+* Offset sigma was 2.12 % FS over 10 seeds at tt in the design-level sweep;
+  the mismatch bench's 30 seeds on the schematic give 1.30 % FS (mean
+  4.75 %) in the CI run of revision 2668038, against a budget of 1 % FS and a
   row of 3 %. The pair's mirrors trade matching against settling, and the small
   starving devices trade matching against the linearity of frequency against
   current.
