@@ -201,8 +201,8 @@ proc meas::difference_input {points target {weights {1 1}}} {
         }
     }
     set n [llength $points]
-    if {$n < 2} {
-        error "$me: $n points, need at least 2"
+    if {$n < 4} {
+        error "$me: $n points, need at least 4"
     }
     set vins {}
     set differences {}
@@ -223,17 +223,14 @@ proc meas::difference_input {points target {weights {1 1}}} {
                ([lindex $differences 0] to [lindex $differences end] Hz)"
     }
 
-    # bracketing interval and the four points around it (fewer where fewer
-    # are given: a quadratic through three, a line through two)
+    # bracketing interval and the four points around it
     set i 0
     while {$i < $n - 2 && [lindex $differences $i+1] < $target} {
         incr i
     }
-    set size [expr {min($n, 4)}]
-    set first [expr {min(max($i - 1, 0), $n - $size)}]
-    set last [expr {$first + $size - 1}]
-    set xs [lrange $vins $first $last]
-    set ys [lrange $differences $first $last]
+    set first [expr {min(max($i - 1, 0), $n - 4)}]
+    set xs [lrange $vins $first $first+3]
+    set ys [lrange $differences $first $first+3]
 
     set low [lindex $vins $i]
     set high [lindex $vins $i+1]

@@ -610,22 +610,8 @@ test difference-2.2 {a difference that does not rise fails} -body {
 } -returnCodes error -match glob -result {*does not rise with vin*}
 
 test difference-2.3 {too few points fail} -body {
-    meas::difference_input [lrange $CX 0 0] 0
-} -returnCodes error -match glob -result {*1 points, need at least 2*}
-
-test difference-1.8 {two points: the line between them} -body {
-    meas::difference_input {{0.52 1.0e8 1.8e8} {0.66 2.0e8 1.0e8}} 1e6
-} -match close -result [list [expr {0.52 + (1e6 + 8e7) / 1.8e8 * 0.14}] 1e-12]
-
-test difference-1.7 {three points of a quadratic difference give its root exactly} -body {
-    # fN - fP = 1e9 (v - 0.6) + 5e9 (v - 0.6)^2, unequal spacing as in the crossing bench
-    set pts {}
-    foreach v {0.52 0.63 0.68} {
-        lappend pts [list $v [expr {3e8 + 1e9 * ($v - 0.6) + 5e9 * ($v - 0.6) ** 2}] 3e8]
-    }
-    set v [meas::difference_input $pts 1e6]
-    expr {1e9 * ($v - 0.6) + 5e9 * ($v - 0.6) ** 2}
-} -match close -result {1e6 1e-3}
+    meas::difference_input [lrange $CX 0 2] 0
+} -returnCodes error -match glob -result {*need at least 4*}
 
 # fastest ring at its own end of the range
 set FM {{0.40 1.0e8 3.0e8} {0.45 1.2e8 2.8e8} {0.75 2.9e8 1.1e8} {0.80 3.1e8 1.0e8}}
