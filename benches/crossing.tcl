@@ -48,14 +48,7 @@ foreach point $points {
 }
 lappend figures crossing_vin [meas::difference_input $points 0]
 
-set departures {}
-foreach run [ring::difference_runs $points [dict get $side targets] crossing] {
-    lassign $run target vin measured
-    set name [string map {- m + p . p} [format %+.0f [expr {$target / 1e6}]]]
-    lappend departures [expr {($measured - $target) / 1e6}]
-    lappend figures difference_${name}_mhz [expr {$measured / 1e6}] vin_${name} $vin
-}
-lassign [meas::worst $departures] index departure
-lappend figures crossing_mhz [expr {abs($departure)}]
+lassign [ring::departures $points [dict get $side targets] crossing difference] runs departure
+lappend figures {*}$runs crossing_mhz $departure
 
 puts -nonewline [meas::format_figures $figures]

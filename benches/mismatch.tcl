@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] ring.tcl]
 
-# an earlier, shorter window than the transfer's: what the rings still
-# lack of their settled rate is nearly the same in every sample
+# an earlier, shorter window than the transfer's; the rings have not settled
+# there (design notes, ring points not settled), and every sample is read at
+# the same time after RUN
 set ring::windowStart 150e-9
 set ring::windowStop 280e-9
 

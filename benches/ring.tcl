@@ -162,23 +162,33 @@ proc ring::write_deck {path vin stop wave} {
     close $f
 }
 
-# ngspice exits 0 after many failures in batch mode, so the log is read too
-# A singular matrix in the first Newton steps of the operating point (some
-# mismatch draws meet it on an internal noise node of a kit buffer's PSP
-# device, and the extracted pring on a head drain near cut-off) is passed only
-# where gmin stepping then completed the point. The kit's OSDI models print on
-# the same stream, so the warning can follow other text on its line.
+# ngspice exits 0 after many failures in batch mode, so the log is read too.
+# A singular matrix while ngspice searches the operating point (some mismatch
+# draws meet it on an internal noise node of a kit buffer's PSP device, and
+# the extracted core on nodes near cut-off) is passed only where gmin stepping
+# then completed the point. The kit's OSDI models print on the same stream,
+# so a note or warning can follow other text on its line.
 proc ring::check_log {log} {
-    set text [read_text $log]
-    set opRecovered [regexp {Note: Dynamic gmin stepping completed} $text]
-    foreach line [split $text \n] {
-        if {$opRecovered && [regexp {Warning: singular matrix:\s+check node \S+$} $line]
-                && [string first "Warning: singular matrix" $text] < [string first "gmin stepping completed" $text]} {
+    set searching 1
+    set held {}
+    foreach line [split [read_text $log] \n] {
+        if {[string match "*Dynamic gmin stepping completed*" $line]} {
+            set held {}
+        } elseif {[string match "*Initial Transient Solution*" $line]} {
+            set searching 0
+        } elseif {$searching && [regexp {Warning: singular matrix:\s+check node \S+$} $line]} {
+            lappend held $line
             continue
+        }
+        if {!$searching && [llength $held]} {
+            break
         }
         if {[regexp -nocase {error|fail|too small|abort|singular|no convergence|no such file|cannot|can't} $line]} {
             error "$log: [string trim $line]"
         }
+    }
+    if {[llength $held]} {
+        error "$log: [string trim [lindex $held 0]], and gmin stepping did not complete the operating point"
     }
 }
 
@@ -268,4 +278,20 @@ proc ring::difference_runs {points targets prefix {weights {1 1}}} {
         lappend runs [list $target $vin $measured]
     }
     return $runs
+}
+
+# The difference runs as figures LABEL_m2_mhz (the measured weighted
+# difference) and LABEL_m2_vin for each target (-2 MHz here), and the worst
+# departure from the targets in MHz, as {figures departure}.
+proc ring::departures {points targets prefix label {weights {1 1}}} {
+    set figures {}
+    set departures {}
+    foreach run [difference_runs $points $targets $prefix $weights] {
+        lassign $run target vin measured
+        set name [string map {- m + p . p} [format %+.0f [expr {$target / 1e6}]]]
+        lappend departures [expr {($measured - $target) / 1e6}]
+        lappend figures ${label}_${name}_mhz [expr {$measured / 1e6}] ${label}_${name}_vin $vin
+    }
+    lassign [meas::worst $departures] index departure
+    return [list $figures [expr {abs($departure)}]]
 }

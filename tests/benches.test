@@ -1,0 +1,73 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches ring.tcl]
+
+# figures printed by a bench on ideal rings (tests/cases/ideal_rings.tcl)
+proc idealFigures {bench arg kn kp} {
+    set out [exec [info nameofexecutable] [file join $::here cases ideal_rings.tcl] $bench $arg $kn $kp]
+    set figures {}
+    foreach line [split $out \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+test crossing-1.1 {ideal rings: no departure below the crossing, runs at their targets} -body {
+    set f [idealFigures crossing below 1e9 0.9e9]
+    list [expr {[dict get $f crossing_mhz] < 1e-6}] \
+        [format %.6f [dict get $f difference_m2_mhz]] [format %.6f [dict get $f difference_m1_mhz]] \
+        [format %.4f [dict get $f crossing_vin]]
+} -result {1 -2.000000 -1.000000 0.6000}
+
+test crossing-1.2 {ideal rings: no departure above the crossing} -body {
+    set f [idealFigures crossing above 1e9 0.9e9]
+    list [expr {[dict get $f crossing_mhz] < 1e-6}] \
+        [format %.6f [dict get $f difference_p1_mhz]] [format %.6f [dict get $f difference_p2_mhz]]
+} -result {1 1.000000 2.000000}
+
+test crossing-2.1 {a side that is not below or above fails} -body {
+    idealFigures crossing sideways 1e9 0.9e9
+} -returnCodes error -match glob -result {*usage: tclsh benches/crossing.tcl below|above*}
+
+test harmonic-1.1 {ideal rings: no departure at 2 fN = fP and fN = 2 fP} -body {
+    set f [idealFigures harmonic - 7e8 7e8]
+    list [expr {[dict get $f ptwice_departure_mhz] < 1e-6}] [expr {[dict get $f ntwice_departure_mhz] < 1e-6}] \
+        [format %.6f [dict get $f ptwice_vin]]
+} -result [list 1 1 [format %.6f [expr {0.6 - 2e8 / 2.1e9}]]]
+
+# the log check of the ring decks (ring::check_log)
+proc logFile {name text} {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ring-log-[pid]-$name]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+test log-1.1 {a singular matrix that gmin stepping resolves passes} -body {
+    ring::check_log [logFile a "Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\n"]
+} -result {}
+
+test log-1.2 {the warning after other text on its line, as the kit's models print it} -body {
+    ring::check_log [logFile b "Note: Starting dynamic gmin stepping\nOSDI(debug) n.x1: WARNING: V(i2,c) voltage iWarning: singular matrix:  check node xcore.h4\nNote: Dynamic gmin stepping completed\nInitial Transient Solution\n"]
+} -result {}
+
+test log-2.1 {a singular matrix in the transient fails} -body {
+    ring::check_log [logFile c "Note: Dynamic gmin stepping completed\nInitial Transient Solution\nWarning: singular matrix:  check node y\n"]
+} -returnCodes error -match glob -result {*singular matrix:  check node y}
+
+test log-2.2 {a singular matrix that gmin stepping did not resolve fails} -body {
+    ring::check_log [logFile d "Warning: singular matrix:  check node x\nNote: Starting dynamic gmin stepping\nInitial Transient Solution\n"]
+} -returnCodes error -match glob -result {*gmin stepping did not complete the operating point}
+
+test log-2.3 {an error line fails} -body {
+    ring::check_log [logFile e "Initial Transient Solution\nError: no such vector\n"]
+} -returnCodes error -match glob -result {*Error: no such vector}
+
+file delete {*}[glob -nocomplain [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ring-log-[pid]-*]]
+cleanupTests

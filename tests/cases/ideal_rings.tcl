@@ -1,0 +1,26 @@
+# tclsh tests/cases/ideal_rings.tcl BENCH ARG KN KP: runs benches/BENCH.tcl with
+# ngspice replaced by ideal rings, fN = 2e8 + KN (vin - 0.6) and
+# fP = 2e8 - KP (vin - 0.6), whose edges fall every 1/f from 0.1 ns
+lassign $argv bench arg kn kp
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+cd $root
+source benches/ring.tcl
+proc ring::check_setup {} {}
+proc ring::run_deck {name vin stop} {
+    set x [expr {$vin - 0.6}]
+    set rings {}
+    foreach f [list [expr {2e8 + $::kn * $x}] [expr {2e8 - $::kp * $x}]] {
+        set edges {}
+        for {set t 1e-10} {$t < $stop} {set t [expr {$t + 1.0 / $f}]} {
+            lappend edges $t
+        }
+        lappend rings $edges
+    }
+    return $rings
+}
+# the bench's own first line sources ring.tcl, which would undo the above
+set f [open benches/$bench.tcl r]
+set text [join [lrange [split [read $f] \n] 1 end] \n]
+close $f
+set ::argv [list $arg]
+eval $text
