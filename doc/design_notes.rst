@@ -532,7 +532,8 @@ testbench of ctrl (make test) passed all 158 checks after the change.
 **Transfer bench too slow on the extraction.** On the extracted core a ring
 point cost 101 CPU seconds at tt against 56 s on the schematic, and the
 transfer bench with its crossing runs passed the 30-minute limit of a command
-bench at tt while other runs shared the machine. Runs of the 0.60 V point at tt
+bench at tt while other runs shared the machine (`signoff sim
+signoff/ludix.toml transfer --corner tt`). Runs of the 0.60 V point at tt
 on the extraction (trap, 450 ns, by hand outside signoff):
 
 .. list-table:: Tolerance of a ring point, extracted core, tt, 0.60 V
@@ -681,12 +682,27 @@ which is nearly equal in every sample. A later window would cost about 80 %
 more time per point, so the windows stay, and the settling is listed as open.
 
 **A singular matrix on a kit cell's noise node.** Three of the 30 samples of
-the first mismatch run on the new rings failed in the bench's own log check
-on "Warning: singular matrix: check node n.xen.xn0.nsg13_lv_nmos#NOI", an
-internal node of the PSP model in the kit buffer that drives PWR_EN. ngspice
-prints it in the first Newton steps of the operating point and then completes
-the point by gmin stepping. The check now passes that warning only in a log
-where gmin stepping then completed the operating point.
+the first mismatch run on the new rings (`signoff sim signoff/ludix.toml
+mismatch --corner tt`) failed in the bench's own log check on "Warning:
+singular matrix: check node n.xen.xn0.nsg13_lv_nmos#NOI", an internal node of
+the PSP model in the kit buffer that drives PWR_EN. ngspice prints it in the
+first Newton steps of the operating point and then completes the point by
+gmin stepping. The crossing bench at tt met the same on a pring head drain of
+the extraction (xcore.xpring_h4 at 0.72 V), printed after other text on its
+line by the kit's OSDI models. The check now passes such a warning only while
+ngspice searches the operating point and only where gmin stepping then
+completed it; a singular matrix in the transient still fails. The check
+passed every one of the 303 ring-deck logs of this session's runs, 26 of
+which hold the warning, and tests/benches.test holds its cases.
+
+**Mismatch bench refused on the schematic.** With core listed by its layout,
+a first mismatch bench that included ip/*.sp itself (`signoff sim
+signoff/ludix.toml mismatch --corner tt --samples 2`) was refused by signoff:
+"the command of bench mismatch never read $SIGNOFF_NETLIST, so its figures
+are not this circuit's". The configuration now also lists the four leaves by
+their schematics alone, the mismatch bench names them as its cell, and
+signoff hands it their netlist; it reports the offset row "met on the
+schematic", as the specification asks.
 
 **Operating point of power-down now defined.** On the new rings, the
 power-down deck at ss, -40 C converges by gmin stepping on the extracted core
@@ -702,8 +718,8 @@ CI benchmark
 ------------
 
 The whole `.ci/run` on a clean clone of revision 2668038 (2026-12-23, 8 cores,
-empty HOME, one other simulation sharing the machine for its first two
-minutes) took 36.9 minutes of wall time and 216 core-minutes (user and
+empty HOME, one other simulation sharing the machine for its first 13
+seconds) took 36.9 minutes of wall time and 216 core-minutes (user and
 system time of the run, /usr/bin/time). It ended SIGNOFF OPEN for
 signoff/ludix.toml and SIGNOFF PASS for signoff/ludix_core.toml, and the
 tests passed. The time of each run below is that of its folder under

@@ -107,9 +107,11 @@ failing case. Each serious finding has a test or run in the project.
        through four reference points at least 20 mV from the crossing, each
        timed over two beat periods, with the supply and ground network on
        VDDA, VDDD and VSS.
-     - Row crossing of the project's own configuration (worst departure of
-       fN - fP from the interpolated transfer, at most 0.5 MHz), run on the
-       extracted core.
+     - Rows crossing_below and crossing_above of the project's own
+       configuration (worst departure of fN - fP from the interpolated
+       transfer, at most 0.5 MHz), run on the extracted core at every corner
+       in the CI run of the design notes' CI benchmark; crossing_below
+       misses at fast and is listed in signoff/pending.
    * - R11
      - A slow-corner schematic at 320 codes whose wiring slows both rings by
        a quarter gives 240 codes, while code_span still reports the
@@ -198,8 +200,9 @@ failing case. Each serious finding has a test or run in the project.
      - In the crossing runs each ring domain's clock current is drawn from
        VDDD by a kit buffer (sg13g2_buf_8) into 0.5 pF, with VDDD's own
        network joined to VSS at the macro.
-     - Row crossing. The 1:2 and 2:1 points are run by make harmonic at
-       every corner and recorded in the design notes.
+     - Rows crossing_below and crossing_above. make harmonic runs the 1:2
+       and 2:1 points at tt, slow and fast; it has not been run on the
+       extracted core yet and is listed in signoff/pending.
    * - R20
      - A separate model bench would repeat all 27 transfer points, the
        crossing runs need two beat periods each, and ring_fmax ran the whole

@@ -73,7 +73,8 @@ bench times both rings from 250 to 450 ns after RUN at nine inputs; the
 crossing benches time them from 650 ns, after the rings have settled (design
 notes, settling).
 
-The drawn core (`make layout`, then `make layout-image`), 212 um by 212 um:
+The drawn core (`make layout`, then `make layout-image`), 258.7 um by 173.6 um
+(44,922 um2, the figure core.area_um2 of the same CI run):
 both rings mirrored about the axis between them with their bias sections and
 buffers, the header with the three 40 um MIM decoupling capacitors above, the
 long rppd resistors of the gate dividers below. The analog configuration
