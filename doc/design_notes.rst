@@ -519,7 +519,8 @@ below (24 core-minutes for the three corners):
      - 638
 
 **Icarus shim time reversal.** The first fast-corner system run on the new
-rings stopped at 11.5 us with "time reversal (1.1500065e-05 ->
+rings (`signoff sim signoff/ludix.toml system --corner fast`, schematic, on the
+revision before the drawn core was merged) stopped at 11.5 us with "time reversal (1.1500065e-05 ->
 1.150006388e-05) in Icarus Shim VPI", which voids the run. ngspice's Icarus
 shim steps the logic in ticks of the simulation's time precision (1 ps with
 ctrl's former time scale) and reports an error when the analog solver takes
@@ -574,8 +575,9 @@ corner, and with three the quadratic missed its odd part by up to 0.6 MHz
 is what the nine-point transfer uses as well.
 
 **Rings lock at the crossing at the fast corner.** The first crossing runs on
-the schematic (transfer bench, supply and ground network, clock-tree current
-from VDDD) gave departures of at most 0.22 MHz at tt and 0.27 MHz at slow, but
+the schematic (`signoff sim signoff/ludix.toml transfer --corner C` on the
+revision before the drawn core was merged, when the transfer bench held them;
+supply and ground network, clock-tree current from VDDD) gave departures of at most 0.22 MHz at tt and 0.27 MHz at slow, but
 1.78 MHz at fast: at the input for -1 MHz both rings ran at 174.66 MHz from
 about 700 ns on. A long run at tt, 0.60 V also locked (118.03 MHz). The path
 was looked for in decks of the fast-corner -1 MHz point run by hand (schematic,

@@ -131,7 +131,7 @@ command. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `.ci/run` installs the Debian packages (tcl, tcllib, make).
 
 Convert at the typical corner and print the codes (the system bench on the
-extracted core, about 25 minutes of one core):
+extracted core: 21 minutes of one core in the CI run above):
 
     make convert
 
