@@ -2,7 +2,7 @@ CONFIG := signoff/ludix.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all rtl layout layout-image test convert sim signoff harmonic crossings clean
+.PHONY: all rtl layout layout-image test flow convert sim signoff harmonic crossings clean
 
 all: rtl
 
@@ -35,6 +35,10 @@ build/layout/core.gds: layout/core.py $(BLOCKS:%=ip/%.sp)
 # measurement code and the Icarus testbench of ctrl
 test:
 	tclsh tests/all.tcl
+
+# ctrl through the stock OpenROAD flow, figures printed
+flow:
+	tclsh flow/flow.tcl
 
 # one conversion run at one corner, codes printed
 convert: rtl layout
