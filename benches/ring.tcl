@@ -15,8 +15,9 @@ namespace eval ring {
     # difference by 0.24 MHz.
     variable options "method=trap reltol=1e-4"
 
-    # 24 flip-flop clock pins of a ring domain and their estimated wire
-    variable clockLoad 101f
+    # each clock port's load in the routed ctrl, its root buffer and wire
+    # (flow bench, the larger of its slow and fast corners)
+    variable clockLoad {ckn 16.4f ckp 22.5f}
 
     # Each ring domain's clock tree draws its current from VDDD and returns it
     # through the common VSS. It moves a ring by under 0.1 %, which matters
@@ -61,8 +62,8 @@ xrun run run_a vddd vss sg13g2_buf_1
 xcore vdda vss vin pwr_en run ckn ckp core
 
 * counter clock loads
-cckn ckn vss @LOAD@
-cckp ckp vss @LOAD@
+cckn ckn vss @LOADN@
+cckp ckp vss @LOADP@
 @AGGRESSOR@
 
 .save v(ckn) v(ckp)
@@ -153,7 +154,8 @@ proc ring::write_deck {path vin stop wave} {
         @CORE@ [core_include] \
         @OPTIONS@ $options \
         @RUNAT@ $runAt \
-        @LOAD@ $clockLoad \
+        @LOADN@ [dict get $clockLoad ckn] \
+        @LOADP@ [dict get $clockLoad ckp] \
         @AGGRESSOR@ [expr {$aggressor ? $aggressorLines : ""}] \
         @STOP@ $stop \
         @WAVE@ $wave] $deck]

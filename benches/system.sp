@@ -39,9 +39,9 @@ xbpd pd pd_a vddd 0 sg13g2_buf_1
 
 xcore vdda vss vin pwr_en run ckn ckp core
 
-* counter clock load, 24 flip-flop clock pins and their wiring
-cckn ckn 0 101f
-cckp ckp 0 101f
+* clock port loads of the routed ctrl (flow bench)
+cckn ckn 0 16.4f
+cckp ckp 0 22.5f
 
 * ctrl through single-threshold bridges, finding R5
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=2p fall_delay=2p)
@@ -82,6 +82,11 @@ crepp repp 0 3.5f
 
 .control
 set num_threads=1
+
+* ngspice cuts trtol from 7 to 1 in any deck with an XSPICE device, which
+* took 2.8 times the time points of the same deck without ctrl; xtrtol keeps
+* the ring decks' 7 (design notes, CI benchmark)
+set xtrtol=7
 set numdgt=12
 tran 1n 11.6u
 
