@@ -2,15 +2,22 @@ CONFIG := signoff/ludix.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all rtl layout layout-image test convert sim signoff harmonic crossings clean
+.PHONY: all rtl model layout layout-image test logic convert sim signoff harmonic crossings clean
 
-all: rtl
+all: rtl model
 
 rtl: build/rtl/ctrl.vvp
 
 build/rtl/ctrl.vvp: rtl/ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s ctrl -o $@ $<
+
+# conversion testbench of ctrl around the real-number model
+model: build/model/convert_tb.vvp
+
+build/model/convert_tb.vvp: model/convert_tb.sv model/ludix_model.sv rtl/ctrl.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
 
 # drawn core from the kit's PCells
 PDK_ROOT ?= /opt/pdk
@@ -32,9 +39,12 @@ build/layout/core.gds: layout/core.py $(BLOCKS:%=ip/%.sp)
 	mkdir -p build/layout/tmp
 	$(KLAYOUT) -zz -rd ip=ip -rd gds=$@ -r layout/core.py
 
-# measurement code and the Icarus testbench of ctrl
+# measurement code, the Icarus testbench of ctrl and the logic bench
 test:
 	tclsh tests/all.tcl
+
+logic:
+	tclsh benches/logic.tcl
 
 # one conversion run at one corner, codes printed
 convert: rtl layout

@@ -63,6 +63,33 @@ lassign [run_ctrl_tb $root] good bad
 incr passed $good
 incr failed $bad
 
+# logic bench of ctrl around the model, whose figures must both be 0
+proc run_logic_bench {root} {
+    set status [catch {exec [info nameofexecutable] [file join $root benches logic.tcl] 2>@1} output]
+    puts $output
+    if {$status} {
+        puts "logic bench: failed to run"
+        return {0 1}
+    }
+    set good 0
+    set bad 0
+    foreach figure {failures reset_unknowns} {
+        if {![regexp -line "^$figure = (\\d+)\$" $output -> value]} {
+            puts "logic bench: no figure $figure"
+            incr bad
+        } elseif {$value != 0} {
+            incr bad
+        } else {
+            incr good
+        }
+    }
+    return [list $good $bad]
+}
+
+lassign [run_logic_bench $root] good bad
+incr passed $good
+incr failed $bad
+
 # closing line, which must stay last
 puts "tests: $passed passed, $failed failed"
 exit [expr {($failed > 0 || $passed + $failed == 0) ? 1 : 0}]
