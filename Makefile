@@ -2,7 +2,7 @@ CONFIG := signoff/ludix.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all rtl layout layout-image test flow convert sim signoff harmonic crossings clean
+.PHONY: all rtl layout layout-image test flow convert sim signoff datasheet harmonic crossings clean
 
 all: rtl
 
@@ -50,6 +50,10 @@ sim: rtl layout
 
 signoff: rtl layout
 	signoff run $(CONFIG)
+
+# tables of doc/datasheet.rst from the last make signoff and make datasheet-runs
+datasheet:
+	tclsh doc/figures.tcl -revision $$(git describe --always --dirty)
 
 # runs outside CI, whose results are recorded in doc/design_notes.rst
 SWEEPS := benches/sweeps.toml

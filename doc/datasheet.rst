@@ -1,0 +1,413 @@
+Ludix datasheet
+===============
+
+Ludix is a frequency-based ADC macro on IHP SG13G2 for the sensor and
+housekeeping inputs of a microcontroller. It converts a single-ended analog
+input into an 11-bit signed code, and the first conversion window after
+power-down release already gives a valid code. The analog core is
+hand-written SPICE on sg13_lv MOS, and the conversion control is
+SystemVerilog.
+
+Design
+------
+
+Two five-stage current-starved ring oscillators share the input. The
+NMOS-starved ring (nring) speeds up as VIN rises, and the PMOS-starved ring
+(pring) slows down. The code is the difference of their edge counts over a
+fixed window. Because the two rings bend in opposite directions, the
+even-order curvature of their transfers cancels in the difference (the
+complementary VFC technique, from "Design of Frequency Based Analog to
+Digital Converter (FADC): New Design Methodology for
+Voltage-to-Frequency-Converter (VFC) Circuits", chapter 5).
+
+::
+
+                   VDDA                                        VDDD
+                    |                                            |
+              +-----+------+                             +-------+-------+
+    PWR_EN -->| hdr        |-- VDDRN, VDDRP              | ctrl          |<-- CLK
+              | header,    |                             |               |<-- RST_N
+              | clamps     |                             |               |<-- PD
+              +------------+                             |               |
+                       +------------+  +-----+   CKN     | Gray counter  |
+                +----->| nring      |->| buf |---------->| (CKN domain)  |--> CODE[10:0]
+    VIN --------+      | gate net,  |  +-----+           |               |--> OVR
+    (5 kOhm,    |      | feet       |                    |               |--> READY
+     1 pF)      |      +------------+  +-----+   CKP     | Gray counter  |
+                +----->| pring      |->| buf |---------->| (CKP domain)  |--> PWR_EN
+                       | gate net,  |  +-----+           | window, seq.  |--> RUN
+                       | heads      |                    +---------------+
+                       +------------+
+
+Starved rings
+~~~~~~~~~~~~~
+
+Each ring has five inverting stages. Stage 1 is a NAND2 on RUN, so a ring
+with RUN low rests in one defined static state and starts with a single edge
+when RUN rises. The delay of each stage is set by the starving current and
+a small MIM capacitor on the stage output.
+
+The starving current of each ring comes from its own PMOS differential pair.
+VIN is divided by two toward VSS onto one gate, and the other gate is a
+reference derived from the ring's rail and an NMOS diode, which keeps the
+balance point of the pair near 0.60 V at tt, slow and fast. An rppd
+resistor sets the tail current, and an rhigh resistor between the sources degenerates the
+pair. nring takes the reference-side current less half the input-side
+current into its feet diode, and pring takes the input-side current less
+half the reference-side current through a cascoded mirror into its heads
+diode. The two ring currents are therefore mirror images about the balance
+point. The reasons for each size and resistor type are given in the design
+notes (ring V-I and its attempts).
+
+Each ring runs from its own switched rail (VDDRN, VDDRP) with its own gate
+net, so that neither ring pulls the other through the input node or the
+supply. Near mid-scale the two frequencies are close and the rings can
+injection-lock, which the crossing rows of the specification table cover.
+
+Buffers
+~~~~~~~
+
+Each ring tap drives an inverter chain (buf) that restores the slow, partial
+swing of a starved node to full-swing edges on the counter clock (CKN, CKP).
+The first stage stays on the ring's rail and is skewed by its instance (a
+weak long PMOS for pring, a weak long NMOS for nring), so that its threshold
+lies inside the tap's swing at every corner. The later stages run from a
+third rail (VDDRB), so that the edges into the counter's clock tree put no
+dips on the ring rails.
+
+Header
+~~~~~~
+
+The header (hdr) switches VDDA onto VDDRN, VDDRP and VDDRB through three
+PMOS switches, each rail with its own 40 um by 40 um MIM decoupling
+capacitor. A single gate net drives every header off and every clamp on,
+which leaves no state between the two. In power-down the NMOS clamps hold the three
+rails and both counter clocks at VSS, which gives the core a defined state
+with no floating clock into the logic.
+
+Conversion control
+~~~~~~~~~~~~~~~~~~
+
+The conversion control (ctrl, rtl/ctrl.sv) sequences the wake-up, drives
+PWR_EN and RUN, and computes the code. Each ring clocks an 11-bit binary
+counter with a registered Gray output in its own domain. The Gray words
+cross to CLK through two flip-flops each, and because a Gray word changes in
+one bit per edge, a snapshot is never off by more than one count. The window
+is bounded by the CLK edges at which the first synchroniser stage captures,
+and the words are read two cycles later. No synchroniser therefore has to
+settle before a window closes. The counters are timed
+at 400 MHz, and CLK is asynchronous to both ring clocks.
+
+Eleven bits wrap at 1.02 GHz, which is meant to lie above anything that
+either ring reaches at any input from 0 V to VDDA, so that an input beyond
+the range saturates CODE and raises OVR instead of wrapping to a plausible
+code. The transfer at such inputs (finding R7 of the design review) has not
+been run yet.
+
+Ports
+-----
+
+.. list-table:: Ports of the macro
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - name
+     - direction
+     - domain
+     - description
+   * - VDDA
+     - supply
+     - 1.14 to 1.26 V
+     - Analog supply of the header, rings and buffers. The supply current
+       rows are taken on this pin alone.
+   * - VDDD
+     - supply
+     - 1.14 to 1.26 V
+     - Supply of ctrl and its counters.
+   * - VSS
+     - ground
+     -
+     - Common ground of the core and ctrl.
+   * - VIN
+     - input
+     - analog
+     - Input, 0.40 to 0.80 V.
+   * - CLK
+     - input
+     - VDDD
+     - Window clock, 8 MHz.
+   * - RST_N
+     - input
+     - VDDD
+     - Asynchronous reset, active low, released synchronously in each clock
+       domain.
+   * - PD
+     - input
+     - VDDD
+     - Power-down request. High holds the header off and the clamps on, and
+       resets the sequencer and the result registers.
+   * - CODE[10:0]
+     - output
+     - VDDD
+     - Difference of the two counts over the window, in two's complement.
+   * - OVR
+     - output
+     - VDDD
+     - Either count passed 800 in the window, and CODE is saturated.
+   * - READY
+     - output
+     - VDDD
+     - High for one CLK cycle when CODE and OVR are updated.
+
+The core (ip/core.sp) and ctrl are joined by inner nets, which are not
+ports of the macro.
+
+.. list-table:: Inner nets
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - net
+     - from, to
+     - function
+   * - PWR_EN
+     - ctrl, hdr
+     - High turns the header on and the clamps off.
+   * - RUN
+     - ctrl, nring and pring
+     - Low holds each ring in its static state. It rises two CLK cycles
+       after PWR_EN.
+   * - CKN, CKP
+     - buf, ctrl
+     - Buffered ring clocks, one per counter. Clamped low in power-down.
+   * - VDDRN, VDDRP, VDDRB
+     - hdr, rings and buffers
+     - Switched rails of nring, pring and the later buffer stages.
+
+Operation
+---------
+
+While PD is high, PWR_EN and RUN are low, the rails and ring clocks are
+clamped to VSS, and CODE, OVR and READY are held at zero. VDDA then carries
+only the leakage of the header, while VIN still feeds the input dividers.
+
+When PD falls, ctrl synchronises the release to CLK and raises PWR_EN at the
+second rising CLK edge. The rails charge through the header while RUN holds
+both rings stopped. RUN rises two cycles later, and each ring launches one
+edge and then runs freely, with its counter counting every rising edge.
+Both rings and counters keep running while PD stays low.
+
+The first synchroniser stage captures both Gray words at the opening edge
+and again 16 CLK cycles later at the closing edge, which makes the window
+exactly 2 us at 8 MHz. Two cycles after the closing edge, ctrl subtracts the opening
+counts from the closing counts of each ring, modulo 2048, registers the
+code and raises READY for one cycle::
+
+    CODE = (N_close - N_open) - (P_close - P_open)
+
+CODE and OVR change only at the CLK edge that raises READY and hold until
+the next one, and they can be read at any time between two READY pulses. When either count exceeds 800 in the window (a
+ring above 400 MHz), OVR is set and CODE saturates to +1023 if the nring
+count is the larger and to -1024 otherwise.
+
+The next window opens 32 cycles after the previous one, and a conversion is
+made every 4 us (250 kS/s) for as long as PD is low. The 16 cycles between
+a closing and the next opening edge are the time in which the input may
+move and settle. The code rises with VIN and crosses zero where both rings
+run at the same frequency, near mid-scale.
+
+RST_N resets ctrl and both counters asynchronously, and its release starts
+the wake-up sequence as a release of PD does. Each counter leaves reset on
+the first two edges of its own ring after RUN, before the first window
+opens.
+
+Timing
+------
+
+Cycles are counted in rising CLK edges from the edge that raises PWR_EN
+(cycle 0), as rtl/ctrl.sv sequences them.
+
+.. list-table:: Conversion sequence
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - phase
+     - CLK edge
+     - action
+   * - wake
+     - 0
+     - PWR_EN rises at the second CLK edge after PD falls. The header turns
+       on and the rails charge while RUN holds both rings stopped.
+   * - start
+     - 2
+     - RUN rises and each ring launches one edge.
+   * - open
+     - 4
+     - The first synchroniser stage captures both Gray words.
+   * - close
+     - 20
+     - The first synchroniser stage captures both Gray words again.
+   * - result
+     - 22
+     - CODE and OVR are registered and READY rises.
+   * - ready low
+     - 23
+     - READY falls.
+   * - next open
+     - 36
+     - The next window opens. Every later conversion repeats edges 4 to 35
+       every 32 cycles.
+
+The first READY comes 22 cycles after PWR_EN, which is 23 to 24 cycles after
+PD falls, depending on where in the CLK period the release lands.
+
+Figures
+-------
+
+The figures of this section come from a whole ``signoff run
+signoff/ludix.toml``, which runs the project's benches at three corners and holds each figure to
+the specification. The corners are tt (1.20 V, 27 C), slow (ss, 1.14 V,
+-40 C, resistors and capacitors wcs) and fast (ff, 1.26 V, 85 C, bcs), with
+VDDD at the same voltage as VDDA. The benches drive VIN through 5 kOhm in
+series with 1 pF of line capacitance, and the ring and system benches feed
+VDDA, VDDD and VSS through an estimated supply and ground network (bond
+wires, chip decoupling and grid resistance).
+
+The source column gives the netlist that signoff reports for each row.
+Extracted is the drawn core (layout/core.py) as Magic extracts it,
+capacitance only, schematic is the SPICE of ip/, and model is the
+real-number model. Note that signoff reports a row as schematic as soon as
+its bench simulates any cell without a layout. The benches drive CLK, RST_N,
+PD or the enables through kit standard cells, which are simulated from the
+kit's SPICE netlists, and the power-down bench is reported as schematic
+although its core is the extraction. The netlist of the core in each bench
+is therefore listed below. The status column is signoff's verdict on the
+row, and a row that is not met stands in signoff/pending.
+
+.. list-table:: Netlist of the core in each bench
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - bench
+     - core
+     - runs
+   * - transfer
+     - extracted
+     - Nine DC inputs from 0.40 to 0.80 V, ring frequencies timed from
+       their edges, a cubic fitted to each ring.
+   * - crossing_below, crossing_above
+     - extracted
+     - Inputs 1 and 2 MHz from the crossing of the two rings, on either
+       side, over two beat periods.
+   * - fmax
+     - extracted
+     - Each ring at the end of the range where it runs fastest, at -40 C and
+       85 C.
+   * - system
+     - extracted
+     - The whole circuit with ctrl in Icarus, released at 0.60 V, then
+       converting at 0.40 V and 0.80 V.
+   * - powerdown
+     - extracted
+     - PD held, 1 us transient.
+   * - mismatch
+     - schematic
+     - 30 fixed seeds at tt, three inputs each.
+   * - headroom
+     - schematic
+     - DC operating points of the starving devices at the slow corner.
+   * - bridge
+     - none
+     - ctrl and kit cells, 100 MHz into CKN.
+
+The tables are written by ``make datasheet`` (doc/figures.tcl) from the run
+in build/signoff/ludix.
+
+.. include:: figures.rst
+   :start-after: .. part spec
+   :end-before: .. part benches
+
+Each ring's cubic is f0 + k x + c2 x^2 + c3 x^3 with x = VIN - 0.60 V,
+fitted to the nine points of the transfer bench. The even and odd parts
+split the linearity error of the difference into its quadratic and cubic
+terms. The offset is the sigma over the mismatch samples of the code at
+0.60 V, as a share of the span between 0.40 V and 0.80 V.
+
+.. include:: figures.rst
+   :start-after: .. part benches
+   :end-before: .. part input
+
+.. image:: transfer.png
+   :alt: code against VIN at tt, slow and fast
+
+.. image:: linearity.png
+   :alt: deviation of the code from its best-fit line at tt, slow and fast
+
+.. image:: spectrum.png
+   :alt: spectrum of the model's 10 kHz full-scale sine record at tt
+
+Input current
+-------------
+
+VIN drives the gate dividers of both rings, each a pair of equal rppd
+resistors from VIN to VSS, and the filter capacitor on each divided node.
+The dividers are not switched, and VIN is loaded in power-down as it is in
+operation. The input current therefore rises with VIN, and a source
+impedance turns it into a gain error of the conversion. The figures below
+are the mean current into VIN at each input, with the core running and in
+power-down.
+
+.. include:: figures.rst
+   :start-after: .. part input
+   :end-before: .. part supply
+
+Supply sensitivity
+------------------
+
+The reference gate of each ring's pair is divided from the ring's own rail,
+and the pring heads are referred to VDDRP, so the code moves with VDDA. The
+sensitivity is given at VIN = 0.60 V, as the change of the code and of each
+ring's frequency per mV of VDDA.
+
+.. include:: figures.rst
+   :start-after: .. part supply
+   :end-before: .. part energy
+
+Energy
+------
+
+Both rings and their buffers run from PD release until PD is asserted
+again, between windows too. The VDDA current is therefore nearly constant,
+and the energy of a conversion is the VDDA energy over one conversion
+period. The
+energy of ctrl on VDDD is not included, because the benches simulate ctrl
+in Icarus and not as kit cells.
+
+.. include:: figures.rst
+   :start-after: .. part energy
+   :end-before: .. part wake
+
+Wake-up
+-------
+
+The digital steps of the wake-up follow the CLK edges of the timing table.
+The table below gives the analog events against them, from the fall of PD:
+each rail coming within 0.5 mV of its settled value, the first edge of each
+ring clock, and the first window. The error of the first code after release
+is the wakeup row of the specification table.
+
+.. include:: figures.rst
+   :start-after: .. part wake
+   :end-before: .. part end
+
+Layout
+------
+
+The drawn core places both rings mirrored about the axis between them, with
+their bias sections and buffers, the header and its three MIM decoupling
+capacitors above them, and the long rppd resistors of the gate dividers
+below. It is drawn from the kit's PCells by layout/core.py (``make
+layout``), which reads every device, size and net from the schematic files.
+Its DRC and LVS are held by the analog configuration signoff/ludix_core.toml.
+
+.. image:: core_layout.png
+   :alt: layout of the drawn core
