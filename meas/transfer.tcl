@@ -258,3 +258,34 @@ proc meas::_lagrange {xs ys x} {
     }
     return $sum
 }
+
+# Worst departure of a model's difference frequency from the transfer's
+# codes, in % FS. result is what meas::transfer returns; differences holds
+# {vin fN-fP} (V, Hz) of the model at the transfer's own inputs.
+proc meas::model_agreement {result differences} {
+    set me meas::model_agreement
+    set vins [dict get $result vin]
+    set codes [dict get $result code]
+    if {[llength $differences] != [llength $vins]} {
+        error "$me: [llength $differences] model points, expected [llength $vins]"
+    }
+    set deviations {}
+    foreach point $differences vin $vins code $codes {
+        if {[llength $point] != 2} {
+            error "$me: model point \"$point\", expected {vin difference}"
+        }
+        lassign $point modelVin difference
+        foreach x $point {
+            if {![string is double -strict $x] || $x != $x || abs($x) == Inf} {
+                error "$me: model point \"$point\" holds \"$x\", not a finite number"
+            }
+        }
+        if {abs($modelVin - $vin) > 1e-6} {
+            error "$me: model point at $modelVin V, transfer point at $vin V"
+        }
+        lappend deviations [expr {$difference * [dict get $result window] - $code}]
+    }
+    set agreement {}
+    _putWorst agreement model $deviations $vins [dict get $result fullscale]
+    return [list [dict get $agreement model_pct] [dict get $agreement model_at]]
+}

@@ -58,16 +58,20 @@ module convert_tb;
     int    windows, conversions;
     real   amplitude, offset, fin;
 
-    real f0n, kn, c2n, c3n, f0p, kp, c2p, c3p, jitter, seed, count;
+    real f0n, kn, c2n, c3n, f0p, kp, c2p, c3p, jitter, jitter_n, jitter_p, seed, count;
     initial begin
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "convert_tb: plusarg +mode missing");
         number("f0n", 1, 0, f0n); number("kn", 1, 0, kn); number("c2n", 1, 0, c2n); number("c3n", 1, 0, c3n);
         number("f0p", 1, 0, f0p); number("kp", 1, 0, kp); number("c2p", 1, 0, c2p); number("c3p", 1, 0, c3p);
         number("jitter", 0, 0.0, jitter);
+        number("jitter_n", 0, jitter, jitter_n);
+        number("jitter_p", 0, jitter, jitter_p);
         number("seed", 0, 1, seed);
         model.ring_n.set_cubic(f0n, kn, c2n, c3n);
         model.ring_p.set_cubic(f0p, kp, c2p, c3p);
         model.set_noise(jitter, $rtoi(seed));
+        model.ring_n.jitter_rms = jitter_n;
+        model.ring_p.jitter_rms = jitter_p;
         if (mode == "points") begin
             number_list("vins");
             number("windows", 0, 1, count);

@@ -40,6 +40,12 @@ test harmonic-1.1 {ideal rings: no departure at 2 fN = fP and fN = 2 fP} -body {
         [format %.6f [dict get $f ptwice_vin]]
 } -result [list 1 1 [format %.6f [expr {0.6 - 2e8 / 2.1e9}]]]
 
+test transfer-1.1 {ideal rings: the model agrees with the nine points} -body {
+    set f [idealFigures transfer - 3e8 2.5e8]
+    list [format %.1f [dict get $f code_span]] [expr {[dict get $f agreement_pct] < 1e-4}] \
+        [dict exists $f sndr_db]
+} -result {440.0 1 0}
+
 # the log check of the ring decks (ring::check_log)
 proc logFile {name text} {
     set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ring-log-[pid]-$name]

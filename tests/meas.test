@@ -851,6 +851,57 @@ test figures-2.9 {a failed write leaves no file} -body {
     file exists [file join $tmp bad9.txt]
 } -result 0
 
+# model agreement: a linear transfer of 320 codes full scale, the model's
+# difference frequency off by given codes at given points
+
+proc modelOff {offsets} {
+    set pts [points9 {k {expr {2e8 + 1e7 * $k}}} {k {expr {2e8 - 1e7 * $k}}}]
+    set differences {}
+    set k 0
+    foreach point $pts {
+        lassign $point vin fn fp
+        set off [expr {[dict exists $offsets $k] ? [dict get $offsets $k] : 0.0}]
+        lappend differences [list $vin [expr {$fn - $fp + $off / 2e-6}]]
+        incr k
+    }
+    list [meas::transfer $pts] $differences
+}
+
+test agreement-1.1 {known answer: 3.2 codes off at 0.45 V is 1 % FS there} -body {
+    lassign [modelOff {1 3.2}] r d
+    lassign [meas::model_agreement $r $d] pct at
+    list [format %.6f $pct] $at
+} -result {1.000000 0.45}
+
+test agreement-1.2 {the worst of two, larger second} -body {
+    lassign [modelOff {1 3.2 7 -4.8}] r d
+    lassign [meas::model_agreement $r $d] pct at
+    list [format %.6f $pct] $at
+} -result {1.500000 0.75}
+
+test agreement-1.3 {the worst of two, larger first} -body {
+    lassign [modelOff {1 -4.8 7 3.2}] r d
+    lassign [meas::model_agreement $r $d] pct at
+    list [format %.6f $pct] $at
+} -result {1.500000 0.45}
+
+test agreement-2.1 {a model point missing fails} -body {
+    lassign [modelOff {}] r d
+    meas::model_agreement $r [lrange $d 0 end-1]
+} -returnCodes error -match glob -result {*8 model points, expected 9*}
+
+test agreement-2.2 {a garbled model value fails} -body {
+    lassign [modelOff {}] r d
+    lset d 3 1 nan
+    meas::model_agreement $r $d
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test agreement-2.3 {a model point at another input fails} -body {
+    lassign [modelOff {}] r d
+    lset d 3 0 0.56
+    meas::model_agreement $r $d
+} -returnCodes error -match glob -result {*model point at 0.56 V, transfer point at 0.55 V*}
+
 # speed
 
 test speed-1.1 {a 200 000 row, 2 vector file reads in under 5 s} -body {

@@ -4,7 +4,11 @@
 lassign $argv bench arg kn kp
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
-source benches/ring.tcl
+source benches/model.tcl
+if {![info exists env(SIGNOFF_DIR)]} {
+    set env(SIGNOFF_DIR) [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ideal-rings-[pid]]
+    file mkdir $env(SIGNOFF_DIR)
+}
 proc ring::check_setup {} {}
 proc ring::run_deck {name vin stop} {
     set x [expr {$vin - 0.6}]
