@@ -2,7 +2,7 @@ CONFIG := signoff/ludix.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all rtl layout layout-image test convert sim signoff harmonic crossings clean
+.PHONY: all rtl layout layout-image test convert sim signoff harmonic crossings datasheet-runs plots clean
 
 all: rtl
 
@@ -60,6 +60,26 @@ harmonic: rtl layout
 crossings: rtl layout
 	signoff sim $(SWEEPS) transfer fmax powerdown headroom --out build/sweeps/crossings \
 	    --corner slow_hv,fast_lv,tt_vdda_low,tt_vdda_high,ff_rc_wcs,ss_rc_bcs
+
+# datasheet figures at tt, one bench after another, into build/datasheet/runs.csv;
+# the energy is taken from a system run at tt (make convert, or a sign-off)
+DATASHEET := benches/datasheet.toml
+
+datasheet-runs: rtl layout
+	signoff sim $(DATASHEET) input_current --corner tt
+	signoff sim $(DATASHEET) supply --corner tt
+	signoff sim $(DATASHEET) wakeup --corner tt
+	signoff sim $(DATASHEET) resistor_noise --corner tt
+	signoff sim $(DATASHEET) noise --corner tt
+	tclsh benches/datasheet.tcl
+
+# pictures in doc/ from the sign-off's transfer runs, e.g.
+# make plots TRANSFER_RUNS=build/signoff/ludix.sim.transfer/spec/transfer PLOT_CORNERS=tt
+TRANSFER_RUNS ?= build/signoff/ludix/spec/transfer
+PLOT_CORNERS ?= tt slow fast
+
+plots:
+	tclsh doc/plots.tcl $(TRANSFER_RUNS) "$(PLOT_CORNERS)"
 
 clean:
 	rm -rf build

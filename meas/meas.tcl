@@ -5,7 +5,7 @@ namespace eval meas {
     variable dir [file dirname [file normalize [info script]]]
 }
 
-foreach meas::part {wrdata edges fit transfer sndr figures} {
+foreach meas::part {wrdata edges fit transfer sndr figures noise} {
     source [file join $meas::dir $meas::part.tcl]
 }
 unset meas::part
