@@ -24,9 +24,9 @@ xbrun run run_a vddd 0 sg13g2_buf_1
 
 xcore vdda 0 vin pwr_en run ckn ckp core
 
-* counter clock load, 24 flip-flop clock pins and their wiring
-cckn ckn 0 101f
-cckp ckp 0 101f
+* clock port loads of the routed ctrl (flow bench)
+cckn ckn 0 16.4f
+cckp ckp 0 22.5f
 
 .save i(vsrc) v(ckn) v(ckp)
 .options method=trap reltol=1e-4

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] ring.tcl]
+source [file join [file dirname [info script]] noise.tcl]
 
 # ctrl around the real-number model in Icarus, built from a transfer's cubics
 namespace eval model {

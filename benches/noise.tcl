@@ -41,8 +41,8 @@ xen pwr_en vddd vddd vss sg13g2_buf_1
 xrun run vss vddd vss sg13g2_buf_1
 
 xcore vdda vss vin pwr_en run ckn ckp core
-cckn ckn vss 101f
-cckp ckp vss 101f
+cckn ckn vss @LOADN@
+cckp ckp vss @LOADP@
 
 * One foot and one head as replicas, biased from the gate nets through
 * noiseless filters, so that only their own drain noise reaches the probes.
@@ -186,6 +186,8 @@ proc noise::jitter {cubicN cubicP {vin 0.60}} {
         @CELLS@ [ring::existing $kit] \
         @NETLIST@ [ring::existing [ring::setting SIGNOFF_NETLIST]] \
         @CORE@ [ring::core_include] \
+        @LOADN@ [dict get $ring::clockLoad ckn] \
+        @LOADP@ [dict get $ring::clockLoad ckp] \
         @FEET_GATE@ $feetGate \
         @HEADS_GATE@ $headsGate \
         @HEADS_RAIL@ $headsRail \

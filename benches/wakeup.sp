@@ -35,9 +35,9 @@ xbpd pd pd_a vddd 0 sg13g2_buf_1
 
 xcore vdda vss vin pwr_en run ckn ckp core
 
-* counter clock load, 24 flip-flop clock pins and their wiring
-cckn ckn 0 101f
-cckp ckp 0 101f
+* clock port loads of the routed ctrl (flow bench)
+cckn ckn 0 16.4f
+cckp ckp 0 22.5f
 
 * ctrl through single-threshold bridges
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=2p fall_delay=2p)
