@@ -716,6 +716,44 @@ fast corner met a singular matrix on a resistor body's node of the
 extraction (crossing bench, reference at 0.52 V), which carries only
 capacitance.
 
+**System deck three times slower than the ring decks.** Per microsecond of
+ringing, the system deck took about 2.8 times the time points of a ring deck
+on the same extracted core. Runs of 2 us at tt with parts taken out (one
+ngspice each, by hand, outside CI) found the cause: ngspice cuts trtol from
+7 to 1 in any deck that holds an XSPICE device ("Reducing trtol to 1 for
+xspice 'A' devices"), and d_cosim with its bridges is one. With ctrl, 38,454
+time points in 124 s; with `set xtrtol=7`, 13,540 in 53 s; without d_cosim,
+14,125. The difference frequency over 1.2 to 2.0 us read -11.83 MHz at
+trtol 1, -11.95 MHz at trtol 7 and -11.66 MHz at trtol 7 with reltol 1e-4,
+so the 0.29 MHz (0.6 LSB) that the default reltol costs is common to both
+windows that the wake-up row compares. The system deck now sets xtrtol=7.
+`make convert` (the system bench at tt through `signoff sim`) then took
+9.0 minutes against 21 and read a span of 543 codes, a wake-up error of
+2.46 LSB (2.08 before) and 93.7 uA, still with the 101 fF clock loads.
+
+**Clock loads of the estimate replaced by the flow's.** The flow bench
+reports 16.4 fF on CKN and 22.5 fF on CKP (the root buffer of each clock tree
+and its wire, the larger of the slow and fast corners), against the 101 fF
+(24 clock pins and estimated wire) that every bench carried. Each bench now
+loads the ports with those values. The crossing benches keep each domain's
+clock tree current as their aggressor.
+
+**vvp crash in the logic bench.** A first logic bench stopped vvp with a
+segmentation fault, and its buffered output was lost. A function that
+returned from inside two nested loops was rewritten with a result variable,
+and a local declaration moved to the module, after which it ran; which of the
+two changes mended it was not isolated. Icarus also rejects a queue of arrays
+and ref arguments, and a string in case or wait fails at run time, so the
+testbenches compare strings with if.
+
+**P ring slow to start at wake-up.** The wake-up timeline deck of the
+datasheet runs (`make datasheet-runs`, tt, extracted core) finds the P ring's
+period 34.6 % longer than in the window over the ten periods before the first
+window opens (the N ring 0.4 %). Its 10-period mean comes within 1 % only
+216 ns after the opening edge. The wake-up row is met (2.46 LSB at tt), but
+the architecture's wake budget asks for both rings running at the opening
+edge. It is listed in signoff/pending.
+
 CI benchmark
 ------------
 

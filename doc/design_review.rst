@@ -169,9 +169,12 @@ failing case. Each serious finding has a test or run in the project.
      - The gate dividers load VIN (about 1.8 uA at the range ends in the
        first cut, also in power-down), and the code moves with VDDA.
      - minor
-     - None in the circuit. The datasheet is to give the input current
-       against VIN and the code's supply sensitivity.
-     - Not run yet; listed in signoff/pending with the datasheet.
+     - None in the circuit. The datasheet gives the input current against
+       VIN and the code's supply sensitivity. Both rings now divide VIN
+       toward VSS, so the two input currents add rather than cancel.
+     - make datasheet-runs (decks input_current and supply at tt, extracted
+       core): 3.26 uA at 0.40 V to 6.52 uA at 0.80 V, the same in
+       power-down, and -0.57 LSB per mV of VDDA at 0.60 V.
    * - R17
      - A degenerated starving device can keep its gate far above the rail
        while its own overdrive is gone, since the resistor's drop and the
@@ -227,7 +230,9 @@ failing case. Each serious finding has a test or run in the project.
      - The planted fault tests/faults/header_gate_on_enable.patch changes
        ip/hdr.sp alone; its build (make layout) redraws the core from the
        patched schematic, and the analog configuration's faults check runs
-       row powerdown_core on that extraction.
+       row powerdown_core on that extraction. The model-moving fault
+       tests/faults/nring_degeneration_short.patch likewise patches
+       ip/nring.sp alone and rebuilds the layout before row sndr runs.
 
 Second reading of the plan
 --------------------------
@@ -244,7 +249,8 @@ made without simulation. Each held for the plan, and each is a row above.
 2. The binding transfer rows were not put on the extracted core (R11).
    Fixed: every transistor bench simulates the extraction and fails without
    it; the mismatch bench stays on the schematic as the specification asks.
-   The model's rows are not built yet.
+   The transfer bench builds the model from its own extracted points at each
+   corner and judges it there.
 3. The benches loaded each ring clock with one flip-flop pin (R12). Fixed:
-   CKN and CKP carry 101 fF in every bench until the flow reports the ports'
-   load.
+   CKN and CKP carried 101 fF in every bench until the flow reported the
+   ports' load, 16.4 fF and 22.5 fF, which every bench now carries.
