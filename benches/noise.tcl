@@ -19,17 +19,7 @@ namespace eval noise {
 .include @NETLIST@
 @CORE@
 
-* supply and ground networks: bond wires, chip decoupling, grid
-vdda vdda_pad 0 {vdd}
-lvdda vdda_pad vdda_chip 1n
-vdig vddd_pad 0 {vddd}
-lvddd vddd_pad vddd_chip 1n
-lvss vss_chip 0 1n
-cchipa vdda_chip vss_chip 50p
-cchipd vddd_chip vss_chip 50p
-rvdda vdda_chip vdda 1
-rvddd vddd_chip vddd 1
-rvss vss_chip vss 1
+@NETWORK@
 
 * input through the source impedance
 vsrc src 0 dc @VIN@ ac 1
@@ -186,6 +176,7 @@ proc noise::jitter {cubicN cubicP {vin 0.60}} {
         @CELLS@ [ring::existing $kit] \
         @NETLIST@ [ring::existing [ring::setting SIGNOFF_NETLIST]] \
         @CORE@ [ring::core_include] \
+        @NETWORK@ $ring::network \
         @LOADN@ [dict get $ring::clockLoad ckn] \
         @LOADP@ [dict get $ring::clockLoad ckp] \
         @FEET_GATE@ $feetGate \

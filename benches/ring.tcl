@@ -29,14 +29,8 @@ caggn aggn vss 0.5p
 xaggp aggp ckp vddd vss sg13g2_buf_8
 caggp aggp vss 0.5p}
 
-    variable deck {Ludix ring point, VIN = @VIN@ V
-.include @HEADER@
-.include @CELLS@
-.include @NETLIST@
-@CORE@
-.options @OPTIONS@
-
-* supply and ground networks: bond wires, chip decoupling, grid
+    # estimated supply and ground networks of every ring and noise deck
+    variable network {* supply and ground networks: bond wires, chip decoupling, grid
 vdda vdda_pad 0 {vdd}
 lvdda vdda_pad vdda_chip 1n
 vdig vddd_pad 0 {vddd}
@@ -46,7 +40,16 @@ cchipa vdda_chip vss_chip 50p
 cchipd vddd_chip vss_chip 50p
 rvdda vdda_chip vdda 1
 rvddd vddd_chip vddd 1
-rvss vss_chip vss 1
+rvss vss_chip vss 1}
+
+    variable deck {Ludix ring point, VIN = @VIN@ V
+.include @HEADER@
+.include @CELLS@
+.include @NETLIST@
+@CORE@
+.options @OPTIONS@
+
+@NETWORK@
 
 * input through the source impedance
 vsrc src 0 @VIN@
@@ -140,6 +143,7 @@ proc ring::label {vin} {
 
 proc ring::write_deck {path vin stop wave} {
     variable deck
+    variable network
     variable options
     variable runAt
     variable clockLoad
@@ -152,6 +156,7 @@ proc ring::write_deck {path vin stop wave} {
         @CELLS@ [existing $kit] \
         @NETLIST@ [existing [setting SIGNOFF_NETLIST]] \
         @CORE@ [core_include] \
+        @NETWORK@ $network \
         @OPTIONS@ $options \
         @RUNAT@ $runAt \
         @LOADN@ [dict get $clockLoad ckn] \
