@@ -754,6 +754,16 @@ window opens (the N ring 0.4 %). Its 10-period mean comes within 1 % only
 the architecture's wake budget asks for both rings running at the opening
 edge. It is listed in signoff/pending.
 
+**Planted model fault too weak at first.** The fault aimed at the SNDR row
+must take the model's record below 36 dB at tt. Slips in the input pair's
+degeneration were tried first, each with `signoff sim signoff/ludix.toml
+transfer --corner tt` on a patched copy whose layout was rebuilt: rhigh a
+decade short in the N ring read 38.8 dB (linearity 0.83 % FS), in the P ring
+38.2 dB, in both rings 36.3 dB, and rsil in place of rhigh stopped the N ring
+at the low end, so the bench failed instead of measuring. The fault kept is
+the N ring's lower divider leg with its decimal point dropped (2308 um of
+rppd in place of 230.8 um), which read 4.26 % FS and 23.8 dB.
+
 CI benchmark
 ------------
 

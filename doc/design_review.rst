@@ -231,7 +231,7 @@ failing case. Each serious finding has a test or run in the project.
        ip/hdr.sp alone; its build (make layout) redraws the core from the
        patched schematic, and the analog configuration's faults check runs
        row powerdown_core on that extraction. The model-moving fault
-       tests/faults/nring_degeneration_short.patch likewise patches
+       tests/faults/nring_divider_long.patch likewise patches
        ip/nring.sp alone and rebuilds the layout before row sndr runs.
 
 Second reading of the plan

@@ -125,17 +125,20 @@ two rings and its two planted faults.
 ## Setting up
 
 Required tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Tcl 8.6 with
-tcllib, GNU make, KLayout (which draws the core from the kit's PCells), the
-IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. Only a run whose last line is `SIGNOFF PASS` is
+tcllib, GNU make, KLayout (which draws the core from the kit's PCells), Magic
+and netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the flow
+of ctrl), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `.ci/run` installs the Debian packages (tcl, tcllib, make).
 
 Convert at the typical corner and print the codes (the system bench on the
-extracted core: 21 minutes of one core in the CI run above):
+extracted core: 9.0 minutes of one core through `signoff sim`, design notes,
+system deck three times slower than the ring decks):
 
     make convert
 
-Run the tests of the measurement code and of ctrl:
+Run the tests of the measurement code, of ctrl and the logic bench around
+the model:
 
     make test
 
@@ -145,6 +148,10 @@ yet are listed in `signoff/pending`, which CI prints.
 
 ## Documents
 
-The datasheet figures above come from the runs named beside them. Design
+The datasheet (`doc/datasheet.rst`) describes the macro and its operation and
+tabulates every figure of the sign-off; `make datasheet` regenerates its
+tables (`doc/figures.rst`) from the last whole `make signoff`, and
+`make datasheet-runs` and `make plots` (gnuplot) make its other figures and
+pictures. The figures above come from the runs named beside them. Design
 failures and their fixes are in `doc/design_notes.rst`, and the findings of the
 design review with their tests in `doc/design_review.rst`.
