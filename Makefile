@@ -73,7 +73,7 @@ harmonic: rtl layout
 	signoff sim $(SWEEPS) harmonic --corner tt,slow,fast --out build/sweeps/harmonic
 
 # each block's shortest benches at the crossings of the specification's ranges
-# (the system bench, at about 9 to 13 core-minutes a corner on the extraction,
+# (the system bench, at about 9 core-minutes at tt on the extraction,
 # is left out)
 crossings: rtl layout
 	signoff sim $(SWEEPS) transfer fmax powerdown headroom --out build/sweeps/crossings \
