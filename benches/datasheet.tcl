@@ -60,7 +60,7 @@ foreach name {fn_1p19_mhz fp_1p19_mhz fn_1p21_mhz fp_1p21_mhz} {
     row [string range $name 0 end-4] [take $found(supply) $name] MHz $source
 }
 set source [string map {BENCH wakeup} $command]
-foreach name {pwr_en rails run ring_n_running ring_p_running running open ready} {
+foreach name {pwr_en rail_n rail_p rail_b rails run ring_n_first ring_p_first ring_n_running ring_p_running running open ready} {
     row wake_$name [take $found(wakeup) ${name}_ns] ns $source
 }
 foreach ring {n p} {
@@ -101,3 +101,25 @@ foreach row $rows {
 }
 close $f
 puts "wrote $output ([llength $rows] figures)"
+
+# the same figures under the names of the datasheet's tables (doc/figures.tcl)
+set names {}
+foreach row $rows {
+    dict set names [lindex $row 0] [lindex $row 1]
+}
+set tables {}
+foreach vin {0p40 0p50 0p60 0p70 0p80} {
+    lappend tables input_on_${vin}_ua iin_on_${vin} input_off_${vin}_ua iin_pd_${vin}
+}
+lappend tables supply_sensitivity_lsb_per_mv supply_sensitivity energy_vdda_pj conversion_energy
+foreach {table own} {pwr_en pwr_en vddrn rail_n vddrp rail_p vddrb rail_b run run
+                     ckn ring_n_first ckp ring_p_first open open ready ready} {
+    lappend tables wake_${table}_ns wake_$own
+}
+set text "revision = [exec git -C $root describe --always --dirty]\n"
+foreach {table own} $tables {
+    append text "tt.$table = [format %.6g [take $names $own]]\n"
+}
+set f [open [file join [file dirname $output] figures.txt] w]
+puts -nonewline $f $text
+close $f

@@ -336,13 +336,16 @@ terms. The offset is the sigma over the mismatch samples of the code at
    :start-after: .. part benches
    :end-before: .. part input
 
-.. image:: transfer.png
+.. image:: transfer_frequencies.png
+   :alt: both rings' frequencies against VIN at tt, slow and fast
+
+.. image:: transfer_codes.png
    :alt: code against VIN at tt, slow and fast
 
-.. image:: linearity.png
+.. image:: transfer_linearity.png
    :alt: deviation of the code from its best-fit line at tt, slow and fast
 
-.. image:: spectrum.png
+.. image:: sine_spectrum.png
    :alt: spectrum of the model's 10 kHz full-scale sine record at tt
 
 Input current
