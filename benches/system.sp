@@ -76,9 +76,9 @@ crepp repp 0 3.5f
 + v(xcore.vddrn) v(xcore.vddrp) v(xcore.vddrb) v(xcore.tapn) v(xcore.tapp) v(vdda) v(vss)
 + v(trip_in) v(repn) v(repp) i(vdda)
 
-* trap at the default reltol, within about 0.1 % of gear in ring frequency
-* with about 70 % of its time points
-.options method=trap
+* gear at the default reltol: with trtol 7 (below) trap stopped with
+* "timestep too small" at tt and slow, where gear runs through
+.options method=gear
 
 .control
 set num_threads=1

@@ -658,6 +658,15 @@ between the two benches' inputs, which are 20 mV apart; at reltol 1e-4 a ring
 point is not known better than that at the fast corner, so the row's 0.5 MHz
 is near what the bench can resolve there.
 
+With each clock port carrying the routed ctrl's load in place of 101 fF
+(16.4 fF on CKN, 22.5 fF on CKP), the crossing rows are met at every corner
+in the CI run of revision 89d0673 (`.ci/run` on a clean clone): below the
+crossing 0.475 MHz at tt, 0.085 MHz at slow and 0.246 MHz at fast, above it
+0.198, 0.064 and 0.107 MHz. The buffers now drive about a fifth of the
+former load, the only change to the crossing decks since the run that missed
+at fast (0.67 MHz); the pull was not measured again. The tt figure lies close
+to the row's 0.5 MHz.
+
 **Crossing runs read the settling, not the lock.** The first crossing bench
 timed its reference points from 250 to 450 ns and its runs from 250 ns over
 two beat periods. At the fast corner on the extraction (`signoff sim
@@ -729,7 +738,13 @@ so the 0.29 MHz (0.6 LSB) that the default reltol costs is common to both
 windows that the wake-up row compares. The system deck now sets xtrtol=7.
 `make convert` (the system bench at tt through `signoff sim`) then took
 9.0 minutes against 21 and read a span of 543 codes, a wake-up error of
-2.46 LSB (2.08 before) and 93.7 uA, still with the 101 fF clock loads.
+2.46 LSB (2.08 before) and 93.7 uA, still with the 101 fF clock loads. In
+the first whole CI run with it and the routed clock loads (revision 89d0673)
+trap stopped with "timestep too small" at tt (1.23 us) and slow (2.13 us),
+while the fast corner ran in 12.5 minutes. Gear at trtol 7 ran through both
+points (runs to 1.6 and 2.4 us by hand) and through the whole deck at tt in
+17.0 minutes of one core beside the CI run; trap at trtol 4 also passed both
+points but was no quicker at tt. The deck now uses gear.
 
 **Clock loads of the estimate replaced by the flow's.** The flow bench
 reports 16.4 fF on CKN and 22.5 fF on CKP (the root buffer of each clock tree
