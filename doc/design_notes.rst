@@ -744,7 +744,8 @@ trap stopped with "timestep too small" at tt (1.23 us) and slow (2.13 us),
 while the fast corner ran in 12.5 minutes. Gear at trtol 7 ran through both
 points (runs to 1.6 and 2.4 us by hand) and through the whole deck at tt in
 17.0 minutes of one core beside the CI run; trap at trtol 4 also passed both
-points but was no quicker at tt. The deck now uses gear.
+points, but its whole deck at tt had not ended after 16 minutes. The deck now
+uses gear.
 
 **Clock loads of the estimate replaced by the flow's.** The flow bench
 reports 16.4 fF on CKN and 22.5 fF on CKP (the root buffer of each clock tree
@@ -762,10 +763,11 @@ and ref arguments, and a string in case or wait fails at run time, so the
 testbenches compare strings with if.
 
 **P ring slow to start at wake-up.** The wake-up timeline deck of the
-datasheet runs (`make datasheet-runs`, tt, extracted core) finds the P ring's
-period 34.6 % longer than in the window over the ten periods before the first
-window opens (the N ring 0.4 %). Its 10-period mean comes within 1 % only
-216 ns after the opening edge. The wake-up row is met (2.46 LSB at tt), but
+datasheet runs (`signoff sim benches/datasheet.toml wakeup --corner tt`,
+extracted core, routed clock loads) finds the P ring's period 35.0 % longer
+than in the window over the ten periods before the first window opens (the N
+ring 0.2 %). Its 10-period mean comes within 1 % only 225 ns after the
+opening edge. The wake-up row is met (2.46 LSB at tt), but
 the architecture's wake budget asks for both rings running at the opening
 edge. It is listed in signoff/pending.
 
@@ -781,6 +783,18 @@ rppd in place of 230.8 um), which read 4.26 % FS and 23.8 dB.
 
 CI benchmark
 ------------
+
+The whole `.ci/run` on a clean clone of revision 14ef95c (2026-12-23, 8 cores,
+empty HOME, one datasheet deck at a time beside it) took 46.3 minutes and 213
+core-minutes and ended SIGNOFF PASS for both configurations, with 356 tests
+passed. Each bench's time, as below: system 18.5, 14.0 and 25.0 (gear at
+trtol 7), crossing_below 15.0, 11.8 and 18.1, crossing_above 14.9, 11.4 and
+17.7, transfer 9.5, 6.8 and 10.5 (now with the model and, at tt, the noise
+deck and the sine record), mismatch 23.8, logic 0.1; the faults took 12
+minutes. The run before it (revision 89d0673, trap at trtol 7) ran the fast
+system run in 12.5 minutes but lost tt and slow to "timestep too small". The
+run stays above the architecture's 200 core-minutes and 30 minutes; it is
+listed in signoff/pending. The earlier benchmark follows.
 
 The whole `.ci/run` on a clean clone of revision 2668038 (2026-12-23, 8 cores,
 empty HOME, one other simulation sharing the machine for its first 13

@@ -244,8 +244,8 @@ foreach line [lrange $lines 1 end] {
         fail "$where: corner $corner is not one of $corners"
     }
     set netlist [lindex $fields [dict get $columns netlist]]
-    if {$netlist ni {extracted schematic model}} {
-        fail "$where: netlist \"$netlist\" is not extracted, schematic or model"
+    if {$netlist ni {extracted configured schematic model}} {
+        fail "$where: netlist \"$netlist\" is not extracted, configured, schematic or model"
     }
     dict lappend values $name [dict create \
         corner $corner \

@@ -33,42 +33,46 @@ VIN --------+      | gate net,  |  +-----+           |               |--> OVR
 ## Results
 
 Every figure below is from `signoff run signoff/ludix.toml`, run whole by
-`.ci/run` on a clean clone of revision 2668038 (2026-12-23: SIGNOFF OPEN for ludix, SIGNOFF PASS for ludix_core, 36.9 minutes and 216 core-minutes on 8 cores). The corners are tt
+`.ci/run` on a clean clone of revision 14ef95c (2026-12-23: SIGNOFF PASS for ludix and for ludix_core, tests 356 of 356, 46.3 minutes and 213 core-minutes on 8 cores). The corners are tt
 (1.20 V, 27 C), slow (ss, 1.14 V, -40 C, resistors and capacitors wcs) and
 fast (ff, 1.26 V, 85 C, bcs). The netlist column says what each bench
 simulates: "extracted" is the drawn core (layout/core.py) as Magic extracts
-it, capacitance only; "schematic" is ip/*.sp. Figures marked "no" under "met"
-stand in `signoff/pending`.
+it, capacitance only; "schematic" is ip/*.sp; "model" is the real-number
+model built by the transfer bench from the extracted points of its corner.
+Figures marked "no" under "met" stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench | netlist | met |
 |---|---|---|---|---|---|---|---|
-| code span, 0.40 to 0.80 V, 2 us (codes) | at least 256 | 543.4 | 350.4 | 754.2 | transfer | extracted | yes |
-| linearity against best-fit line (% FS) | at most 3 (stretch 1) | 0.35 | 0.44 | 0.78 | transfer | extracted | yes |
-| even, odd part of the difference (% FS) | 0.3 each at tt (budget) | 0.13, 0.19 | 0.40, 0.03 | 0.13, 0.64 | transfer | extracted | yes at tt |
-| cubic residual of nring, pring (% FS) | 0.3 (budget) | 0.17, 0.02 | 0.04, 0.03 | 0.15, 0.14 | transfer | extracted | yes |
-| highest ring frequency at -40 C, 85 C (MHz) | at most 400 | 186.7, 215.1 | 132.6, 158.2 | 252.3, 277.7 | fmax | extracted | yes |
-| departure at -2, -1 MHz from the crossing (MHz) | at most 0.5 | 0.35 | 0.07 | 0.67 | crossing_below | extracted | no (fast) |
-| departure at 1, 2 MHz from the crossing (MHz) | at most 0.5 | 0.14 | 0.06 | 0.21 | crossing_above | extracted | yes |
-| system code span (codes) | at least 256 | 543 | 352 | 753 | system | extracted | yes |
+| code span, 0.40 to 0.80 V, 2 us (codes) | at least 256 | 543.8 | 350.3 | 754.4 | transfer | extracted | yes |
+| linearity against best-fit line (% FS) | at most 3 (stretch 1) | 0.33 | 0.46 | 0.82 | transfer | extracted | yes |
+| even, odd part of the difference (% FS) | 0.3 each at tt (budget) | 0.13, 0.19 | 0.41, 0.04 | 0.16, 0.62 | transfer | extracted | yes at tt |
+| cubic residual of nring, pring (% FS) | 0.3 (budget) | 0.15, 0.03 | 0.04, 0.03 | 0.20, 0.12 | transfer | extracted | yes |
+| model against the nine points (% FS) | at most 1 | 0.15 | 0.07 | 0.21 | transfer | model | yes |
+| SNDR, 10 kHz full-scale sine, noise estimate from .noise (dB) | at least 36 (stretch 44) | 45.3 | | | transfer | model | yes |
+| highest ring frequency at -40 C, 85 C (MHz) | at most 400 | 186.8, 215.1 | 132.6, 158.2 | 252.3, 277.8 | fmax | extracted | yes |
+| departure at -2, -1 MHz from the crossing (MHz) | at most 0.5 | 0.48 | 0.09 | 0.25 | crossing_below | extracted | yes |
+| departure at 1, 2 MHz from the crossing (MHz) | at most 0.5 | 0.20 | 0.06 | 0.11 | crossing_above | extracted | yes |
+| system code span (codes) | at least 256 | 541 | 352 | 750 | system | extracted | yes |
 | rings started before the first window | 1 | 1 | 1 | 1 | system | extracted | yes |
-| wake-up error at 0.60 V (LSB) | at most 4 | 2.08 | 2.44 | 2.00 | system | extracted | yes |
-| VDDA current at 250 kS/s (uA) | at most 150 at tt | 91.5 | 52.8 | 148.8 | system | extracted | yes |
-| first-stage margin to the tap swing, nring, pring (mV) | | 468, 459 | 533, 525 | 400, 392 | system | extracted | |
-| VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | 0.003, 0.40 | 0.04, 0.59 | 0.001, 0.42 | system | extracted | no (slow) |
-| code against counted edges (LSB) | | 0 | 0 | 0 | system | extracted | |
-| mid-scale offset sigma, 30 seeds (% FS) | at most 3 | 1.30 | | | mismatch | schematic | yes |
+| wake-up error at 0.60 V (LSB) | at most 4 | 1.68 | 1.73 | 1.93 | system | extracted | yes |
+| VDDA current at 250 kS/s (uA) | at most 150 at tt | 70.0 | 39.5 | 120.5 | system | extracted | yes |
+| first-stage margin to the tap swing, nring, pring (mV) | | 470, 459 | 533, 526 | 403, 393 | system | extracted | |
+| VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | 0.02, 0.39 | 0.03, 0.59 | 0.02, 0.43 | system | extracted | no (slow) |
+| code against counted edges (LSB) | at most 1 | 0 | 1 | 0 | system | extracted | |
+| mid-scale offset sigma, 30 seeds (% FS) | at most 3 | 1.32 | | | mismatch | schematic | yes |
 | power-down current (uA) | at most 1 | 0.0018 | 0.00002 | 0.146 | powerdown | extracted | yes |
 | 100 MHz into CKN, code error (LSB) | at most 1 | 0 | 0 | 0 | bridge | logic and kit cells | yes |
 | own overdrive of feet, heads at ss, -40 C (mV) | at least 100 | | 140, 113 | | headroom | schematic leaves (DC) | yes |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic | ctrl and model in Icarus | yes |
+| routing violations; setup, hold slack at slow and fast (ns) | 0; at least 0 | 0; 0.255, 0.251; 1.566, 0.095 | | | flow | routed ctrl | yes |
 | DRC errors, LVS | 0, match | 0, match | | | ludix_core | layout | yes |
-| wiring mismatch of the two rings (fF) | at most 1 | 0.64 | | | wiring (ludix_core) | extracted | yes |
-| SNDR, model agreement, logic bench, flow | | | | | | | not built |
+
+signoff labels the rows of the command benches "configured" and those of
+decks that hold a kit buffer "schematic"; the core in every bench named
+extracted above is the extraction (datasheet, netlists of the benches).
 
 The system bench releases the core from power-down at 0.60 V, converts once,
-times both rings in the gap, then converts at 0.40 V and 0.80 V. At the fast
-corner 0.60 V lies within about 1 MHz of the crossing, and there the two rings run
-locked in the gap (177.3218 and 177.3223 MHz), which is the open crossing
-row seen in the whole circuit. The transfer
+times both rings in the gap, then converts at 0.40 V and 0.80 V. The transfer
 bench times both rings from 250 to 450 ns after RUN at nine inputs; the
 crossing benches time them from 650 ns, after the rings have settled (design
 notes, settling).
@@ -132,8 +136,7 @@ sign-off command. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `.ci/run` installs the Debian packages (tcl, tcllib, make).
 
 Convert at the typical corner and print the codes (the system bench on the
-extracted core: 9.0 minutes of one core through `signoff sim`, design notes,
-system deck three times slower than the ring decks):
+extracted core: 18.5 minutes of one core in the CI run above):
 
     make convert
 
