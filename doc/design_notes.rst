@@ -781,6 +781,18 @@ at the low end, so the bench failed instead of measuring. The fault kept is
 the N ring's lower divider leg with its decimal point dropped (2308 um of
 rppd in place of 230.8 um), which read 4.26 % FS and 23.8 dB.
 
+**Flow router held one violation for 18 iterations.** In the first flow of
+ctrl the detailed router kept a Metal3 spacing violation between CKP and VDD
+at the left die edge, beside the via stacks at the ends of the Metal1 rails,
+from iteration 3 to iteration 21 (about 20 s each). Keeping the pins off the
+left and right edges (PLACE_PINS_ARGS) cleared every violation by the third
+pass and halved the flow's time (`make flow`: 2.2 minutes, 3 core-minutes).
+
+**.noise refused under KLU.** The noise deck of the transfer bench stopped
+with "Noise simulation is not (yet) supported with 'option KLU'", which the
+configuration sets for every deck. The deck sets `option sparse` at the head
+of its control block, and the log then reports the sparse solver.
+
 CI benchmark
 ------------
 

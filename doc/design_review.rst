@@ -67,16 +67,19 @@ failing case. Each serious finding has a test or run in the project.
      - The budget is a schedule in core-minutes, with the system run as the
        critical path.
      - The CI benchmark in the design notes: the whole run on a clean clone
-       took 36.9 minutes and 216 core-minutes on 8 cores, and the
-       fast-corner system run on the extracted core inside it 29.3 minutes,
-       against the 15 of the budget; both are listed in signoff/pending.
+       of revision 14ef95c took 46.3 minutes and 213 core-minutes on 8
+       cores, and the fast-corner system run on the extracted core inside
+       it 25.0 minutes, against the 15 of the budget; both are listed in
+       signoff/pending.
    * - R7
      - A 10-bit counter wraps near 0.95 V, so VIN = 1.0 V reads a plausible
        mid-scale code.
      - moderate
      - 11-bit counters, CODE saturated and OVR raised beyond 800 counts.
      - The Icarus testbench of ctrl (tests/ctrl_tb.sv) drives counts above
-       800. The extended transfer at VIN = 0 to 1.26 V is not built yet and
+       800, and the logic bench (rows logic_bench and logic_reset) forces
+       the model's rings above the range and checks OVR and saturation at
+       800 and 801 counts. The extended transfer at VIN = 0 to 1.26 V is not built yet and
        is listed in signoff/pending.
    * - R8
      - A rail 1 mV from final costs about 2.1 LSB on top of up to 2 LSB of
@@ -241,11 +244,10 @@ Three cases came from a second reading of the plan and the specification,
 made without simulation. Each held for the plan, and each is a row above.
 
 1. No bench could see the rings lock where their frequencies cross (R10).
-   Still open: the crossing benches run the extracted core at -2, -1, 1 and
-   2 MHz around the crossing at every corner; they are met at tt and slow and
-   above the crossing at fast, and crossing_below misses at fast (0.67 MHz
-   against 0.5), where the system bench also finds the rings locked at
-   0.60 V. It is listed in signoff/pending.
+   Fixed: the crossing benches run the extracted core at -2, -1, 1 and 2 MHz
+   around the crossing at every corner. With the routed clock loads both rows
+   are met at every corner in the CI run of revision 89d0673 (below the
+   crossing 0.48 MHz at tt, the closest to the 0.5 MHz limit).
 2. The binding transfer rows were not put on the extracted core (R11).
    Fixed: every transistor bench simulates the extraction and fails without
    it; the mismatch bench stays on the schematic as the specification asks.
