@@ -401,7 +401,9 @@ COLUMN = 0.85           # least distance between stubs of different nets
 TRACK = 0.9
 ACTIVE_Y = 1.0
 SEGMENT_PITCH = 0.7     # pSD and SalBlock of neighbouring segments merge
-SEGMENT_HEIGHT = 60.0
+# long segments keep the extraction small, because each segment is a device
+# of its own in every transient
+SEGMENT_HEIGHT = 150.0
 
 
 class Item:
@@ -505,6 +507,13 @@ def clashes(a, b):
 # rings differ in the devices on that net, so their wire is evened out by it
 LOAD = {"poly": (87.43, 44.54), "m1": (35.02, 39.59), "m2": (18.18, 34.80), "m3": (11.99, 31.35)}
 
+# With equal counts the extraction still finds about 0.9 fF more on pring's
+# net than on nring's (aF here). Over half of it is because nring's bias line
+# runs a few microns from its own ring wiring, and the coupling between the
+# two stays within the net. The figure comes from the wiring bench and must be
+# measured again after a change to either net's wiring.
+STARVING_TRIM = {"pring": 900.0}
+
 
 def wire_load(layer, length, width):
     area, perimeter = LOAD[layer]
@@ -544,16 +553,22 @@ def plan_tracks(above, below, columns, fixed):
     def reach(key, x):
         left, right = spans.get(key, (x, x))
         spans[key] = (min(left, x), max(right, x))
-    for key, x in above + columns + below:
+
+    # a supply with nothing above the channel gets no upper track, since the
+    # strap alone would leave a piece of Metal2 under the minimum area
+    power = {net for net, _ in columns}
+    upper = [(net, x) for net, x in columns
+             if any(key == net for key, _ in above) or all(key != net + "/below" for key, _ in below)]
+    for key, x in above + upper + below:
         reach(key, x)
     reach(*fixed)
+
     # a supply strap from above goes on to the supply's lower track
-    power = {net for net, _ in columns}
     for net, x in columns:
         if net + "/below" in spans:
             reach(net + "/below", x)
     under = {key: set() for key in spans}
-    for a, xa in above + columns:
+    for a, xa in above + upper:
         for b, xb in below:
             if a != b and abs(xa - xb) < COLUMN:
                 under[a].add(b)
@@ -615,10 +630,13 @@ def draw_bias(layout, sheet, prefix, bias, ports, top, vin, starving, width, ext
             if d is not None:
                 chunk.append(d)
     items.sort(key=lambda pair: pair[0])
+
+    # rows of about equal length, whatever the width of the resistor row
+    fill = max(width, sum(item.width + ITEM_GAP for _, item in items) / 2)
     row_a = []
     row_b = []
     for away, item in items:
-        if not away or sum(i.width + ITEM_GAP for i in row_a) + item.width <= width:
+        if not away or sum(i.width + ITEM_GAP for i in row_a) + item.width <= fill:
             row_a.append(item)
         else:
             row_b.append(item)
@@ -1042,7 +1060,7 @@ def main():
     for ring, (instance, buf) in halves.items():
         scratch = pya.Layout()
         scratch.dbu = layout.dbu
-        loads[ring] = draw_half(scratch, subckts, ring, buf.params)[1]["starving"]
+        loads[ring] = draw_half(scratch, subckts, ring, buf.params)[1]["starving"] + STARVING_TRIM.get(ring, 0.0)
 
     # halves, nring mirrored about x = 0
     terminals = []
