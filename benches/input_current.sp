@@ -4,6 +4,7 @@ Ludix input current against VIN, powered down and then running
 .include ../ip/pring.sp
 .include ../ip/buf.sp
 .include ../ip/hdr.sp
+.include clock_load.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -24,9 +25,7 @@ xbrun run run_a vddd 0 sg13g2_buf_1
 
 xcore vdda 0 vin pwr_en run ckn ckp core
 
-* clock port loads of the routed ctrl (flow bench)
-cckn ckn 0 16.4f
-cckp ckp 0 22.5f
+xload ckn ckp 0 clock_load
 
 .save i(vsrc) v(ckn) v(ckp)
 .options method=trap reltol=1e-4

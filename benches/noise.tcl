@@ -17,6 +17,7 @@ namespace eval noise {
 .include @HEADER@
 .include @CELLS@
 .include @NETLIST@
+.include @LOAD@
 @CORE@
 
 @NETWORK@
@@ -31,8 +32,7 @@ xen pwr_en vddd vddd vss sg13g2_buf_1
 xrun run vss vddd vss sg13g2_buf_1
 
 xcore vdda vss vin pwr_en run ckn ckp core
-cckn ckn vss @LOADN@
-cckp ckp vss @LOADP@
+xload ckn ckp vss clock_load
 
 * One foot and one head as replicas, biased from the gate nets through
 * noiseless filters, so that only their own drain noise reaches the probes.
@@ -177,8 +177,7 @@ proc noise::jitter {cubicN cubicP {vin 0.60}} {
         @NETLIST@ [ring::existing [ring::setting SIGNOFF_NETLIST]] \
         @CORE@ [ring::core_include] \
         @NETWORK@ $ring::network \
-        @LOADN@ [dict get $ring::clockLoad ckn] \
-        @LOADP@ [dict get $ring::clockLoad ckp] \
+        @LOAD@ [ring::existing $ring::clockLoad] \
         @FEET_GATE@ $feetGate \
         @HEADS_GATE@ $headsGate \
         @HEADS_RAIL@ $headsRail \

@@ -4,6 +4,7 @@ Ludix power-down current: header off, rails and clocks clamped
 .include ../ip/pring.sp
 .include ../ip/buf.sp
 .include ../ip/hdr.sp
+.include clock_load.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -19,8 +20,7 @@ xbrun run low_s vddd 0 sg13g2_buf_1
 xcore vdda 0 vin pwr_en run ckn ckp core
 
 * clock port loads of the routed ctrl (flow bench)
-cckn ckn 0 16.4f
-cckp ckp 0 22.5f
+xload ckn ckp 0 clock_load
 
 .save i(vdda) v(xcore.vddrn) v(xcore.vddrp) v(xcore.vddrb) v(ckn) v(ckp)
 

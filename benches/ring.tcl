@@ -15,9 +15,7 @@ namespace eval ring {
     # difference by 0.24 MHz.
     variable options "method=trap reltol=1e-4"
 
-    # each clock port's load in the routed ctrl, its root buffer and wire
-    # (flow bench, the larger of its slow and fast corners)
-    variable clockLoad {ckn 16.4f ckp 22.5f}
+    variable clockLoad [file join [file dirname [info script]] clock_load.sp]
 
     # Each ring domain's clock tree draws its current from VDDD and returns it
     # through the common VSS. It moves a ring by under 0.1 %, which matters
@@ -46,6 +44,7 @@ rvss vss_chip vss 1}
 .include @HEADER@
 .include @CELLS@
 .include @NETLIST@
+.include @LOAD@
 @CORE@
 .options @OPTIONS@
 
@@ -65,8 +64,7 @@ xrun run run_a vddd vss sg13g2_buf_1
 xcore vdda vss vin pwr_en run ckn ckp core
 
 * counter clock loads
-cckn ckn vss @LOADN@
-cckp ckp vss @LOADP@
+xload ckn ckp vss clock_load
 @AGGRESSOR@
 
 .save v(ckn) v(ckp)
@@ -159,8 +157,7 @@ proc ring::write_deck {path vin stop wave} {
         @NETWORK@ $network \
         @OPTIONS@ $options \
         @RUNAT@ $runAt \
-        @LOADN@ [dict get $clockLoad ckn] \
-        @LOADP@ [dict get $clockLoad ckp] \
+        @LOAD@ [existing $clockLoad] \
         @AGGRESSOR@ [expr {$aggressor ? $aggressorLines : ""}] \
         @STOP@ $stop \
         @WAVE@ $wave] $deck]

@@ -4,6 +4,7 @@ Ludix system bench: wake at 0.60 V, then conversions at 0.40 V and 0.80 V
 .include ../ip/pring.sp
 .include ../ip/buf.sp
 .include ../ip/hdr.sp
+.include clock_load.sp
 
 .csparam half_vdd={vdd/2}
 .csparam supply={vdd}
@@ -39,9 +40,7 @@ xbpd pd pd_a vddd 0 sg13g2_buf_1
 
 xcore vdda vss vin pwr_en run ckn ckp core
 
-* clock port loads of the routed ctrl (flow bench)
-cckn ckn 0 16.4f
-cckp ckp 0 22.5f
+xload ckn ckp 0 clock_load
 
 * ctrl through single-threshold bridges, finding R5
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=2p fall_delay=2p)

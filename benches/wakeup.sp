@@ -4,6 +4,7 @@ Ludix wake-up timeline: release at 0.60 V up to the first READY
 .include ../ip/pring.sp
 .include ../ip/buf.sp
 .include ../ip/hdr.sp
+.include clock_load.sp
 
 * supplies
 vdda vdda_pin 0 {vdd}
@@ -35,9 +36,7 @@ xbpd pd pd_a vddd 0 sg13g2_buf_1
 
 xcore vdda vss vin pwr_en run ckn ckp core
 
-* clock port loads of the routed ctrl (flow bench)
-cckn ckn 0 16.4f
-cckp ckp 0 22.5f
+xload ckn ckp 0 clock_load
 
 * ctrl through single-threshold bridges
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=2p fall_delay=2p)
