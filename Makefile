@@ -2,7 +2,7 @@ CONFIG := signoff/ludix.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all rtl model layout layout-image test logic flow convert sim signoff datasheet datasheet-runs plots harmonic crossings clean
+.PHONY: all rtl model layout layout-image test logic flow convert sim signoff datasheet datasheet-runs plots harmonic crossings extended clean
 
 all: rtl model
 
@@ -78,6 +78,10 @@ harmonic: rtl layout
 crossings: rtl layout
 	signoff sim $(SWEEPS) transfer fmax powerdown headroom --out build/sweeps/crossings \
 	    --corner slow_hv,fast_lv,tt_vdda_low,tt_vdda_high,ff_rc_wcs,ss_rc_bcs
+
+# transfer beyond the input range, 0 V to VDDA, on the fastest rings
+extended: rtl layout
+	signoff sim $(SWEEPS) extended --corner ff_cold_hv --out build/sweeps/extended
 
 # datasheet figures at tt, one bench after another, into build/datasheet/runs.csv;
 # the energy is taken from a system run at tt (make convert, or a sign-off)

@@ -46,6 +46,17 @@ test transfer-1.1 {ideal rings: the model agrees with the nine points} -body {
         [dict exists $f sndr_db]
 } -result {440.0 1 0}
 
+test extended-1.1 {ideal rings: counts beyond the range, a stopped ring read as 0, the wrap margin} -setup {
+    set env(SIGNOFF_VDD) 1.26
+} -body {
+    set f [idealFigures extended - 3e8 4e8]
+    list [dict get $f count_n_0p00] [dict get $f count_p_0p00] [dict get $f ovr_0p00] \
+        [dict get $f fp_1p26_mhz] [dict get $f count_p_1p26] [dict get $f count_n_1p26] [dict get $f ovr_1p26] \
+        [dict get $f count_max] [dict get $f wrap_margin] [dict get $f range_count_max] [dict exists $f ovr_0p60]
+} -cleanup {
+    unset env(SIGNOFF_VDD)
+} -result {40 880 1 0 0 796 0 880 1168 560 0}
+
 # the log check of the ring decks (ring::check_log)
 proc logFile {name text} {
     set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ring-log-[pid]-$name]

@@ -1,6 +1,7 @@
 # tclsh tests/cases/ideal_rings.tcl BENCH ARG KN KP: runs benches/BENCH.tcl with
 # ngspice replaced by ideal rings, fN = 2e8 + KN (vin - 0.6) and
-# fP = 2e8 - KP (vin - 0.6), whose edges fall every 1/f from 0.1 ns
+# fP = 2e8 - KP (vin - 0.6), whose edges fall every 1/f from 0.1 ns; a ring
+# whose f would be 0 or below has stopped
 lassign $argv bench arg kn kp
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
@@ -15,6 +16,10 @@ proc ring::run_deck {name vin stop} {
     set rings {}
     foreach f [list [expr {2e8 + $::kn * $x}] [expr {2e8 - $::kp * $x}]] {
         set edges {}
+        if {$f <= 0} {
+            lappend rings $edges
+            continue
+        }
         for {set t 1e-10} {$t < $stop} {set t [expr {$t + 1.0 / $f}]} {
             lappend edges $t
         }
