@@ -98,11 +98,12 @@ and the words are read two cycles later. No synchroniser therefore has to
 settle before a window closes. The counters are timed
 at 400 MHz, and CLK is asynchronous to both ring clocks.
 
-Eleven bits wrap at 1.02 GHz, which is meant to lie above anything that
-either ring reaches at any input from 0 V to VDDA, so that an input beyond
-the range saturates CODE and raises OVR instead of wrapping to a plausible
-code. The transfer at such inputs (finding R7 of the design review) has not
-been run yet.
+Eleven bits wrap at 1.02 GHz. At ff, -40 C, 1.26 V, where the rings run
+fastest, neither ring of the extracted core passes 402 MHz (805 counts) at
+any input from 0 V to VDDA, and the code rises monotonically over those
+inputs, so an input beyond the range never wraps to a plausible code. CODE
+saturates and OVR is asserted only where a count passes 800, which at that
+corner happens at the rails alone (design notes, inputs beyond the range).
 
 Ports
 -----

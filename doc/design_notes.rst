@@ -947,3 +947,97 @@ linearity is 1.84 % FS (binding 3 % met, stretch 1 % missed), mostly even
 part (1.19 %), against 0.78 % at the fast corner's 1.26 V. The causes are
 not analysed yet, neither is mended, and both are listed in signoff/pending. Every other row held at every
 crossing, and the fastest ring stays at 284 MHz, under the 360 MHz budget.
+
+Inputs beyond the range
+-----------------------
+
+`make extended` (benches/sweeps.toml, revision e861ec4, 2026-12-23, 38.9
+minutes of one core) ran the transfer deck on the extracted core at corner
+ff_cold_hv (ff, -40 C, VDDA and VDDD 1.26 V, bcs resistors, capacitors and
+HBTs), where both rings run fastest. It covers the nine transfer inputs and
+0, 0.2, 1.0 and 1.26 V. Each count is the ring's edge-timed frequency times
+the 2 us window, rounded. Where a ring gave too few edges for the transfer's
+timing, the input was run again over one whole window (250 ns to 2.25 us
+after RUN), and a ring with fewer than two edges there is given as 0 MHz.
+
+.. list-table:: Ring frequencies and counts from 0 V to VDDA at ff, -40 C, 1.26 V
+   :header-rows: 1
+
+   * - VIN (V)
+     - fN (MHz)
+     - fP (MHz)
+     - N count
+     - P count
+   * - 0
+     - 0
+     - 402.3
+     - 0
+     - 805
+   * - 0.20
+     - 0
+     - 334.9
+     - 0
+     - 670
+   * - 0.40
+     - 58.0
+     - 250.3
+     - 116
+     - 501
+   * - 0.45
+     - 76.8
+     - 228.8
+     - 154
+     - 458
+   * - 0.50
+     - 97.1
+     - 207.4
+     - 194
+     - 415
+   * - 0.55
+     - 118.1
+     - 185.1
+     - 236
+     - 370
+   * - 0.60
+     - 137.7
+     - 163.5
+     - 275
+     - 327
+   * - 0.65
+     - 158.9
+     - 142.3
+     - 318
+     - 285
+   * - 0.70
+     - 179.8
+     - 121.1
+     - 360
+     - 242
+   * - 0.75
+     - 199.8
+     - 100.9
+     - 400
+     - 202
+   * - 0.80
+     - 221.3
+     - 81.8
+     - 443
+     - 164
+   * - 1.00
+     - 301.3
+     - 9.2
+     - 603
+     - 18
+   * - 1.26
+     - 400.6
+     - 0
+     - 801
+     - 0
+
+The N ring stops at 0.2 V and below, and the P ring at 1.26 V. The largest
+count is 805 (P ring at 0 V), which leaves 1243 counts below the 11-bit wrap
+at 2048, and the difference of the counts rises monotonically from -805 to
++801 over the whole input. Only the inputs at the rails pass the 800 counts
+at which CODE saturates and OVR is asserted, by 5 counts at 0 V and by 1
+count at 1.26 V. At 0.2 V and 1.0 V the code reads -670 and +585, outside
+the codes of the range (-385 to +279 here), with OVR low.
