@@ -665,7 +665,8 @@ crossing 0.475 MHz at tt, 0.085 MHz at slow and 0.246 MHz at fast, above it
 0.198, 0.064 and 0.107 MHz. The buffers now drive about a fifth of the
 former load, the only change to the crossing decks since the run that missed
 at fast (0.67 MHz); the pull was not measured again. The tt figure lies close
-to the row's 0.5 MHz.
+to the row's 0.5 MHz, and on the layout with longer resistor segments it
+reads 0.461 MHz (CI run of revision 8de2e4f).
 
 **Crossing runs read the settling, not the lock.** The first crossing bench
 timed its reference points from 250 to 450 ns and its runs from 250 ns over
@@ -764,10 +765,11 @@ testbenches compare strings with if.
 
 **P ring slow to start at wake-up.** The wake-up timeline deck of the
 datasheet runs (`signoff sim benches/datasheet.toml wakeup --corner tt`,
-extracted core, routed clock loads) finds the P ring's period 35.0 % longer
-than in the window over the ten periods before the first window opens (the N
-ring 0.2 %). Its 10-period mean comes within 1 % only 225 ns after the
-opening edge. The wake-up row is met (2.46 LSB at tt), but
+extracted core of revision 8de2e4f, routed clock loads) finds the P ring's
+period 42.3 % longer than in the window over the ten periods before the
+first window opens (the N ring 0.5 %; 35.0 % and 0.2 % on the earlier
+layout). Its 10-period mean comes within 1 % only 225 ns after the opening
+edge. The wake-up row is met (2.20 LSB at tt in the CI run), but
 the architecture's wake budget asks for both rings running at the opening
 edge. It is listed in signoff/pending.
 
@@ -793,32 +795,51 @@ with "Noise simulation is not (yet) supported with 'option KLU'", which the
 configuration sets for every deck. The deck sets `option sparse` at the head
 of its control block, and the log then reports the sparse solver.
 
+**Resistor segments in every transient.** The bias rows drew each long rppd
+resistor in segments of at most 60 um, and Magic extracts each segment as a
+device of its own, with its own body node: 224 resistor devices in the core,
+each an r3_cmc instance. One crossing reference point at the fast corner
+(0.85 us, by hand outside CI) took 140 s on that extraction, 72 s with ideal
+resistors in place of the segments and 94 s with 240 um segments (80
+devices). The layout script now draws 150 um segments (108 devices) and
+splits the bias rows into two of about equal length, so the core grows from
+44,922 to 58,054 um2. The starving gate nets of the two rings then differed
+by 1.04 fF against the 1 fF of wiring_match, because the extraction puts
+about 0.9 fF more on pring's net than the script's estimate; that measured
+trim is now part of the padding, and the nets differ by 0.05 fF. On the new
+extraction crossing_below at tt took 12.4 minutes and read 0.461 MHz, and
+the system deck at the fast corner took 20.8 minutes, both by hand beside
+four other runs, against 15.0 and 25.0 minutes in the CI run of revision
+14ef95c.
+
+**Looser tolerances stop the system deck.** Runs of the system deck at the
+fast corner with a looser tolerance (by hand, outside CI) all ended in
+"timestep too small", each at a node of the supply network: gear at reltol
+3e-3 at 9.48 us, gear at reltol 2e-3 at 10.33 us, and trap at trtol 7 at tt
+and slow. The same happened with ctrl replaced by sources (vdda_chip at
+2.57 us), with 0.1 Ohm in each bond wire (9.33 us) and with the bond wires
+shorted (vdda, 4.88 us), so neither ctrl nor the inductors cause it. On the
+new extraction gear at reltol 2e-3 ran through at every corner in about half
+the time, but at the fast corner, where the rings run within 0.02 MHz of
+each other at 0.60 V, it read the steady code 2.7 codes higher and the
+wake-up error 3.31 LSB against 2.04 at the default reltol, and the supply
+current 4 % higher. The deck stays on gear at the default reltol.
+
 CI benchmark
 ------------
 
-The whole `.ci/run` on a clean clone of revision 14ef95c (2026-12-23, 8 cores,
-empty HOME, one datasheet deck at a time beside it) took 46.3 minutes and 213
-core-minutes and ended SIGNOFF PASS for both configurations, with 356 tests
-passed. Each bench's time, as below: system 18.5, 14.0 and 25.0 (gear at
-trtol 7), crossing_below 15.0, 11.8 and 18.1, crossing_above 14.9, 11.4 and
-17.7, transfer 9.5, 6.8 and 10.5 (now with the model and, at tt, the noise
-deck and the sine record), mismatch 23.8, logic 0.1; the faults took 12
-minutes. The run before it (revision 89d0673, trap at trtol 7) ran the fast
-system run in 12.5 minutes but lost tt and slow to "timestep too small". The
-run stays above the architecture's 200 core-minutes and 30 minutes; it is
-listed in signoff/pending. The earlier benchmark follows.
+The whole `.ci/run` on a clean clone of revision 8de2e4f (2026-12-23, 8 cores,
+empty HOME, the five datasheet runs one at a time beside it for its first 20
+minutes) took 46.9 minutes of wall time and 218 core-minutes (user and
+system time, /usr/bin/time) and ended SIGNOFF PASS for both configurations,
+with 357 tests passed. signoff spent 34.5 minutes on the rows and then 11.9
+on the planted faults, one after the other on an idle machine. The time of
+each run below is that of its folder under build/signoff/ludix/spec, from the
+command line that signoff writes first to the last file written; every run
+is one ngspice at a time, so under a full machine its wall time is close to
+its core time.
 
-The whole `.ci/run` on a clean clone of revision 2668038 (2026-12-23, 8 cores,
-empty HOME, one other simulation sharing the machine for its first 13
-seconds) took 36.9 minutes of wall time and 216 core-minutes (user and
-system time of the run, /usr/bin/time). It ended SIGNOFF OPEN for
-signoff/ludix.toml and SIGNOFF PASS for signoff/ludix_core.toml, and the
-tests passed. The time of each run below is that of its folder under
-build/signoff/ludix/spec, from the command line that signoff writes first to
-the last file written; every run is one ngspice at a time, so its wall time
-is its core time.
-
-.. list-table:: Core-minutes of each bench in that run
+.. list-table:: Minutes of each bench in the CI run of revision 8de2e4f
    :header-rows: 1
 
    * - bench
@@ -827,61 +848,103 @@ is its core time.
      - slow
      - fast
      - total
-   * - system (11.6 us, d_cosim)
+     - budget
+   * - transfer (nine points, model, noise and sine at tt)
      - extracted
-     - 21.0
-     - 15.7
-     - 29.3
-     - 66.0
+     - 8.4
+     - 6.5
+     - 10.0
+     - 24.9
+     - 45 with the crossing runs
    * - crossing_below (four references, two runs)
      - extracted
-     - 15.6
-     - 12.1
-     - 18.7
-     - 46.4
+     - 15.1
+     - 12.0
+     - 17.9
+     - 45.0
+     -
    * - crossing_above
      - extracted
-     - 15.6
-     - 12.1
-     - 19.0
-     - 46.7
-   * - transfer (nine points)
+     - 15.0
+     - 11.4
+     - 17.6
+     - 44.0
+     -
+   * - fmax (two temperatures at each corner)
      - extracted
-     - 7.7
-     - 6.0
-     - 9.5
-     - 23.2
+     - 3.2
+     - 3.1
+     - 4.4
+     - 10.7
+     - 15
    * - mismatch (30 samples, three points each, tt)
      - schematic
-     - 21.0
+     - 26.7
      -
      -
-     - 21.0
-   * - fmax (four points, -40 C and 85 C)
+     - 26.7
+     - 40
+   * - system (11.6 us, d_cosim, gear)
      - extracted
-     - 3.6
-     - 3.4
-     - 4.3
-     - 11.3
-   * - bridge, powerdown, headroom
-     - deck
-     - 0.3
-     - 0.3
-     - 0.4
-     - 1.0
+     - 20.0
+     - 15.3
+     - 26.5
+     - 61.8
+     - 45
+   * - bridge, powerdown, headroom, logic, flow
+     - deck, Icarus, OpenROAD
+     -
+     -
+     -
+     - 5.1
+     - 15
+   * - faults (layout rebuilt, transfer at tt; logic bench)
+     - extracted
+     - 11.9
+     -
+     -
+     - 11.9
+     - 15
 
-The benches sum to 215 core-minutes; layout, DRC, LVS, extraction, the two
-planted faults and the tests take about one more. The critical path is the
-fast-corner system run (29.3 minutes), which passes the 15 minutes of the
-architecture and the 30 minutes of a deck's default limit, so the system
-bench runs with minutes = 60. Against the first cut's 517 core-minutes and
-83 minutes, the levers were: ring points one at a time with a 101 fF clock
-load, the fmax bench, the default trtol, and the crossing runs in two
-benches of their own. The extraction costs about 1.8 times the schematic's
-time per point (101 s against 56 s at tt, 0.60 V, trtol 1), and the crossing
-runs need two beat periods from settled rings (6 us of ringing and four
-settling starts per corner), so the run stays above the 200 core-minutes of
-the architecture; it is listed in signoff/pending.
+The run stays above the architecture's 200 core-minutes and about 30
+minutes, and the fast-corner system run above its 15 minutes. The crossing
+benches (89 minutes against the 45 that the architecture gives the transfer
+with its crossing points) and the system bench (62 against 45) are the
+excess. signoff starts the runs in the order of the rows that use them, so
+the crossing benches, whose rows are the project's own and come last, start
+only after the 30 mismatch samples, some 12 minutes into the run, and the
+fast crossing run ends the rows at 34.5 minutes. The planted SNDR fault then
+adds 11.9 minutes alone, because its slip makes the N ring run at 272 MHz at
+mid-scale against 117 MHz, so that each of its nine points costs twice a
+normal one.
+
+Recorded attempts on the budget (each by hand outside CI, at the fast
+corner, unless named):
+
+* Trap at trtol 7 in the system deck (CI run of revision 89d0673): 12.5
+  minutes at fast, but "timestep too small" at tt and slow. On the drawn
+  core of revision 8de2e4f it stopped the same way at tt (3.21 us) and slow
+  (1.01 us).
+* A looser tolerance in the system deck: gear at reltol 2e-3 and 3e-3 and
+  the variants in the failure notes ("Looser tolerances stop the system
+  deck"). Gear at 2e-3 halves the time but moves the wake-up error at fast
+  from 2.04 to 3.31 LSB against the row's 4.
+* Longer resistor segments in the layout (notes above): a ring point at the
+  fast corner 20 % faster in a side-by-side run of both extractions (122
+  against 152 s), and the fast system run 20.8 minutes by hand. In the CI
+  run the benches took as long as in the run of revision 14ef95c, because
+  the same deck ran about 8 % slower on the machine than two hours before and
+  a sixth of the run shared it with the datasheet runs.
+
+The settling of the rings after RUN (about 600 ns to 0.1 MHz at the fast
+corner) sets the 650 ns start of each of the 36 crossing runs, which is
+about half of their time; a faster settling of the starving gate nets is
+the lever left, and it is listed in signoff/pending with the budget.
+
+The earlier runs: revision 14ef95c took 46.3 minutes and 213 core-minutes
+(system 18.5, 14.0 and 25.0 minutes, the same crossing times as above);
+revision 2668038 36.9 minutes and 216 core-minutes, with the system bench on
+trap at trtol 1 (21.0, 15.7 and 29.3 minutes).
 
 Crossings of the specification's ranges
 ---------------------------------------

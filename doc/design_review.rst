@@ -67,10 +67,10 @@ failing case. Each serious finding has a test or run in the project.
      - The budget is a schedule in core-minutes, with the system run as the
        critical path.
      - The CI benchmark in the design notes: the whole run on a clean clone
-       of revision 14ef95c took 46.3 minutes and 213 core-minutes on 8
+       of revision 8de2e4f took 46.9 minutes and 218 core-minutes on 8
        cores, and the fast-corner system run on the extracted core inside
-       it 25.0 minutes, against the 15 of the budget; both are listed in
-       signoff/pending.
+       it 26.5 minutes (20.8 by hand beside four other runs), against the 15
+       of the budget; both are listed in signoff/pending.
    * - R7
      - A 10-bit counter wraps near 0.95 V, so VIN = 1.0 V reads a plausible
        mid-scale code.

@@ -33,7 +33,7 @@ VIN --------+      | gate net,  |  +-----+           |               |--> OVR
 ## Results
 
 Every figure below is from `signoff run signoff/ludix.toml`, run whole by
-`.ci/run` on a clean clone of revision 14ef95c (2026-12-23: SIGNOFF PASS for ludix and for ludix_core, tests 356 of 356, 46.3 minutes and 213 core-minutes on 8 cores). The corners are tt
+`.ci/run` on a clean clone of revision 8de2e4f (2026-12-23: SIGNOFF PASS for ludix and for ludix_core, tests 357 of 357, 46.9 minutes and 218 core-minutes on 8 cores). The corners are tt
 (1.20 V, 27 C), slow (ss, 1.14 V, -40 C, resistors and capacitors wcs) and
 fast (ff, 1.26 V, 85 C, bcs). The netlist column says what each bench
 simulates: "extracted" is the drawn core (layout/core.py) as Magic extracts
@@ -43,22 +43,22 @@ Figures marked "no" under "met" stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench | netlist | met |
 |---|---|---|---|---|---|---|---|
-| code span, 0.40 to 0.80 V, 2 us (codes) | at least 256 | 543.8 | 350.3 | 754.4 | transfer | extracted | yes |
-| linearity against best-fit line (% FS) | at most 3 (stretch 1) | 0.33 | 0.46 | 0.82 | transfer | extracted | yes |
-| even, odd part of the difference (% FS) | 0.3 each at tt (budget) | 0.13, 0.19 | 0.41, 0.04 | 0.16, 0.62 | transfer | extracted | yes at tt |
-| cubic residual of nring, pring (% FS) | 0.3 (budget) | 0.15, 0.03 | 0.04, 0.03 | 0.20, 0.12 | transfer | extracted | yes |
-| model against the nine points (% FS) | at most 1 | 0.15 | 0.07 | 0.21 | transfer | model | yes |
-| SNDR, 10 kHz full-scale sine, noise estimate from .noise (dB) | at least 36 (stretch 44) | 45.3 | | | transfer | model | yes |
-| highest ring frequency at -40 C, 85 C (MHz) | at most 400 | 186.8, 215.1 | 132.6, 158.2 | 252.3, 277.8 | fmax | extracted | yes |
-| departure at -2, -1 MHz from the crossing (MHz) | at most 0.5 | 0.48 | 0.09 | 0.25 | crossing_below | extracted | yes |
-| departure at 1, 2 MHz from the crossing (MHz) | at most 0.5 | 0.20 | 0.06 | 0.11 | crossing_above | extracted | yes |
-| system code span (codes) | at least 256 | 541 | 352 | 750 | system | extracted | yes |
+| code span, 0.40 to 0.80 V, 2 us (codes) | at least 256 | 544.1 | 350.5 | 755.5 | transfer | extracted | yes |
+| linearity against best-fit line (% FS) | at most 3 (stretch 1) | 0.29 | 0.46 | 0.85 | transfer | extracted | yes |
+| even, odd part of the difference (% FS) | 0.3 each at tt (budget) | 0.10, 0.19 | 0.41, 0.04 | 0.13, 0.62 | transfer | extracted | yes at tt |
+| cubic residual of nring, pring (% FS) | 0.3 (budget) | 0.16, 0.05 | 0.04, 0.03 | 0.24, 0.19 | transfer | extracted | yes |
+| model against the nine points (% FS) | at most 1 | 0.17 | 0.07 | 0.28 | transfer | model | yes |
+| SNDR, 10 kHz full-scale sine, noise estimate from .noise (dB) | at least 36 (stretch 44) | 45.8 | | | transfer | model | yes |
+| highest ring frequency at -40 C, 85 C (MHz) | at most 400 | 187.3, 215.8 | 132.9, 158.4 | 253.0, 278.5 | fmax | extracted | yes |
+| departure at -2, -1 MHz from the crossing (MHz) | at most 0.5 | 0.46 | 0.08 | 0.05 | crossing_below | extracted | yes |
+| departure at 1, 2 MHz from the crossing (MHz) | at most 0.5 | 0.08 | 0.09 | 0.21 | crossing_above | extracted | yes |
+| system code span (codes) | at least 256 | 540 | 353 | 750 | system | extracted | yes |
 | rings started before the first window | 1 | 1 | 1 | 1 | system | extracted | yes |
-| wake-up error at 0.60 V (LSB) | at most 4 | 1.68 | 1.73 | 1.93 | system | extracted | yes |
-| VDDA current at 250 kS/s (uA) | at most 150 at tt | 70.0 | 39.5 | 120.5 | system | extracted | yes |
-| first-stage margin to the tap swing, nring, pring (mV) | | 470, 459 | 533, 526 | 403, 393 | system | extracted | |
-| VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | 0.02, 0.39 | 0.03, 0.59 | 0.02, 0.43 | system | extracted | no (slow) |
-| code against counted edges (LSB) | at most 1 | 0 | 1 | 0 | system | extracted | |
+| wake-up error at 0.60 V (LSB) | at most 4 | 2.20 | 2.77 | 2.04 | system | extracted | yes |
+| VDDA current at 250 kS/s (uA) | at most 150 at tt | 70.2 | 39.6 | 120.7 | system | extracted | yes |
+| first-stage margin to the tap swing, nring, pring (mV) | | 470, 459 | 533, 526 | 403, 394 | system | extracted | |
+| VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | 0.02, 0.44 | 0.02, 0.66 | 0.00, 0.45 | system | extracted | no (slow) |
+| code against counted edges (LSB) | at most 1 | 1 | 0 | 0 | system | extracted | |
 | mid-scale offset sigma, 30 seeds (% FS) | at most 3 | 1.32 | | | mismatch | schematic | yes |
 | power-down current (uA) | at most 1 | 0.0018 | 0.00002 | 0.146 | powerdown | extracted | yes |
 | 100 MHz into CKN, code error (LSB) | at most 1 | 0 | 0 | 0 | bridge | logic and kit cells | yes |
@@ -77,8 +77,8 @@ bench times both rings from 250 to 450 ns after RUN at nine inputs; the
 crossing benches time them from 650 ns, after the rings have settled (design
 notes, settling).
 
-The drawn core (`make layout`, then `make layout-image`), 258.7 um by 173.6 um
-(44,922 um2, the figure core.area_um2 of the same CI run):
+The drawn core (`make layout`, then `make layout-image`), 221.0 um by 262.7 um
+(58,054 um2, the figure core.area_um2 of the same CI run):
 both rings mirrored about the axis between them with their bias sections and
 buffers, the header with the three 40 um MIM decoupling capacitors above, the
 long rppd resistors of the gate dividers below. The analog configuration
@@ -136,7 +136,7 @@ sign-off command. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `.ci/run` installs the Debian packages (tcl, tcllib, make).
 
 Convert at the typical corner and print the codes (the system bench on the
-extracted core: 18.5 minutes of one core in the CI run above):
+extracted core: 20.0 minutes of one core in the CI run above):
 
     make convert
 
