@@ -2,7 +2,7 @@ CONFIG := signoff/ludix.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all rtl model layout layout-image test logic flow convert sim signoff datasheet datasheet-runs plots harmonic crossings extended clean
+.PHONY: all rtl model layout layout-image test logic flow convert sim signoff datasheet datasheet-runs plots harmonic crossings crossings-system extended clean
 
 all: rtl model
 
@@ -73,11 +73,15 @@ harmonic: rtl layout
 	signoff sim $(SWEEPS) harmonic --corner tt,slow,fast --out build/sweeps/harmonic
 
 # each block's shortest benches at the crossings of the specification's ranges
-# (the system bench, at about 9 core-minutes at tt on the extraction,
-# is left out)
+RANGES := slow_hv,fast_lv,tt_vdda_low,tt_vdda_high,ff_rc_wcs,ss_rc_bcs
+
 crossings: rtl layout
 	signoff sim $(SWEEPS) transfer fmax powerdown headroom --out build/sweeps/crossings \
-	    --corner slow_hv,fast_lv,tt_vdda_low,tt_vdda_high,ff_rc_wcs,ss_rc_bcs
+	    --corner $(RANGES)
+
+# the system bench at the same crossings, 15 to 30 core-minutes each
+crossings-system: rtl layout
+	signoff sim $(SWEEPS) system --out build/sweeps/crossings-system --corner $(RANGES)
 
 # transfer beyond the input range, 0 V to VDDA, on the fastest rings
 extended: rtl layout

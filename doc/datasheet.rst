@@ -99,7 +99,7 @@ settle before a window closes. The counters are timed
 at 400 MHz, and CLK is asynchronous to both ring clocks.
 
 Eleven bits wrap at 1.02 GHz. At ff, -40 C, 1.26 V, where the rings run
-fastest, neither ring of the extracted core passes 402 MHz (805 counts) at
+fastest, neither ring of the extracted core passes 404 MHz (808 counts) at
 any input from 0 V to VDDA, and the code rises monotonically over those
 inputs, so an input beyond the range never wraps to a plausible code. CODE
 saturates and OVR is asserted only where a count passes 800, which at that

@@ -693,6 +693,18 @@ bench's earlier window (150 to 280 ns) reads a larger part of the same error,
 which is nearly equal in every sample. A later window would cost about 80 %
 more time per point, so the windows stay, and the settling is listed as open.
 
+A ring deck at the fast corner, 0.60 V, on the extraction of revision
+8de2e4f (by hand, 1.5 us, bias nets saved, 20 ns averages against 1.3 to
+1.5 us) shows that the kick of the two starving gates is the whole of it.
+bn rises by 32 mV and bp falls by 59 mV within 30 ns of RUN, and both decay
+with about 50 and 60 ns (bn 2.0 mV and bp 8.1 mV off at 200 ns, 0.5 and
+3.0 mV at 300 ns). Every other bias net (vg2, tb, dx, d0, the pair sources,
+vb and the cascode gate) moves by less than 2 mV. Each diode's gate (0.5 um
+by 18.5 um in nring) is the largest capacitance on its net, so a diode of
+the same W/L and less area, or more diode current with smaller starving
+devices, is where a faster settling would come from, at some cost in
+matching.
+
 **A singular matrix on a kit cell's noise node.** Three of the 30 samples of
 the first mismatch run on the new rings (`signoff sim signoff/ludix.toml
 mismatch --corner tt`) failed in the bench's own log check on "Warning:
@@ -952,9 +964,9 @@ Crossings of the specification's ranges
 `make crossings` (benches/sweeps.toml, revision a651f9a, 2026-12-23, 9.6
 minutes and 73 core-minutes on 8 cores) ran the transfer, fmax, powerdown and
 headroom benches, on the extracted core except headroom, at the crossings
-that the specification's ranges allow. The system bench is left out for its
-cost (25 to 35 core-minutes a corner on the extraction), so each buffer's
-trip margin at these crossings was not run.
+that the specification's ranges allow. That core had 60 um resistor
+segments; the system bench was run at the same crossings later, on the
+layout of revision 8de2e4f (table after this one).
 
 .. list-table:: Shortest benches at the crossings of the ranges
    :header-rows: 1
@@ -1011,17 +1023,74 @@ part (1.19 %), against 0.78 % at the fast corner's 1.26 V. The causes are
 not analysed yet, neither is mended, and both are listed in signoff/pending. Every other row held at every
 crossing, and the fastest ring stays at 284 MHz, under the 360 MHz budget.
 
+`make crossings-system` (its signoff sim command with -j 3, benches/sweeps.toml,
+revision c6be14a with the circuit and layout of 8de2e4f, 2026-12-23, 31
+minutes and 92 core-minutes) ran the system bench at the same six crossings.
+Every system row holds at each of them, and each buffer's trip point keeps
+at least 375 mV from the edges of its tap's swing.
+
+.. list-table:: System bench at the crossings of the ranges, extracted core
+   :header-rows: 1
+
+   * - crossing
+     - span (codes)
+     - wake-up error (LSB)
+     - VDDA current (uA)
+     - trip margin N, P (mV)
+     - VDDRN, VDDRP at the opening edge (mV)
+   * - slow_hv
+     - 371
+     - 1.83
+     - 53.8
+     - 539, 548
+     - 0.02, 0.40
+   * - fast_lv
+     - 740
+     - 2.02
+     - 94.4
+     - 412, 375
+     - 0.05, 0.49
+   * - tt_vdda_low
+     - 531
+     - 2.27
+     - 60.6
+     - 473, 448
+     - 0.00, 0.57
+   * - tt_vdda_high
+     - 543
+     - 0.02
+     - 80.2
+     - 466, 469
+     - 0.02, 0.33
+   * - ff_rc_wcs
+     - 531
+     - 2.44
+     - 101.4
+     - 418, 393
+     - 0.01, 0.62
+   * - ss_rc_bcs
+     - 495
+     - 1.96
+     - 47.8
+     - 513, 526
+     - 0.02, 0.39
+
+VDDRP misses the 0.5 mV of finding R8 at the opening edge at tt_vdda_low
+(0.57 mV) and ff_rc_wcs (0.62 mV), as at the slow corner (in
+signoff/pending); the wake-up row holds with 2.44 LSB at most.
+
 Inputs beyond the range
 -----------------------
 
-`make extended` (benches/sweeps.toml, revision e861ec4, 2026-12-23, 38.9
-minutes of one core) ran the transfer deck on the extracted core at corner
-ff_cold_hv (ff, -40 C, VDDA and VDDD 1.26 V, bcs resistors, capacitors and
-HBTs), where both rings run fastest. It covers the nine transfer inputs and
-0, 0.2, 1.0 and 1.26 V. Each count is the ring's edge-timed frequency times
-the 2 us window, rounded. Where a ring gave too few edges for the transfer's
-timing, the input was run again over one whole window (250 ns to 2.25 us
-after RUN), and a ring with fewer than two edges there is given as 0 MHz.
+`make extended` (benches/sweeps.toml, 2026-12-23, about 39 minutes of one
+core) ran the transfer deck on the extracted core at corner ff_cold_hv (ff,
+-40 C, VDDA and VDDD 1.26 V, bcs resistors, capacitors and HBTs), where both
+rings run fastest, on the circuit and layout of revision 8de2e4f. It covers
+the nine transfer inputs and 0, 0.2, 1.0 and 1.26 V. Each count is the
+ring's edge-timed frequency times the 2 us window, rounded. Where a ring
+gave too few edges for the transfer's timing, the input was run again over
+one whole window (250 ns to 2.25 us after RUN), and a ring with fewer than
+two edges there is given as 0 MHz.
 
 .. list-table:: Ring frequencies and counts from 0 V to VDDA at ff, -40 C, 1.26 V
    :header-rows: 1
@@ -1033,74 +1102,76 @@ after RUN), and a ring with fewer than two edges there is given as 0 MHz.
      - P count
    * - 0
      - 0
-     - 402.3
+     - 403.8
      - 0
-     - 805
+     - 808
    * - 0.20
      - 0
-     - 334.9
+     - 335.3
      - 0
-     - 670
+     - 671
    * - 0.40
-     - 58.0
-     - 250.3
-     - 116
-     - 501
+     - 58.3
+     - 251.1
+     - 117
+     - 502
    * - 0.45
-     - 76.8
-     - 228.8
+     - 77.1
+     - 229.6
      - 154
-     - 458
+     - 459
    * - 0.50
-     - 97.1
-     - 207.4
-     - 194
-     - 415
+     - 97.5
+     - 207.9
+     - 195
+     - 416
    * - 0.55
-     - 118.1
-     - 185.1
-     - 236
-     - 370
+     - 118.4
+     - 185.8
+     - 237
+     - 372
    * - 0.60
-     - 137.7
-     - 163.5
-     - 275
-     - 327
+     - 138.1
+     - 164.0
+     - 276
+     - 328
    * - 0.65
-     - 158.9
-     - 142.3
-     - 318
-     - 285
+     - 159.3
+     - 142.8
+     - 319
+     - 286
    * - 0.70
-     - 179.8
-     - 121.1
+     - 180.1
+     - 121.6
      - 360
-     - 242
+     - 243
    * - 0.75
-     - 199.8
-     - 100.9
-     - 400
+     - 199.2
+     - 101.2
+     - 398
      - 202
    * - 0.80
-     - 221.3
-     - 81.8
+     - 221.6
+     - 82.2
      - 443
      - 164
    * - 1.00
-     - 301.3
-     - 9.2
-     - 603
-     - 18
+     - 301.8
+     - 9.7
+     - 604
+     - 19
    * - 1.26
-     - 400.6
+     - 400.9
      - 0
-     - 801
+     - 802
      - 0
 
 The N ring stops at 0.2 V and below, and the P ring at 1.26 V. The largest
-count is 805 (P ring at 0 V), which leaves 1243 counts below the 11-bit wrap
-at 2048, and the difference of the counts rises monotonically from -805 to
-+801 over the whole input. Only the inputs at the rails pass the 800 counts
-at which CODE saturates and OVR is asserted, by 5 counts at 0 V and by 1
-count at 1.26 V. At 0.2 V and 1.0 V the code reads -670 and +585, outside
-the codes of the range (-385 to +279 here), with OVR low.
+count is 808 (P ring at 0 V), which leaves 1240 counts below the 11-bit wrap
+at 2048, and the difference of the counts rises monotonically from -808 to
++802 over the whole input. Only the inputs at the rails pass the 800 counts
+at which CODE saturates and OVR is asserted, by 8 counts at 0 V and by 2
+counts at 1.26 V. At 0.2 V and 1.0 V the code reads -671 and +585, outside
+the codes of the range (-385 to +279 here), with OVR low. The first run of
+the bench, on the layout with 60 um resistor segments (revision e861ec4),
+read within 3 counts of these at every input.

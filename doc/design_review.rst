@@ -81,7 +81,7 @@ failing case. Each serious finding has a test or run in the project.
        the model's rings above the range and checks OVR and saturation at
        800 and 801 counts. make extended ran the transfer on the extracted
        core at ff, -40 C, 1.26 V from VIN = 0 to 1.26 V (design notes,
-       inputs beyond the range). The largest count is 805, 1243 below the
+       inputs beyond the range). The largest count is 808, 1240 below the
        wrap, and OVR is asserted at 0 V and 1.26 V only.
    * - R8
      - A rail 1 mV from final costs about 2.1 LSB on top of up to 2 LSB of
@@ -169,7 +169,10 @@ failing case. Each serious finding has a test or run in the project.
      - Bench system at every corner prints each tap's swing at 0.40, 0.60 and
        0.80 V, each first stage's trip point (from replicas with the
        instance sizes) and the smaller margin of each in mV (margin_n_mv,
-       margin_p_mv).
+       margin_p_mv). make crossings-system ran it at the six crossings of
+       the specification's ranges: at least 375 mV at each (design notes,
+       crossings of the specification's ranges). The mismatch bench does
+       not print the margin for its samples.
    * - R16
      - The gate dividers load VIN (about 1.8 uA at the range ends in the
        first cut, also in power-down), and the code moves with VDDA.
