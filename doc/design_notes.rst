@@ -811,9 +811,11 @@ of its control block, and the log then reports the sparse solver.
 resistor in segments of at most 60 um, and Magic extracts each segment as a
 device of its own, with its own body node: 224 resistor devices in the core,
 each an r3_cmc instance. One crossing reference point at the fast corner
-(0.85 us, by hand outside CI) took 140 s on that extraction, 72 s with ideal
-resistors in place of the segments and 94 s with 240 um segments (80
-devices). The layout script now draws 150 um segments (108 devices) and
+(0.85 us, by hand outside CI, beside three to five other runs) took 140 s on
+that extraction, 72 s with ideal resistors in place of the segments and
+94 s with 240 um segments (80 devices). The layout script now draws 150 um
+segments (108 devices), on which the same point took 122 s against 152 s on
+the old extraction when both ran side by side with one other run, and it
 splits the bias rows into two of about equal length, so the core grows from
 44,922 to 58,054 um2. The starving gate nets of the two rings then differed
 by 1.04 fF against the 1 fF of wiring_match, because the extraction puts
@@ -961,12 +963,13 @@ trap at trtol 1 (21.0, 15.7 and 29.3 minutes).
 Crossings of the specification's ranges
 ---------------------------------------
 
-`make crossings` (benches/sweeps.toml, revision a651f9a, 2026-12-23, 9.6
-minutes and 73 core-minutes on 8 cores) ran the transfer, fmax, powerdown and
+`make crossings` (its signoff sim command with -j 5, benches/sweeps.toml,
+revision a342d72 with the circuit and layout of 8de2e4f, 2026-12-23, 67
+core-minutes beside the harmonic runs) ran the transfer, fmax, powerdown and
 headroom benches, on the extracted core except headroom, at the crossings
-that the specification's ranges allow. That core had 60 um resistor
-segments; the system bench was run at the same crossings later, on the
-layout of revision 8de2e4f (table after this one).
+that the specification's ranges allow. A first run on the layout with 60 um
+resistor segments (revision a651f9a) read within 0.05 % FS of linearity and
+1 MHz of fmax of these.
 
 .. list-table:: Shortest benches at the crossings of the ranges
    :header-rows: 1
@@ -979,38 +982,38 @@ layout of revision 8de2e4f (table after this one).
      - foot, head headroom (mV)
    * - slow_hv: ss, -40 C, 1.26 V
      - 370.5
-     - 0.43, 0.33, 0.09
-     - 164.3, 191.3
+     - 0.45, 0.35, 0.09
+     - 164.4, 191.7
      - 0.00004
      - 145, 168
    * - fast_lv: ff, 85 C, 1.14 V
-     - 748.3
-     - 1.84, 1.19, 0.66
-     - 221.0, 283.8
+     - 749.7
+     - 1.80, 1.16, 0.64
+     - 221.3, 284.2
      - 0.133
      - 222, 159
    * - tt_vdda_low: VDDA 1.14 V, VDDD 1.26 V
-     - 532.7
-     - 0.35, 0.11, 0.18
-     - 169.3, 206.5
+     - 533.2
+     - 0.31, 0.09, 0.18
+     - 169.7, 206.9
      - 0.0017
      - 178, 125
    * - tt_vdda_high: VDDA 1.26 V, VDDD 1.14 V
-     - 548.9
-     - 0.29, 0.03, 0.19
-     - 202.3, 231.1
+     - 549.7
+     - 0.26, 0.06, 0.20
+     - 203.1, 231.9
      - 0.0019
      - 210, 210
    * - ff_rc_wcs: ff, 85 C, 1.26 V, res and cap wcs
-     - 535.8
-     - 0.33, 0.02, 0.16
-     - 186.7, 212.7
+     - 535.9
+     - 0.34, 0.02, 0.18
+     - 187.3, 213.1
      - 0.146
      - 231, 229
    * - ss_rc_bcs: ss, -40 C, 1.14 V, res and cap bcs
-     - 492.1
-     - 0.74, 0.59, 0.14
-     - 171.9, 197.0
+     - 492.3
+     - 0.74, 0.58, 0.14
+     - 172.2, 197.3
      - 0.00002
      - 144, 79
 
@@ -1018,8 +1021,8 @@ Two cases miss. At ss, -40 C, 1.14 V with bcs resistors the heads keep
 79 mV of their own overdrive against the 100 mV that head_headroom asks at
 the slow corner (pring pair 150 mV, feet 144 mV); only the resistors differ
 from the slow corner, where the heads keep 113 mV. At ff, 85 C, 1.14 V the
-linearity is 1.84 % FS (binding 3 % met, stretch 1 % missed), mostly even
-part (1.19 %), against 0.78 % at the fast corner's 1.26 V. The causes are
+linearity is 1.80 % FS (binding 3 % met, stretch 1 % missed), mostly even
+part (1.16 %), against 0.85 % at the fast corner's 1.26 V. The causes are
 not analysed yet, neither is mended, and both are listed in signoff/pending. Every other row held at every
 crossing, and the fastest ring stays at 284 MHz, under the 360 MHz budget.
 
@@ -1078,6 +1081,80 @@ at least 375 mV from the edges of its tap's swing.
 VDDRP misses the 0.5 mV of finding R8 at the opening edge at tt_vdda_low
 (0.57 mV) and ff_rc_wcs (0.62 mV), as at the slow corner (in
 signoff/pending); the wake-up row holds with 2.44 LSB at most.
+
+Harmonic points
+---------------
+
+`make harmonic` (benches/sweeps.toml, revision a342d72 with the circuit and
+layout of 8de2e4f, 2026-12-23, 139 core-minutes, 57 minutes at fast) ran the
+nine transfer points timed from 650 ns and, where one ring runs at twice the
+other, four runs at -2, -1, 1 and 2 MHz of 2 fN - fP (ptwice) and of
+fN - 2 fP (ntwice), each over two beat periods, with the clock trees'
+current as in the crossing benches. The table gives the measured weighted
+difference at each target.
+
+.. list-table:: Weighted difference at the harmonic points (MHz), extracted core
+   :header-rows: 1
+
+   * - point
+     - VIN (V)
+     - -2
+     - -1
+     - 1
+     - 2
+     - worst departure
+   * - ptwice, tt
+     - 0.498
+     - -1.85
+     - -0.86
+     - 0.99
+     - 1.99
+     - 0.15
+   * - ntwice, tt
+     - 0.736
+     - -2.08
+     - -1.08
+     - 0.78
+     - 1.83
+     - 0.22
+   * - ptwice, slow
+     - 0.527
+     - -1.89
+     - -0.90
+     - 1.07
+     - 2.08
+     - 0.11
+   * - ntwice, slow
+     - 0.754
+     - -1.96
+     - -0.95
+     - 1.03
+     - 2.04
+     - 0.05
+   * - ptwice, fast
+     - 0.478
+     - 0.00
+     - 0.00
+     - 0.00
+     - 1.06
+     - 2.00
+   * - ntwice, fast
+     - 0.723
+     - -2.06
+     - 0.00
+     - 0.00
+     - 1.72
+     - 1.00
+
+At tt and slow the rings pull by at most 0.22 MHz, within the 0.5 MHz that
+the crossing rows allow at fN = fP. At the fast corner the rings lock on the
+harmonic: with fP at twice fN they hold 2 fN - fP at 0 from the -2 MHz input
+to the 1 MHz input, and with fN at twice fP from -1 to 1 MHz. The lock range
+is therefore about 3 MHz and 2 MHz of the weighted difference, which puts a
+flat step of some 2 to 4 codes into the transfer near 0.478 V and 0.723 V at
+that corner. It is listed in signoff/pending. The pull paths of the crossing
+study (design notes, rings lock at the crossing) apply here too; nothing is
+mended yet.
 
 Inputs beyond the range
 -----------------------

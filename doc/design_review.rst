@@ -212,8 +212,9 @@ failing case. Each serious finding has a test or run in the project.
        VDDD by a kit buffer (sg13g2_buf_8) into 0.5 pF, with VDDD's own
        network joined to VSS at the macro.
      - Rows crossing_below and crossing_above. make harmonic runs the 1:2
-       and 2:1 points at tt, slow and fast; it has not been run on the
-       extracted core yet and is listed in signoff/pending.
+       and 2:1 points at tt, slow and fast on the extracted core (design
+       notes, harmonic points): within 0.22 MHz at tt and slow, locked at
+       fast over about 3 and 2 MHz, which is listed in signoff/pending.
    * - R20
      - A separate model bench would repeat all 27 transfer points, the
        crossing runs need two beat periods each, and ring_fmax ran the whole
