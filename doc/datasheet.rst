@@ -337,6 +337,10 @@ terms. The offset is the sigma over the mismatch samples of the code at
    :start-after: .. part benches
    :end-before: .. part input
 
+The plots below are drawn by doc/plots.tcl (``make plots``) from the
+transfer bench's runs at tt, slow and fast of the sign-off run named in the
+table above (revision 8de2e4f), and the spectrum from its model record at tt.
+
 .. image:: transfer_frequencies.png
    :alt: both rings' frequencies against VIN at tt, slow and fast
 

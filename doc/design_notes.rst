@@ -817,7 +817,10 @@ that extraction, 72 s with ideal resistors in place of the segments and
 segments (108 devices), on which the same point took 122 s against 152 s on
 the old extraction when both ran side by side with one other run, and it
 splits the bias rows into two of about equal length, so the core grows from
-44,922 to 58,054 um2. The starving gate nets of the two rings then differed
+44,922 to 58,054 um2. Longer segments first failed DRC (M2.d, Metal2
+minimum area): with nothing above the channel on VDDR, its upper track
+shrank to a 0.3 um stub under the strap, so a supply with nothing above the
+channel now gets no upper track. The starving gate nets of the two rings then differed
 by 1.04 fF against the 1 fF of wiring_match, because the extraction puts
 about 0.9 fF more on pring's net than the script's estimate; that measured
 trim is now part of the padding, and the nets differ by 0.05 fF. On the new
@@ -1084,6 +1087,11 @@ signoff/pending); the wake-up row holds with 2.44 LSB at most.
 
 Harmonic points
 ---------------
+
+The first `make harmonic` on the drawn core stopped at every corner on
+signoff's 30-minute limit of a command bench, since nine points and eight
+runs over two beat periods take 36 to 57 minutes of one core; the bench in
+benches/sweeps.toml now has minutes = 90.
 
 `make harmonic` (benches/sweeps.toml, revision a342d72 with the circuit and
 layout of 8de2e4f, 2026-12-23, 139 core-minutes, 57 minutes at fast) ran the
