@@ -62,7 +62,8 @@ notes (ring V-I and its attempts).
 Each ring runs from its own switched rail (VDDRN, VDDRP) with its own gate
 net, so that neither ring pulls the other through the input node or the
 supply. Near mid-scale the two frequencies are close and the rings can
-injection-lock, which the crossing rows of the specification table cover.
+injection-lock. The crossing rows of the project's own configuration hold
+the pull there to 0.5 MHz.
 
 Buffers
 ~~~~~~~
@@ -265,8 +266,11 @@ Figures
 -------
 
 The figures of this section come from a whole ``signoff run
-signoff/ludix.toml``, which runs the project's benches at three corners and holds each figure to
-the specification. The corners are tt (1.20 V, 27 C), slow (ss, 1.14 V,
+signoff/ludix.toml``, which runs the project's benches at three corners and
+holds each figure to its row. The first table holds the rows of the
+specification. The second holds the rows that the project adds in its own
+configuration (the crossing rows, the settling row, the bridge, headroom and
+power-down rows at every corner), which follow the architecture's budgets. The corners are tt (1.20 V, 27 C), slow (ss, 1.14 V,
 -40 C, resistors and capacitors wcs) and fast (ff, 1.26 V, 85 C, bcs), with
 VDDD at the same voltage as VDDA. The benches drive VIN through 5 kOhm in
 series with 1 pF of line capacitance, and the ring and system benches feed

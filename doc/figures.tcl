@@ -75,7 +75,9 @@ proc toml_strings {value where} {
     return $items
 }
 
-proc read_config {path} {
+# rows of an included file are the specification's (the locked limits), the
+# others the project's own
+proc read_config {path {own 1}} {
     global config_rows config_corners
     set table ""
     set number 0
@@ -88,7 +90,7 @@ proc read_config {path} {
         }
         if {[regexp {^\[\[(\w+)\]\]$} $line -> table]} {
             if {$table eq "spec"} {
-                lappend config_rows [dict create stretch 0]
+                lappend config_rows [dict create stretch 0 own $own]
             }
             continue
         }
@@ -101,7 +103,7 @@ proc read_config {path} {
         set value [string trim $value]
         if {$table eq "" && $key eq "include"} {
             foreach included [toml_strings $value $where] {
-                read_config $included
+                read_config $included 0
             }
         } elseif {$table eq "corner" && $key eq "name"} {
             lappend config_corners [toml_string $value $where]
@@ -374,6 +376,7 @@ proc significant {value} {
 set model_rows {sndr sndr_stretch logic_bench logic_reset}
 set comparison_rows {model_agreement}
 set spec_body {}
+set own_body {}
 dict for {name row} $rows {
     set found [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
     set qualifiers {}
@@ -418,8 +421,13 @@ dict for {name row} $rows {
     } elseif {$name in $comparison_rows} {
         set source [string trim "model against $source"]
     }
-    lappend spec_body [list $label $limit {*}$cells \
+    set entry [list $label $limit {*}$cells \
         [lindex [split [dict get $row figure] .] 0] $source $status]
+    if {[dict get $row own]} {
+        lappend own_body $entry
+    } else {
+        lappend spec_body $entry
+    }
 }
 
 # bench figures per corner: label, format, then bench, folder suffix and name
@@ -552,6 +560,10 @@ append text ".. part spec\n\n"
 append text "From $run_name.\n\n"
 append text [list_table "Rows of the specification" "22 14 10 10 10 10 10 14" \
     {row limit tt slow fast bench source status} $spec_body]
+if {[llength $own_body]} {
+    append text [list_table "Rows of the project's own configuration" "22 14 10 10 10 10 10 14" \
+        {row limit tt slow fast bench source status} $own_body]
+}
 
 append text ".. part benches\n\n"
 append text "From $run_name.\n\n"
