@@ -17,22 +17,24 @@ proc idealFigures {bench arg kn kp} {
     return $figures
 }
 
-test crossing-1.1 {ideal rings: no departure below the crossing, runs at their targets} -body {
-    set f [idealFigures crossing below 1e9 0.9e9]
-    list [expr {[dict get $f crossing_mhz] < 1e-6}] \
+test crossing-1.1 {ideal rings: no departure on either side, runs at their targets} -body {
+    set f [idealFigures crossing - 1e9 0.9e9]
+    list [expr {[dict get $f below_mhz] < 1e-6}] [expr {[dict get $f above_mhz] < 1e-6}] \
         [format %.6f [dict get $f difference_m2_mhz]] [format %.6f [dict get $f difference_m1_mhz]] \
+        [format %.6f [dict get $f difference_p1_mhz]] [format %.6f [dict get $f difference_p2_mhz]] \
         [format %.4f [dict get $f crossing_vin]]
-} -result {1 -2.000000 -1.000000 0.6000}
+} -result {1 1 -2.000000 -1.000000 1.000000 2.000000 0.6000}
 
-test crossing-1.2 {ideal rings: no departure above the crossing} -body {
-    set f [idealFigures crossing above 1e9 0.9e9]
-    list [expr {[dict get $f crossing_mhz] < 1e-6}] \
-        [format %.6f [dict get $f difference_p1_mhz]] [format %.6f [dict get $f difference_p2_mhz]]
-} -result {1 1.000000 2.000000}
+test crossing-1.2 {ideal rings pulled on one side: that side reads the pull, the other none} -body {
+    set below [idealFigures crossing pull_m 1e9 0.9e9]
+    set above [idealFigures crossing pull_p 1e9 0.9e9]
+    list [format %.3f [dict get $below below_mhz]] [format %.3f [dict get $below above_mhz]] \
+        [format %.3f [dict get $above below_mhz]] [format %.3f [dict get $above above_mhz]]
+} -result {0.300 0.000 0.000 0.300}
 
-test crossing-2.1 {a side that is not below or above fails} -body {
+test crossing-2.1 {an argument fails} -body {
     idealFigures crossing sideways 1e9 0.9e9
-} -returnCodes error -match glob -result {*usage: tclsh benches/crossing.tcl below|above*}
+} -returnCodes error -match glob -result {*usage: tclsh benches/crossing.tcl*}
 
 test harmonic-1.1 {ideal rings: no departure at 2 fN = fP and fN = 2 fP} -body {
     set f [idealFigures harmonic - 7e8 7e8]

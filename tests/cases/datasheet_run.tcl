@@ -95,12 +95,9 @@ set logs {
     fmax slow_temp_85 command.log {fmax_mhz 158.2 fn_0p80_mhz 158.2}
     fmax fast_temp_-40 command.log {fmax_mhz 252.3 fn_0p80_mhz 252.3}
     fmax fast_temp_85 command.log {fmax_mhz 277.7 fn_0p80_mhz 277.7}
-    crossing_below tt command.log {crossing_mhz 0.35}
-    crossing_below slow command.log {crossing_mhz 0.07}
-    crossing_below fast command.log {crossing_mhz 0.67}
-    crossing_above tt command.log {crossing_mhz 0.14}
-    crossing_above slow command.log {crossing_mhz 0.06}
-    crossing_above fast command.log {crossing_mhz 0.21}
+    crossing tt command.log {below_mhz 0.35 above_mhz 0.14}
+    crossing slow command.log {below_mhz 0.07 above_mhz 0.06}
+    crossing fast command.log {below_mhz 0.67 above_mhz 0.21}
     system tt run.log {supply_ua 91.5}
     system tt post.log {code_span 543 wake_error_lsb 2.08}
     system slow run.log {supply_ua 52.8}

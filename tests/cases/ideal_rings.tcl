@@ -1,7 +1,9 @@
 # tclsh tests/cases/ideal_rings.tcl BENCH ARG KN KP: runs benches/BENCH.tcl with
 # ngspice replaced by ideal rings, fN = 2e8 + KN (vin - 0.6) and
 # fP = 2e8 - KP (vin - 0.6), whose edges fall every 1/f from 0.1 ns; a ring
-# whose f would be 0 or below has stopped
+# whose f would be 0 or below has stopped. ARG "-" passes the bench no
+# argument, and "pull_m" or "pull_p" (crossing bench) adds 0.3 MHz to fN in
+# the runs below or above the crossing.
 lassign $argv bench arg kn kp
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root
@@ -13,8 +15,12 @@ if {![info exists env(SIGNOFF_DIR)]} {
 proc ring::check_setup {} {}
 proc ring::run_deck {name vin stop} {
     set x [expr {$vin - 0.6}]
+    set pull 0
+    if {[string match pull_* $::arg] && [string match crossing_[string index $::arg end]* $name]} {
+        set pull 0.3e6
+    }
     set rings {}
-    foreach f [list [expr {2e8 + $::kn * $x}] [expr {2e8 - $::kp * $x}]] {
+    foreach f [list [expr {2e8 + $::kn * $x + $pull}] [expr {2e8 - $::kp * $x}]] {
         set edges {}
         if {$f <= 0} {
             lappend rings $edges
@@ -31,5 +37,5 @@ proc ring::run_deck {name vin stop} {
 set f [open benches/$bench.tcl r]
 set text [join [lrange [split [read $f] \n] 1 end] \n]
 close $f
-set ::argv [list $arg]
+set ::argv [expr {$arg eq "-" || [string match pull_* $arg] ? {} : [list $arg]}]
 eval $text

@@ -2,14 +2,14 @@ include = "tests/cases/datasheet/limits.toml"
 
 [[spec]]
 name = "crossing_below"
-figure = "crossing_below.crossing_mhz"
+figure = "crossing.below_mhz"
 max = 0.5
 unit = "MHz"
 about = "departure below the crossing"
 
 [[spec]]
 name = "crossing_above"
-figure = "crossing_above.crossing_mhz"
+figure = "crossing.above_mhz"
 max = 0.5
 unit = "MHz"
 about = "departure above the crossing"
