@@ -795,6 +795,21 @@ at the low end, so the bench failed instead of measuring. The fault kept is
 the N ring's lower divider leg with its decimal point dropped (2308 um of
 rppd in place of 230.8 um), which read 4.26 % FS and 23.8 dB.
 
+That slip clips the N ring's pair, so the ring runs near 272 MHz at every
+input, and the fault's transfer run costs about 1.4 times a normal one. Two
+slips that keep the rings near their normal frequencies were tried on the
+extraction of revision 00e7e3b (`signoff sim signoff/ludix.toml transfer
+--corner tt` on a patched copy, layout rebuilt). The N ring's degeneration
+entered at ten times its length (735.3 um of rhigh) took its gain to about a
+fifth and the span to 336 codes, and read 0.23 % FS and 44.2 dB, because
+each ring alone is nearly as linear as the pair. The P ring's third
+pull-down entered at a tenth of its width (0.2 um) adds a delay that does
+not follow the current, and read 0.51 % FS and 43.9 dB. A gate length
+entered at ten times (the N ring's third pull-up at 1.3 um) does not fit the
+drawn stage, and LVS finds the stage nodes open. The rings' own linearity
+leaves clipping of the input pair as the only slip that moves SNDR below
+36 dB, so the divider fault stays.
+
 **Flow router held one violation for 18 iterations.** In the first flow of
 ctrl the detailed router kept a Metal3 spacing violation between CKP and VDD
 at the left die edge, beside the via stacks at the ends of the Metal1 rails,
