@@ -2,7 +2,7 @@ CONFIG := signoff/ludix.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all rtl model layout layout-image test logic flow convert sim signoff datasheet datasheet-runs plots harmonic crossings crossings-system extended clean
+.PHONY: all rtl model layout layout-image test logic flow convert convert-input sim signoff datasheet datasheet-runs plots harmonic crossings crossings-system extended clean
 
 all: rtl model
 
@@ -50,9 +50,15 @@ flow:
 logic:
 	tclsh benches/logic.tcl
 
-# one conversion run at one corner, codes printed
-convert: rtl layout
-	signoff sim $(CONFIG) system --corner $(CORNER)
+# one conversion at VIN on the extracted core at tt, e.g. make convert VIN=0.45;
+# the input is checked before anything is built or simulated
+VIN ?= 0.60
+
+convert: convert-input rtl layout
+	tclsh benches/convert.tcl '$(VIN)'
+
+convert-input:
+	tclsh benches/convert.tcl -check '$(VIN)'
 
 # any bench at one corner, e.g. make sim BENCH=transfer CORNER=slow
 sim: rtl layout
@@ -88,7 +94,7 @@ extended: rtl layout
 	signoff sim $(SWEEPS) extended --corner ff_cold_hv --out build/sweeps/extended
 
 # datasheet figures at tt, one bench after another, into build/datasheet/runs.csv;
-# the energy is taken from a system run at tt (make convert, or a sign-off)
+# the energy is taken from a system run at tt (make sim BENCH=system, or a sign-off)
 DATASHEET := benches/datasheet.toml
 
 datasheet-runs: rtl layout
