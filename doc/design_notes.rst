@@ -842,6 +842,28 @@ each other at 0.60 V, it read the steady code 2.7 codes higher and the
 wake-up error 3.31 LSB against 2.04 at the default reltol, and the supply
 current 4 % higher. The deck stays on gear at the default reltol.
 
+**First command too slow.** `make convert` ran the whole system bench at tt,
+three conversions in 11.6 us, and took 20.0 minutes of one core in the CI run
+of revision 8de2e4f before it printed a code (finding R28). It now runs a deck
+of its own, benches/convert.sp, which holds the input at VIN and stops at
+3.45 us, once the first READY (3.376 us) has been sampled. Its parts are the
+system deck's, in two include files that both decks use (supply network, and
+the source impedance, kit buffers, core, clock port loads and ctrl). signoff's
+.spiceinit sets norefvalue, and `unset` does not clear the flag behind it, so
+ngspice never prints its own progress line. The deck therefore pauses every
+100 ns (`stop when`, `resume`) and logs its time, which the make target
+shows. Each pause restarts the time step as a breakpoint does, which added 1 %
+time points in a 0.8 us trial. By hand at tt (revision 85527f6, beside other
+runs on the machine) 0.60 V read code -21, READY at 3.3755 us and OVR low in
+3.4 minutes of one core, and 0.45 V read -227 in 3.3 minutes. The system
+bench's first code at 0.60 V is -22. The two decks take different time steps
+(the pauses, and the system deck's trip-point replicas before the release),
+and one count is within the quantisation of a window. The system bench on the
+split deck (`signoff sim signoff/ludix.toml system --corner tt`, revision
+e9d6363, 14.4 minutes of one core) read every figure of the CI run at tt: a
+span of 540 codes, a wake-up error of 2.20 LSB, 70.2 uA, margins of 470 and
+459 mV and rail errors of 0.02 and 0.44 mV.
+
 CI benchmark
 ------------
 

@@ -135,10 +135,25 @@ of ctrl), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's
 sign-off command. Only a run whose last line is `SIGNOFF PASS` is
 signed off. `.ci/run` installs the Debian packages (tcl, tcllib, make).
 
-Convert at the typical corner and print the codes (the system bench on the
-extracted core: 20.0 minutes of one core in the CI run above):
+Convert once at 0.60 V on the extracted core at tt and print the code:
 
     make convert
+
+It shows the simulated time against the run's 3.45 us while it runs and ends
+with a line such as
+
+    VIN 0.6 V at tt: CODE -21, READY at 3.376 us, OVR 0 (3.4 minutes)
+
+That run took 3.4 minutes of one core (by hand at tt, revision 85527f6,
+2026-12-23, beside other simulations on the machine). `make convert VIN=0.45`
+converts at another input, which must be a plain number in volts from 0 V to
+VDDA at tt (1.20 V); any other value stops with an error before anything is
+simulated. The deck (`benches/convert.sp`) is the system bench's first
+conversion with the input held at VIN: it includes the same parts (source
+impedance, supply and ground network, CLK, RST_N and PD from kit buffers, ctrl
+through d_cosim, clock port loads) and runs through `signoff sim` on
+`benches/convert.toml`, which CI does not run. Its run folder is
+`build/convert`.
 
 Run the tests of the measurement code, of ctrl and the logic bench around
 the model:
