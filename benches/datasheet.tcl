@@ -73,7 +73,7 @@ foreach ring {n p} {
 }
 row code_noise [take $found(noise) code_noise_lsb] LSB "$source, estimate from .noise"
 
-# energy from the system bench at tt: the sign-off's run, else make convert's
+# energy from the system bench at tt: the sign-off's run, else make sim BENCH=system
 set energy ""
 foreach {folder how} [list \
         [file join $runs ludix spec system tt] "signoff run signoff/ludix.toml, system bench at tt" \
@@ -89,7 +89,7 @@ foreach {folder how} [list \
     }
 }
 if {$energy eq ""} {
-    error "no system run at tt for the energy (make convert, or a sign-off)"
+    error "no system run at tt for the energy (make sim BENCH=system, or a sign-off)"
 }
 
 file mkdir [file dirname $output]
