@@ -2,18 +2,23 @@
 .subckt nring VIN RUN OUT VDDR VSS
 
 * input and reference gate nets, both divided toward VSS
-* a = 0.5 keeps the pair sources 0.1 V below the rail at ss, -40 C, 1.10 V
-xra VIN vg1 VSS rppd w=0.5u l=230.8u
-xrb vg1 VSS VSS rppd w=0.5u l=230.8u
+* Each resistor is one meander of b + 1 stripes of length l, so that it is one device in
+* the extraction. The kit's model adds the bends to the length.
+* a = 0.5 keeps the pair sources 0.1 V below the rail at ss, -40 C, 1.10 V (230.8 um each)
+* rppd, not rhigh: the 5 kOhm source loads this divider, so rhigh's spread would move the balance
+xra VIN vg1 VSS rppd w=0.5u l=37.86u b=5
+xrb vg1 VSS VSS rppd w=0.5u l=37.86u b=5
 * vg2 weighs VDDR against an NMOS diode, so the pair balances near 0.6 V at tt, slow and fast
-xrc VDDR vg2 VSS rppd w=0.5u l=2024u
-xre vb vg2 VSS rppd w=0.5u l=1772u
-xrd vg2 VSS VSS rppd w=0.5u l=648.6u
+* (2024, 1772 and 648.6 um), rppd because vg2 recovers from RUN through these, and with rhigh
+* that time would follow its spread and TC
+xrc VDDR vg2 VSS rppd w=0.5u l=39.77u b=49
+xre vb vg2 VSS rppd w=0.5u l=39.56u b=43
+xrd vg2 VSS VSS rppd w=0.5u l=39.855u b=15
 xcg1 vg1 VSS cap_cmim w=5u l=5u
 
-* tail current, set by rppd for its low spread and TC
+* tail current, set by rppd for its low spread and TC (1346 um)
 xtb tb tb VDDR VDDR sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xrt tb VSS VSS rppd w=0.5u l=1346u
+xrt tb VSS VSS rppd w=0.5u l=38.885u b=33
 xctb tb VDDR cap_cmim w=5u l=5u
 * NMOS diode for vg2, fed from the tail reference
 xtc vb tb VDDR VDDR sg13_lv_pmos w=0.8u l=4u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
@@ -23,8 +28,8 @@ xnb vb vb VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68
 * input devices small enough for vg2 to settle, W/L for 0.1 V of overdrive at the smallest current
 xm1 dx vg1 s1 s1 sg13_lv_pmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xm2 bn vg2 s2 s2 sg13_lv_pmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* rhigh on purpose: its spread lowers the gain at slow, where the tail current is lowest
-xrh s1 s2 VSS rhigh w=0.5u l=73.53u
+* rhigh on purpose: its spread lowers the gain at slow, where the tail current is lowest (73.53 um)
+xrh s1 s2 VSS rhigh w=0.5u l=17.875u b=3
 * tails at low density, so they keep 0.12 V of drain room at ss, -40 C, 1.10 V
 xt1 s1 tb VDDR VDDR sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xt2 s2 tb VDDR VDDR sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

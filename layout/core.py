@@ -400,10 +400,6 @@ ITEM_GAP = 1.8          # NW.b1 between wells of different nets
 COLUMN = 0.85           # least distance between stubs of different nets
 TRACK = 0.9
 ACTIVE_Y = 1.0
-SEGMENT_PITCH = 0.7     # pSD and SalBlock of neighbouring segments merge
-# long segments keep the extraction small, because each segment is a device
-# of its own in every transient
-SEGMENT_HEIGHT = 150.0
 
 
 class Item:
@@ -456,22 +452,32 @@ def mos_item(layout, name, devices, body, kind):
 
 
 def resistor_item(layout, name, element):
+    # one PCell with the schematic's bends (l is the length of one stripe),
+    # so that each resistor is a single device of the extraction
     item = Item(layout, name)
-    length = element.l * 1e6
-    count = 2
-    while length / count > SEGMENT_HEIGHT or (count - 1) * SEGMENT_PITCH < COLUMN:
-        count += 2
-    segment = snap(length / count)
-    width = element.w * 1e6
-    x0, y0 = 0.3, 1.3
-    item.sheet.pcell(element.kind, {"w": micron(element.w), "l": micron(segment * 1e-6), "b": "0",
-                                    "NumberOfSegments": count,
-                                    "SegmentSpacing": micron(SEGMENT_PITCH * 1e-6)}, x0, y0)
-    # an even count puts both ends at the bottom
-    item.terminal(element.nets[0], x0 + width / 2, y0 - 0.28)
-    item.terminal(element.nets[1], x0 + (count - 1) * SEGMENT_PITCH + width / 2, y0 - 0.28)
-    item.width = x0 + (count - 1) * SEGMENT_PITCH + width + 0.3
-    item.height = y0 + segment + 0.7
+    bends = int(round(element.params.get("b", 0)))
+    params = {"w": micron(element.w), "l": micron(element.l), "b": str(bends)}
+    if "ps" in element.params:
+        params["ps"] = micron(element.ps)
+    cell = layout.create_cell(element.kind, LIBRARY, params)
+    if cell is None:
+        raise RuntimeError("no PCell %s in %s" % (element.kind, LIBRARY))
+
+    # an odd b puts both ends at the bottom, and at least three bends keep
+    # their stubs a column apart
+    ends = sorted(item.sheet.shapes(cell, pya.DTrans(), "m1"), key=lambda b: b.left)
+    if bends % 2 == 0 or len(ends) != 2 or abs(ends[0].center().y - ends[1].center().y) > 0.5:
+        raise RuntimeError("%s: b must be odd" % element.name)
+    if ends[1].center().x - ends[0].center().x < COLUMN:
+        raise RuntimeError("%s: too few bends for two stubs" % element.name)
+    body = cell.dbbox()
+    x0 = snap(0.3 - body.left)
+    y0 = snap(1.0 - ends[0].center().y)
+    item.sheet.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x0, y0)))
+    for net, end in zip(element.nets[:2], ends):
+        item.terminal(net, x0 + end.center().x, y0 + end.center().y)
+    item.width = x0 + body.right + 0.3
+    item.height = y0 + body.top + 0.3
     return item
 
 
@@ -507,12 +513,12 @@ def clashes(a, b):
 # rings differ in the devices on that net, so their wire is evened out by it
 LOAD = {"poly": (87.43, 44.54), "m1": (35.02, 39.59), "m2": (18.18, 34.80), "m3": (11.99, 31.35)}
 
-# With equal counts the extraction still finds about 0.9 fF more on pring's
-# net than on nring's (aF here). Over half of it is because nring's bias line
-# runs a few microns from its own ring wiring, and the coupling between the
-# two stays within the net. The figure comes from the wiring bench and must be
-# measured again after a change to either net's wiring.
-STARVING_TRIM = {"pring": 900.0}
+# With equal counts the extraction still finds about 0.65 fF more on pring's
+# net than on nring's (aF here), in part because nring's bias line runs a few
+# microns from its own ring wiring, and the coupling between the two stays
+# within the net. The figure comes from the wiring bench and must be measured
+# again after a change to either net's wiring or to the bias rows.
+STARVING_TRIM = {"pring": 650.0}
 
 
 def wire_load(layer, length, width):
