@@ -457,17 +457,21 @@ def resistor_item(layout, name, element):
     item = Item(layout, name)
     bends = int(round(element.params.get("b", 0)))
     params = {"w": micron(element.w), "l": micron(element.l), "b": str(bends)}
+    # The kit's rppd PCell fails for a poly space of 0.36 to 0.67 um, and for
+    # an odd count of stripes at 0.4 um and more, so the schematics keep its
+    # 0.18 um.
     if "ps" in element.params:
         params["ps"] = micron(element.ps)
     cell = layout.create_cell(element.kind, LIBRARY, params)
     if cell is None:
         raise RuntimeError("no PCell %s in %s" % (element.kind, LIBRARY))
 
-    # an odd b puts both ends at the bottom, and at least three bends keep
-    # their stubs a column apart
-    ends = sorted(item.sheet.shapes(cell, pya.DTrans(), "m1"), key=lambda b: b.left)
+    # An odd b puts both ends at the bottom, the last one a few tens of nm
+    # lower, since the PCell lengthens its last stripe. At least three bends
+    # keep the two stubs a column apart.
+    ends = sorted(item.sheet.shapes(cell, pya.DTrans(), "m1"), key=lambda box: box.left)
     if bends % 2 == 0 or len(ends) != 2 or abs(ends[0].center().y - ends[1].center().y) > 0.5:
-        raise RuntimeError("%s: b must be odd" % element.name)
+        raise RuntimeError("%s: b must be odd, so that both ends are at the bottom" % element.name)
     if ends[1].center().x - ends[0].center().x < COLUMN:
         raise RuntimeError("%s: too few bends for two stubs" % element.name)
     body = cell.dbbox()
