@@ -829,6 +829,131 @@ the system deck at the fast corner took 20.8 minutes, both by hand beside
 four other runs, against 15.0 and 25.0 minutes in the CI run of revision
 14ef95c.
 
+**Resistors drawn as meanders.** Each resistor of the rings is now one kit
+PCell with bends, and the extraction holds it as one r3_cmc device with its
+stripe length, bends and poly space (l, b and ps). The kit's model adds each
+bend to the length (0.73 um for 0.5 um rppd at the kit's 0.18 um space), so
+the schematics give l for one stripe and b, and LVS compares them with the
+drawing directly. Every resistor keeps its former length within 0.01 %.
+The extracted core (`signoff extract signoff/ludix.toml core`) changes as
+below.
+
+.. list-table:: Extracted core with 150 um segments and with meanders
+   :header-rows: 1
+
+   * - item
+     - segments
+     - meanders
+   * - resistor devices
+     - 108
+     - 14
+   * - devices in all
+     - 249
+     - 155
+   * - capacitors
+     - 1,007
+     - 403
+   * - nodes of the core in ngspice
+     - 382
+     - 100
+   * - core (um)
+     - 221.0 by 262.7
+     - 256.6 by 155.5
+   * - core area (um2)
+     - 58,054
+     - 39,913
+
+The stripes are about 40 um long, so the resistors of each ring form a row
+of about 125 um, to whose width the layout script splits the bias rows.
+The kit's rppd PCell stops with an undefined name for a poly space of 0.36
+to 0.67 um, and for an odd number of stripes at 0.4 um and more, so the
+layout script keeps the kit's 0.18 um and asks for an odd b, which puts both
+ends at the bottom. Each segment had two contact heads (70 Ohm each for
+rppd, 160 Ohm for rhigh), so the segmented resistors were 0.17 to 0.44 %
+above their schematic values, which the meanders now match. The input
+current at tt rose by 0.34 % (4.905 against 4.888 uA at 0.60 V, `signoff sim
+benches/datasheet.toml input_current --corner tt` on both extractions), and
+the span at tt by 0.9 codes.
+
+A ring point at the fast corner (the transfer bench's deck at 0.60 V, run to
+0.85 us like a crossing reference point, by hand with the .spiceinit that
+signoff writes) took 96.9 s on the old extraction and 79.3 s on the new one
+when both ran side by side beside four to five other runs. Beside a copy
+with ideal resistors in place of the 14 meanders, which took 76.2 s, the new
+one took 79.6 s, so the transistors now set the time of a ring point. Both
+rings read 177.13 MHz against 176.90 MHz on the old extraction, locked at
+that input as before.
+
+rhigh was tried for the dividers in DC runs of both rings' schematics (VIN
+through 5 kOhm, ideal rail, by hand outside CI), each rhigh resistor of the
+rppd resistor's value at tt. With rhigh in both dividers the balance point
+of the nring pair moved by -6.1 mV at slow and +8.2 mV at fast, most of it
+because the source resistance sees the input divider's value. With rhigh in
+the reference divider alone it moved by +1.2 and +1.3 mV, through the
+current that the divider draws from vb. By the kit's sheet resistance and
+TC, the time constant of vg2, through which vg2 recovers from RUN, would
+vary by 0.66 to 1.45 times over the corners against 0.91 to 1.09 times for
+rppd. At 0.5 um width the reference divider's mismatch (5 against
+1.5 % um for rppd in the kit) would contribute about 0.5 % FS of offset
+sigma by estimate (1.41 % in all against 1.32 %), and its flicker noise
+raised the noise of vg2 from 100 Hz to 1 MHz by 7 % (.noise at tt). It
+would save about 5,000 um2 of resistor area after the meanders, or
+2,200 um2 at the 1 um width that keeps the offset within 0.03 % FS, so the
+dividers stay rppd.
+
+The starving gate net of pring is now trimmed by 0.65 fF in place of 0.9 fF
+(wiring bench), and the two nets differ by 0.005 fF. The worst matched node
+is still a stage node, at 0.64 fF (`signoff sim signoff/ludix_core.toml
+wiring`). DRC and LVS of the core pass (`signoff run signoff/ludix_core.toml
+--only drc,lvs`), and the power-down current reads 0.146 uA at fast as
+before. The figures of the transfer bench on the new extraction (`signoff
+sim signoff/ludix.toml transfer --corner C`, by hand beside other runs) are
+below, with those of the CI run of revision 8de2e4f in parentheses.
+
+.. list-table:: Transfer figures on the extraction with meanders
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - code span (codes)
+     - 544.9 (544.1)
+     - 351.0 (350.5)
+     - 756.6 (755.5)
+   * - linearity (% FS)
+     - 0.29 (0.29)
+     - 0.47 (0.46)
+     - 0.83 (0.85)
+   * - even, odd part (% FS)
+     - 0.10, 0.19 (0.10, 0.19)
+     - 0.42, 0.05 (0.41, 0.04)
+     - 0.15, 0.63 (0.13, 0.62)
+   * - cubic residual of nring, pring (% FS)
+     - 0.16, 0.03 (0.16, 0.05)
+     - 0.02, 0.03 (0.04, 0.03)
+     - 0.21, 0.14 (0.24, 0.19)
+   * - model against the nine points (% FS)
+     - 0.16 (0.17)
+     - 0.05 (0.07)
+     - 0.21 (0.28)
+   * - SNDR (dB)
+     - 45.4 (45.8)
+     -
+     -
+
+The noise estimate is unchanged: 99.9 and 108.4 ps of jitter for nring and
+pring against 100.1 and 108.6 ps on the old extraction in the same session,
+whose transfer run at tt read 45.8 dB. The SNDR of one record moves with
+the model's cubics by a few tenths of a dB. Over ten seeds of the sine
+record (the bench uses seed 1) both extractions read a mean of 45.6 dB
+(45.62 and 45.60 dB, each record within 45.3 to 45.9 dB). The mismatch
+bench (`signoff sim signoff/ludix.toml mismatch --corner tt`, 30 samples,
+schematic) reads an offset sigma of 1.31 % FS against 1.32 % in the CI run.
+The planted divider fault now drops the decimal point of the stripe length
+(378.6 um stripes in place of 37.86 um), and the transfer bench at tt on a
+patched copy still reads 23.8 dB and 4.19 % FS.
+
 **Looser tolerances stop the system deck.** Runs of the system deck at the
 fast corner with a looser tolerance (by hand, outside CI) all ended in
 "timestep too small", each at a node of the supply network: gear at reltol
@@ -952,6 +1077,9 @@ corner, unless named):
   run the benches took as long as in the run of revision 14ef95c, because
   the same deck ran about 8 % slower on the machine than two hours before and
   a sixth of the run shared it with the datasheet runs.
+* Resistors drawn as meanders (notes above): a ring point at the fast corner
+  18 % faster in a side-by-side run of both extractions (79.3 against
+  96.9 s), and within 4 % of ideal resistors. No CI run has been made on it.
 
 The settling of the rings after RUN (about 600 ns to 0.1 MHz at the fast
 corner) sets the 650 ns start of each of the 36 crossing runs, which is
