@@ -88,6 +88,7 @@ proc wiring::report {netlist schematic} {
     set rings [rings $schematic]
     set worst [dict create stage -1.0 starving -1.0 bias -1.0]
     set worstNode ""
+    set worstMatched -1.0
     set missing {}
     set lines {}
     foreach group {stage starving bias} pairs [list $stages $starving $bias] {
@@ -108,9 +109,10 @@ proc wiring::report {netlist schematic} {
                 set difference [expr {abs([lindex $values 0] - [lindex $values 1])}]
                 if {$difference > [dict get $worst $group]} {
                     dict set worst $group $difference
-                    if {$group ne "bias"} {
-                        set worstNode [join $pair /]
-                    }
+                }
+                if {$group ne "bias" && $difference > $worstMatched} {
+                    set worstMatched $difference
+                    set worstNode [join $pair /]
                 }
             }
         }
