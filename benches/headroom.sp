@@ -18,7 +18,7 @@ vdh dh 0 -0.05
 xhead dh gh 0 0 sg13_lv_pmos w=1.53u l=1.7u ng=1 ad=0.52p as=0.52p pd=3.74u ps=3.74u
 vgq gq 0 0
 vdq dq 0 -0.05
-xpair dq gq 0 0 sg13_lv_pmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xpair dq gq 0 0 sg13_lv_pmos w=5.2u l=4.62u ng=1 ad=1.768p as=1.768p pd=11.08u ps=11.08u
 
 .control
 set num_threads=1
@@ -31,7 +31,7 @@ dc vgh 0 -1.2 -1m
 meas dc vt_head find v(gh) when i(vdh)=9e-8
 set vt_head = "$&vt_head"
 dc vgq 0 -1.2 -1m
-meas dc vt_pair find v(gq) when i(vdq)=3.75e-8
+meas dc vt_pair find v(gq) when i(vdq)=1.1255e-7
 set vt_pair = "$&vt_pair"
 
 * overdrive over the input range, after the degeneration drop

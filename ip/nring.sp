@@ -20,23 +20,24 @@ xtc vb tb VDDR VDDR sg13_lv_pmos w=0.8u l=4u ng=1 ad=0.272p as=0.272p pd=2.28u p
 xnb vb vb VSS VSS sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * PMOS pair with two tails, degenerated between the sources
+* 3 uA tails at tt, so that the feet diode has the current to settle after RUN
 * input devices small enough for vg2 to settle, W/L for 0.1 V of overdrive at the smallest current
-xm1 dx vg1 s1 s1 sg13_lv_pmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xm2 bn vg2 s2 s2 sg13_lv_pmos w=3u l=8u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xm1 dx vg1 s1 s1 sg13_lv_pmos w=5.2u l=4.62u ng=1 ad=1.768p as=1.768p pd=11.08u ps=11.08u
+xm2 bn vg2 s2 s2 sg13_lv_pmos w=5.2u l=4.62u ng=1 ad=1.768p as=1.768p pd=11.08u ps=11.08u
 * rhigh on purpose: its spread lowers the gain at slow, where the tail current is lowest
-xrh s1 s2 VSS rhigh w=0.5u l=73.53u
+xrh s1 s2 VSS rhigh w=0.5u l=24.51u
 * tails at low density, so they keep 0.12 V of drain room at ss, -40 C, 1.10 V
-xt1 s1 tb VDDR VDDR sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xt2 s2 tb VDDR VDDR sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xt1 s1 tb VDDR VDDR sg13_lv_pmos w=12u l=4u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
+xt2 s2 tb VDDR VDDR sg13_lv_pmos w=12u l=4u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
 
 * half of the other side's current is taken from bn, which doubles the modulation
 * mirror area is a compromise between matching and settling within the wake
-xmx dx dx VSS VSS sg13_lv_nmos w=4u l=12u ng=2 ad=1.06p as=1.06p pd=7.06u ps=7.06u
-xmk bn dx VSS VSS sg13_lv_nmos w=2u l=12u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmx dx dx VSS VSS sg13_lv_nmos w=6.92u l=6.92u ng=2 ad=1.83p as=1.83p pd=11.44u ps=11.44u
+xmk bn dx VSS VSS sg13_lv_nmos w=3.46u l=6.92u ng=1 ad=1.176p as=1.176p pd=7.6u ps=7.6u
 
-* feet diode, dense for 0.1 V of foot overdrive at ss, -40 C, short enough to settle
-xn0 bn bn VSS VSS sg13_lv_nmos w=0.5u l=18.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcb bn VSS cap_cmim w=3u l=3u
+* feet diode at about a third of a foot's W/L, for 0.1 V of foot overdrive at ss, -40 C;
+* its current pulls bn back from the feet's kick at RUN within the transfer's window
+xn0 bn bn VSS VSS sg13_lv_nmos w=0.87u l=10.7u ng=1 ad=0.296p as=0.296p pd=2.42u ps=2.42u
 
 * stage 1, NAND2 on RUN
 xp1a n1 OUT VDDR VDDR sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
