@@ -14,6 +14,7 @@ namespace eval ring {
     # difference by 0.01 MHz, in 55 s against 101 s; reltol=3e-4 moved the
     # difference by 0.24 MHz.
     variable options "method=trap reltol=1e-4"
+    variable maxStep 0.5n
 
     variable clockLoad [file join [file dirname [info script]] clock_load.sp]
 
@@ -71,7 +72,7 @@ xload ckn ckp vss clock_load
 .control
 set num_threads=1
 set numdgt=12
-tran 0.5n @STOP@
+tran @STEP@ @STOP@
 wrdata @WAVE@ v(ckn) v(ckp)
 .endc
 .end
@@ -144,6 +145,7 @@ proc ring::write_deck {path vin stop wave} {
     variable network
     variable options
     variable runAt
+    variable maxStep
     variable clockLoad
     variable aggressor
     variable aggressorLines
@@ -157,6 +159,7 @@ proc ring::write_deck {path vin stop wave} {
         @NETWORK@ $network \
         @OPTIONS@ $options \
         @RUNAT@ $runAt \
+        @STEP@ $maxStep \
         @LOAD@ [existing $clockLoad] \
         @AGGRESSOR@ [expr {$aggressor ? $aggressorLines : ""}] \
         @STOP@ $stop \

@@ -57,6 +57,24 @@ test extended-1.1 {ideal rings: counts beyond the range, a stopped ring read as 
     unset env(SIGNOFF_VDD)
 } -result {40 880 1 0 0 796 0 880 1168 560 0}
 
+test settling-1.1 {ideal rings: no departure from the transfer's window to the late one} -setup {
+    set env(SIGNOFF_CORNER) tt
+} -body {
+    set f [idealFigures settling - 3e8 2.5e8]
+    list [expr {[dict get $f settling_mhz] < 1e-6}] [format %.2f [dict get $f vin]] \
+        [format %.3f [dict get $f fn_late_mhz]] [format %.3f [dict get $f fp_window_mhz]]
+} -cleanup {
+    unset env(SIGNOFF_CORNER)
+} -result {1 0.80 260.000 150.000}
+
+test settling-2.1 {a corner with no settling input fails} -setup {
+    set env(SIGNOFF_CORNER) slow_hv
+} -body {
+    idealFigures settling - 3e8 2.5e8
+} -cleanup {
+    unset env(SIGNOFF_CORNER)
+} -returnCodes error -match glob -result {*no settling input for corner slow_hv*}
+
 # the log check of the ring decks (ring::check_log)
 proc logFile {name text} {
     set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ring-log-[pid]-$name]
