@@ -319,6 +319,265 @@ Every attempt below was run in the same design-level sweep at tt, slow and fast.
      - 89 to 94
      - kept
 
+Settling after RUN
+~~~~~~~~~~~~~~~~~~
+
+When RUN starts the rings, each starving device leaves triode and gives up
+gate charge, so bn rises and bp falls (32 and 59 mV at the fast corner,
+0.60 V) and both return through their diodes. In the first sizing each
+diode carried 0.1 to 1 uA, a tenth or less of a starving device's current,
+and the gate nets returned with 60 to 140 ns. Ring decks with single nets
+held by a source (schematic, fast corner, by hand) found two more paths:
+
+* At 0.80 V the reference-side device of the nring pair (xm2) is in triode
+  at the fast corner (0.25 V across it against 0.31 V of saturation
+  voltage), so the kick of bn reaches vg2 through 41 fF of gate-drain
+  capacitance, and vg2 returns through its divider. With vg2 held, the N
+  ring's departure in the transfer's window fell from 0.73 to 0.16 MHz.
+* At 0.40 V the kick of bp reaches d0, most likely through the cascode gate
+  (which moves by 0.5 mV), because the devices of the pring mirror run in
+  triode there (0.12 V across against 0.28 V). With d0 held, the P ring's
+  departure fell from 1.22 to 0.77 MHz.
+
+Each ring's bias now runs at three times its first current with the same
+gate areas. The pair devices, the half-current mirrors, the pring mirror to
+the heads diode and both diodes keep their area at three times the W/L, the
+tails and the cascodes are three times as wide, and the degeneration is a
+third as long, so every bias voltage stays where it was. The feet diode now
+carries about a third of a foot's current and the heads diode about a fifth
+of a head's, and the mirror nodes recover three times as fast. The 3 um MIM
+capacitors on bn and bp are removed, since their 14 fF only slowed the
+nets' return. The feet, the heads and the stages are unchanged.
+
+The attempts were screened with the ring benches' deck, the bias nets
+saved, at the fast corner on the schematic (1.0 to 1.5 us per point,
+50 ps largest step, by hand). The departure is each ring's frequency from
+230 to 430 ns after RUN less its frequency over the last 200 ns of the run.
+
+.. list-table:: Departure after RUN, ring deck, schematic, fast corner (MHz, N / P)
+   :header-rows: 1
+
+   * - change
+     - 0.40 V
+     - 0.80 V
+     - outcome
+   * - first sizing
+     - 0.68 / 1.22
+     - 0.73 / 1.60
+     - tt 0.38 / 0.53 at 0.40 V and 0.12 / 1.13 at 0.80 V; slow 0.11 / 0.20 and 0.02 / 0.63
+   * - pring mirror to the heads diode three times as wide, diode W/L three times
+     - 0.65 / 0.63
+     - 0.66 / 0.23
+     - dropped: d0 carries three times the gate area, and P keeps a 250 ns tail
+   * - nring pair, tails and mirrors twice as wide, diode W/L twice
+     - 0.06 / 1.24
+     - 0.38 / 1.60
+     - the vg2 path stays, since the pair's gate area doubles
+   * - same with a 5 um MIM on vg2
+     - 0.06 / 1.24
+     - 0.34 / 1.61
+     - dropped: vg2 barely moves
+   * - the pring mirror and the nring pair changes together
+     - 0.05 / 0.63
+     - 0.37 / 0.23
+     - not met
+   * - both bias sections at twice the current, mirrors wider, MIMs removed
+     - 0.03 / 0.30
+     - 0.09 / 0.17
+     - not met: d0 as before
+   * - same at three times the current
+     - 0.01 / 0.21
+     - 0.10 / 0.06
+     - not met
+   * - twice the current, feet and feet diode at 1.5 times the W/L
+     - 0.02 / 0.30
+     - 0.005 / 0.16
+     - xm2 leaves triode, but fN at 0.80 V falls by 7 %; not pursued
+   * - twice the current, mirrors at the same gate area, 5 um MIM on the cascode gate
+     - 0.03 / 0.03
+     - 0.14 / 0.11
+     - not met
+   * - three times the current, mirrors at the same gate area, 5 um MIM on the cascode gate
+     - 0.01 / -0.03
+     - 0.07 / 0.01
+     - met, and within 0.01 MHz at tt and slow at 0.40, 0.60 and 0.80 V
+   * - same without the cascode-gate MIM
+     - 0.01 / -0.02
+     - 0.09 / 0.01
+     - kept
+   * - twice the current, mirrors at the same gate area, cascode-gate MIM, feet at 1.5 times the W/L
+     - 0.01 / 0.05
+     - 0.01 / 0.11
+     - not met for P
+
+The kept design was then run on the extraction. The ring deck at every
+input of the transfer (1.2 us per point, 50 ps largest step, by hand on
+the circuit of revision ea93ce2) gives each ring's departure in the
+transfer's window against its frequency 650 to 850 ns after RUN:
+
+.. list-table:: Departure in the transfer's window, extracted core (MHz, N / P)
+   :header-rows: 1
+
+   * - VIN (V)
+     - tt
+     - slow
+     - fast
+   * - 0.40
+     - 0.002 / 0.013
+     - 0.001 / 0.006
+     - -0.001 / -0.001
+   * - 0.45
+     - 0.006 / 0.023
+     - 0.002 / 0.011
+     - 0.010 / -0.008
+   * - 0.50
+     - -0.001 / 0.014
+     - -0.003 / 0.002
+     - 0.002 / 0.014
+   * - 0.55
+     - 0.005 / 0.019
+     - 0.006 / 0.007
+     - 0.002 / 0.001
+   * - 0.60
+     - -0.003 / 0.008
+     - 0.001 / 0.003
+     - 0.034 / 0.011
+   * - 0.65
+     - 0.000 / 0.028
+     - -0.005 / 0.003
+     - 0.012 / -0.001
+   * - 0.70
+     - 0.007 / 0.024
+     - 0.002 / 0.009
+     - -0.001 / 0.022
+   * - 0.75
+     - 0.006 / 0.005
+     - -0.000 / 0.011
+     - 0.039 / 0.021
+   * - 0.80
+     - 0.008 / 0.018
+     - 0.002 / 0.008
+     - 0.053 / -0.017
+
+At the fast corner the slowest case is the N ring at 0.80 V, through the
+vg2 path. At tt and slow every departure in the window lies within about
+0.03 MHz, which is close to what a point resolves, so the slowest input is
+taken 100 ns earlier: from 130 to 330 ns after RUN the P ring at 0.80 V
+departs most (0.18 MHz at tt, 0.08 MHz at slow, against at most 0.13 and
+0.06 at the other inputs). The settling bench therefore runs 0.80 V at
+every corner. Note that at the fast corner, 0.80 V puts the rings within
+0.13 MHz of 3:1 (fN 285.7, fP 95.2 MHz), and from 900 ns on fN drifts by
+0.1 MHz as they pull; the late window of the bench ends before that.
+
+With the default largest step of 0.5 ns the same decks read the faster
+ring up to 0.24 MHz apart between two 200 ns windows at tt (P at 0.45 V).
+On a 50 ps step the windows after 650 ns agree within 0.02 MHz, apart from
+the pulled point above, and a point took no longer (76 to 117 s against 71
+to 129 s, side by side). The settling bench takes 50 ps.
+
+The settling bench (`signoff sim signoff/ludix.toml settling --corner
+tt,slow,fast`, extracted core of revision ea93ce2) reads 0.018 MHz at tt,
+0.008 MHz at slow and 0.053 MHz at fast (the N ring), against 1.196, 0.647
+and 1.728 MHz for the first sizing on its own extraction (the P ring at all
+three). The three runs took 3.9 core-minutes together.
+
+Every other bench below ran by hand (`signoff sim`) on the circuit of
+revision ea93ce2.
+
+.. list-table:: Figures that the change moved, extracted core unless named
+   :header-rows: 1
+
+   * - figure
+     - first sizing
+     - three times the bias current
+     - run
+   * - span, tt / slow / fast (codes)
+     - 544.1 / 350.5 / 755.5
+     - 557.6 / 356.7 / 778.9
+     - transfer bench at each corner
+   * - linearity, tt / slow / fast (% FS)
+     - 0.29 / 0.46 / 0.85
+     - 0.35 / 0.48 / 0.80
+     - transfer bench
+   * - even, odd part at tt (% FS)
+     - 0.10, 0.19
+     - 0.13, 0.20
+     - transfer bench
+   * - even, odd part at slow; at fast (% FS)
+     - 0.41, 0.04; 0.13, 0.62
+     - 0.43, 0.04; 0.21, 0.62
+     - transfer bench
+   * - cubic residual N, P at tt / slow / fast (% FS)
+     - 0.16, 0.05 / 0.04, 0.03 / 0.24, 0.19
+     - 0.06, 0.08 / 0.02, 0.02 / 0.13, 0.06
+     - transfer bench
+   * - SNDR at tt, model with the noise estimate (dB)
+     - 45.8
+     - 45.2
+     - transfer bench
+   * - highest ring frequency at fast, -40 C and 85 C (MHz)
+     - 253.0, 278.5
+     - 268.6, 288.8
+     - fmax bench
+   * - foot_headroom, head_headroom rows (mV)
+     - 140.1, 113.0
+     - 140.5, 119.5
+     - headroom bench at slow, schematic leaves
+   * - own overdrive of the feet, the pairs (mV)
+     - 143.4, 139.9
+     - 148.7, 140.2
+     - headroom bench at slow
+   * - tails, drain to source (mV)
+     - 122.9
+     - 120.2
+     - headroom bench at slow
+   * - offset sigma, 10 seeds (% FS)
+     - 1.79
+     - 1.79
+     - mismatch bench, schematic, the same seeds
+   * - offset sigma, 30 seeds (% FS)
+     - 1.32
+     - 1.41 (mean 5.32)
+     - mismatch bench, schematic
+   * - bias current of both rings, RUN low (uA)
+     - 8.9 to 9.5 / 7.0 to 7.5 / 11.2 to 11.9
+     - 17.5 to 19.3 / 13.5 to 15.1 / 22.3 to 24.4
+     - operating point of the two rings, tt / slow / fast, schematic, by hand
+   * - VDDA current at 250 kS/s, tt (uA)
+     - 70.2
+     - 82.0
+     - system bench at tt
+   * - system code span; wake-up error at tt
+     - 540 codes; 2.20 LSB
+     - 553 codes; 1.09 LSB
+     - system bench at tt
+   * - VDDRN, VDDRP at the opening edge against settled, tt (mV)
+     - 0.02, 0.44
+     - 0.03, 0.02
+     - system bench at tt
+   * - core area (um2)
+     - 58,054
+     - 67,529
+     - ludix_core DRC run
+   * - wiring match (fF)
+     - not rerun
+     - 0.64
+     - wiring bench
+
+The figures of the first sizing are those of the CI run of revision 8de2e4f,
+whose circuit and layout are those of revision 00e7e3b, except the 10-seed
+offset, the headroom and the bias current, which were run by hand on
+00e7e3b. The span grows because the points are now settled and because the
+P ring's new diode (6.18 um long in place of 10.7 um) runs the P ring 2 to
+3 % faster at 0.40 V (schematic, tt and fast). The core grows from 221.0 to
+255.4 um in width with the wider bias devices. The VDDA current grows by
+11.8 uA, of which 9.2 uA is the bias of the two rings. The wake-up error and
+the rails at the opening edge improve, and the mirrors and gate nets now
+also settle faster after the rails rise; the two were not separated. The
+30-seed offset sigma lies 0.09 % FS above the first sizing's, within what 30
+seeds resolve (the first 10 seeds read 1.79 % FS for both), and its mean
+moves by about 0.6 % FS, which the trim removes.
+
 Open items of the V-I
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -328,9 +587,6 @@ Open items of the V-I
   row of 3 %. The pair's mirrors trade matching against settling, and the small
   starving devices trade matching against the linearity of frequency against
   current.
-* Settling to 0.3 % takes 235 to 994 ns after RUN at tt, against about 200 ns.
-  The slowest case is pring at 0.80 V, where the heads diode is pulled down
-  from VDDR by the smallest current.
 * The span is 558 codes at tt against about 600, and the current is 89 to
   94 uA against 90 uA. The buffers take about 0.22 uA per MHz of their ring, so
   more span costs current at that rate.
@@ -703,7 +959,9 @@ vb and the cascode gate) moves by less than 2 mV. Each diode's gate (0.5 um
 by 18.5 um in nring) is the largest capacitance on its net, so a diode of
 the same W/L and less area, or more diode current with smaller starving
 devices, is where a faster settling would come from, at some cost in
-matching.
+matching. The gate nets now settle within the transfer's window at every
+corner, with three times the bias current (settling after RUN, in the V-I
+section).
 
 **A singular matrix on a kit cell's noise node.** Three of the 30 samples of
 the first mismatch run on the new rings (`signoff sim signoff/ludix.toml
