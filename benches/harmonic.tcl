@@ -4,9 +4,6 @@ source [file join [file dirname [info script]] ring.tcl]
 # the runs sit at -2, -1, 1 and 2 MHz from 2 fN = fP and from fN = 2 fP
 set ring::aggressor 1
 
-# timed from 650 ns, as the crossing benches, after the rings have settled
-set ring::windowStart 650e-9
-set ring::windowStop 850e-9
 set points [ring::frequencies {0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80}]
 
 set figures {}

@@ -1,10 +1,9 @@
 source [file join [file dirname [info script]] ring.tcl]
 
-# an earlier, shorter window than the transfer's; the rings have not settled
-# there (design notes, ring points not settled), and every sample is read at
-# the same time after RUN
-set ring::windowStart 150e-9
-set ring::windowStop 280e-9
+# an earlier, shorter window than the transfer's, read at the same time
+# after RUN in every sample
+set ring::windowStart 100e-9
+set ring::windowStop 200e-9
 
 # the three decks of a sample draw the same mismatch, since they differ in
 # the input value alone and the header fixes the seed

@@ -14,7 +14,11 @@ namespace eval ring {
     # difference by 0.01 MHz, in 55 s against 101 s; reltol=3e-4 moved the
     # difference by 0.24 MHz.
     variable options "method=trap reltol=1e-4"
-    variable maxStep 0.5n
+
+    # With a largest step of 0.5 ns the faster ring's frequency wandered by
+    # up to 0.2 MHz from one 200 ns window to the next. 50 ps holds it, at
+    # about the same run time, since the running rings take shorter steps.
+    variable maxStep 50p
 
     variable clockLoad [file join [file dirname [info script]] clock_load.sp]
 

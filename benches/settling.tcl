@@ -10,10 +10,6 @@ if {![dict exists $slowest $corner]} {
 }
 set vin [dict get $slowest $corner]
 
-# With a largest step of 0.5 ns the faster ring's frequency wanders by up to
-# 0.2 MHz from one 200 ns window to the next, so the settling runs take 50 ps.
-set ring::maxStep 50p
-
 set lateStart [expr {$ring::runAt + 650e-9}]
 set lateStop [expr {$lateStart + $ring::windowStop - $ring::windowStart}]
 

@@ -933,7 +933,32 @@ signoff/ludix.toml crossing --corner fast`) every departure came out between
 450 ns; fP fell from 176.97 to 175.38 MHz while fN held. The run at -1 MHz
 read -0.93 MHz early and then locked at 176.263 MHz from 650 ns on. Against
 settled references the -1 MHz input sits some 0.5 MHz above the crossing. All
-crossing runs and their references are now timed from 650 ns.
+crossing runs and their references were then timed from 650 ns.
+
+With the rings settled in the transfer's window (settling after RUN), the
+crossing runs and their references start there again, 230 ns after RUN, and
+one bench serves both sides from one set of four references (0.53, 0.57,
+0.67 and 0.71 V, none of them a transfer input). `signoff sim
+signoff/ludix.toml crossing --corner tt,slow,fast` on the extraction of
+revision 9b0cae5 (by hand, beside three transfer runs) read 0.165, 0.049
+and 0.195 MHz below the crossing and 0.168, 0.054 and 0.435 MHz above it,
+with the crossing at 0.621, 0.649 and 0.602 V. The three corners took
+36.7 core-minutes, the fast one 15.1 minutes. At the slow corner the
+0.67 V reference lies 9.6 MHz from the crossing, above the bench's 5 MHz.
+
+**Mismatch window.** With the rings settled, the mismatch bench reads its
+three points from 80 to 180 ns after RUN in place of 130 to 260 ns. Ten
+samples at tt on the schematic (`signoff sim signoff/ludix.toml mismatch
+--corner tt --samples 10 -j 1`, revision 9b0cae5 with the 50 ps step, by
+hand) gave a sigma of 1.80 % FS against 1.81 % with the older window, in
+5.3 against 7.1 core-minutes.
+
+**Largest time step of the ring decks.** With a largest step of 0.5 ns the
+faster ring's frequency wandered by up to 0.2 MHz from one 200 ns window to
+the next in a settled run, more than the 0.05 MHz (0.1 LSB) that the
+transfer needs. Every ring deck now takes at most 50 ps. The settling bench
+at the fast corner took 73 s with 50 ps and 78 s with 0.5 ns, run side by
+side, because the running rings take shorter steps anyway.
 
 **Ring points not settled at 250 ns.** At the fast corner, -1 MHz input, the
 rings run 8 and 12 % fast in the first 100 ns after RUN and come within

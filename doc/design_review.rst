@@ -262,3 +262,145 @@ made without simulation. Each held for the plan, and each is a row above.
 3. The benches loaded each ring clock with one flip-flop pin (R12). Fixed:
    CKN and CKP carried 101 fF in every bench until the flow reported the
    ports' load, 16.4 fF and 22.5 fF, which every bench now carries.
+
+Review of the built converter
+-----------------------------
+
+The converter as built, with every transistor row on the extracted core, was
+read again as netlists and results, together with the plan revised for the
+trim search, the settling after RUN and the CI budget. The findings follow.
+Those marked planned are covered by the trim search and the drift runs,
+which are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R22
+     - vg2 = 0.190 VDDR + 0.217 vb, so the pair's balance point moves about
+       0.38 mV per mV of VDDA and -0.35 mV/K, and the span follows the tail
+       current and rhigh's TC (673 codes at ff, -40 C against 774 at
+       ff, 85 C). A trim at 27 C and 1.20 V leaves some 7 % FS at 85 C.
+     - serious
+     - The drift is stated in the architecture and is to be measured after
+       a trim. A balance point and a gain set by quantities that follow
+       neither VDDR nor a threshold is the design step after the
+       specification.
+     - Planned: a make target for the residual error after a trim at
+       -40 C, 85 C, 1.14 V and 1.26 V, recorded in the design notes and the
+       datasheet.
+   * - R23
+     - With the balance off centre by xb, a cubic term c (x - xb)^3 of the
+       difference carries -3 c xb of quadratic, so odd order turns into even
+       order (1.80 % FS, even part 1.16 %, at ff, 85 C, 1.14 V).
+     - moderate
+     - With R22.
+     - make crossings (design notes, crossings of the specification's
+       ranges); listed in signoff/pending as range_linearity.
+   * - R24
+     - Each ring spans 3 to 4 times in frequency, so 3:1, 1:3 and 1:4 points
+       lie inside the range, and make harmonic ran only 2:1 and 1:2, which
+       locks at the fast corner.
+     - moderate
+     - make harmonic to cover every p:q point with p + q at most 5 inside
+       the range; the cure goes with R22.
+     - make harmonic (design notes, harmonic points); listed in
+       signoff/pending as harmonic_lock. The points beyond 2:1 are not run
+       yet.
+   * - R25
+     - The over-range run was made at ff, -40 C, where the rings are not
+       fastest (fP near 445 MHz at 0 V at ff, 85 C, 890 counts).
+     - minor
+     - make extended to be rerun at ff, 85 C and at ff, 85 C, 1.14 V.
+     - Planned with the trim search's runs; the record in the design notes
+       is the ff, -40 C run until then.
+   * - R26
+     - The rings took about 600 ns after RUN to come within 0.1 MHz at the
+       fast corner. pring read 0.9 % fast in the transfer's window, so the
+       nine points read fN - fP some 1.4 MHz low near mid-scale, and the
+       crossing runs waited 650 ns.
+     - serious
+     - Bias at three times the current with the same gate areas, and the
+       MIM capacitors on the starving gate nets removed (design notes,
+       settling after RUN). Every ring run is now timed from 230 ns after
+       RUN, the crossing runs included.
+     - Bench settling at the slowest input of each corner, row settling
+       (at most 0.1 MHz) of the project's own configuration.
+   * - R27
+     - CI cost 218 core-minutes and 46.9 minutes on 8 cores, about 110
+       minutes before the faults on a 2-core machine.
+     - serious
+     - The levers of the architecture's CI section: the settling above,
+       one crossing bench with four shared references, each resistor drawn
+       as one meander (14 resistor devices in the extraction against 108),
+       and the two configurations run side by side.
+     - The CI benchmark of the design notes, per bench and whole.
+   * - R28
+     - make convert ran the three-conversion system bench: 20 minutes of
+       one core before it printed a code.
+     - moderate
+     - make convert converts once at a given input through the system
+       deck's parts, checks the input first and shows its progress.
+     - Its time in the README (3.4 core-minutes at tt, by hand); the input
+       check in tests/convert.test.
+   * - R29
+     - The trim search was neither built nor listed as open.
+     - minor
+     - Listed in signoff/pending as trim_search until built.
+     - signoff/pending, which CI prints.
+   * - R30
+     - The datasheet gave the crossing rows as rows of the specification.
+     - minor
+     - The datasheet's tables put the project's own rows apart from the
+       specification's.
+     - tests/figures.test (figures-1.8).
+   * - R31
+     - Three conversions in ctrl's 32-cycle frame need at least 11.2 us
+       after release, so the system bench alone costs about 60
+       core-minutes, and the crossing runs some 40 before any reference.
+     - serious
+     - The CI budget is 180 core-minutes with the faults, the fast system
+       run at most 20 minutes alone, and 30 minutes of wall time the aim.
+     - The CI benchmark of the design notes.
+   * - R32
+     - One ring alone spans about half of D = S_HI - S_LO, so a span check
+       on D accepts a stopped ring.
+     - serious
+     - Each ring's own counts checked, signed, at each trim input.
+     - Planned: the logic bench with one ring stopped, the rings exchanged
+       and the input never switched.
+   * - R33
+     - Without dropped conversions after TRIM_HI rises, an input switched
+       in the first high window gives G = 1.076 in place of 0.941 at tt.
+     - serious
+     - The conversion in progress and the next one are dropped after each
+       input change.
+     - Planned: the logic bench with the input switched late, inside and
+       after the dropped conversions.
+   * - R34
+     - A truncating gain search and four-code sums use up the 1 LSB trim
+       budget.
+     - serious
+     - Sixteen codes per input, G with at least 14 fractional bits, a
+       search that rounds to nearest.
+     - Planned: the transfer bench's trim figures at every corner and the
+       logic bench's known-answer trims.
+   * - R35
+     - A trim kept over power-down multiplies the wake-up error by G (2.77
+       raw LSB read 4.04 trimmed codes at slow).
+     - moderate
+     - The wake-up row stays on the raw code, and the datasheet is to give
+       the wake error in trimmed codes as well.
+     - Planned: the datasheet's trim section.
+   * - R36
+     - The Gray words' crossing into CLK is only declared asynchronous, so
+       no skew between their bits is bounded.
+     - moderate
+     - A max delay of one ring period on the Gray words into the first
+       synchroniser stage, datapath only.
+     - Planned: the flow bench's slack with that constraint.
