@@ -299,10 +299,14 @@ row, and a row that is not met stands in signoff/pending.
      - extracted
      - Nine DC inputs from 0.40 to 0.80 V, ring frequencies timed from
        their edges, a cubic fitted to each ring.
-   * - crossing_below, crossing_above
+   * - crossing
      - extracted
-     - Inputs 1 and 2 MHz from the crossing of the two rings, on either
-       side, over two beat periods.
+     - Four reference inputs, then inputs 1 and 2 MHz from the crossing of
+       the two rings on either side, each over two beat periods.
+   * - settling
+     - extracted
+     - The input where the rings settle slowest, each ring's frequency in
+       the transfer's window against a window 650 ns after RUN.
    * - fmax
      - extracted
      - Each ring at the end of the range where it runs fastest, at -40 C and
@@ -316,7 +320,8 @@ row, and a row that is not met stands in signoff/pending.
      - PD held, 1 us transient.
    * - mismatch
      - schematic
-     - 30 fixed seeds at tt, three inputs each.
+     - 30 fixed seeds at tt, three inputs each, timed from 80 to 180 ns
+       after RUN.
    * - headroom
      - schematic
      - DC operating points of the starving devices at the slow corner.
@@ -416,8 +421,8 @@ Layout
 
 The drawn core places both rings mirrored about the axis between them, with
 their bias sections and buffers, the header and its three MIM decoupling
-capacitors above them, and the long rppd resistors of the gate dividers
-below. It is drawn from the kit's PCells by layout/core.py (``make
+capacitors above them, and the rppd resistors of the gate dividers below,
+each drawn as one meander. It is drawn from the kit's PCells by layout/core.py (``make
 layout``), which reads every device, size and net from the schematic files.
 Its DRC and LVS are held by the analog configuration signoff/ludix_core.toml.
 
