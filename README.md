@@ -142,10 +142,10 @@ Convert once at 0.60 V on the extracted core at tt and print the code:
 It shows the simulated time against the run's 3.45 us while it runs and ends
 with a line such as
 
-    VIN 0.6 V at tt: CODE -21, READY at 3.376 us, OVR 0 (3.4 minutes)
+    VIN 0.6 V at tt: CODE -28, READY at 3.376 us, OVR 0 (3.3 minutes)
 
-That run took 3.4 minutes of one core (by hand at tt, revision 85527f6,
-2026-12-23, beside other simulations on the machine). `make convert VIN=0.45`
+That run took 3.3 minutes of one core (by hand at tt, revision d96586f,
+2026-12-24, beside one other simulation). `make convert VIN=0.45`
 converts at another input, which must be a plain number in volts from 0 V to
 VDDA at tt (1.20 V); any other value stops with an error before anything is
 simulated. The deck (`benches/convert.sp`) is the system bench's first
