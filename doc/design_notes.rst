@@ -1290,6 +1290,90 @@ span of 540 codes, a wake-up error of 2.20 LSB, 70.2 uA, margins of 470 and
 CI benchmark
 ------------
 
+The whole `.ci/run` on a clean clone of revision c00c78b (2026-12-24, 8
+cores, empty HOME, nothing else running) took 33.7 minutes of wall time and
+149 core-minutes (user and system time, /usr/bin/time), against the
+architecture's 180 core-minutes, and ended SIGNOFF PASS for both
+configurations, with 367 tests passed. The two configurations ran side by
+side, and the analog one was done within its first minute. signoff spent
+24.8 minutes on the rows and then 8.7 on the planted faults. The minutes of
+each run are taken from its folder as below.
+
+.. list-table:: Minutes of each bench in the CI run of revision c00c78b
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - slow
+     - fast
+     - total
+     - budget
+   * - system (11.6 us, d_cosim, gear)
+     - 15.6
+     - 10.6
+     - 22.4
+     - 48.7
+     - 60
+   * - crossing (four references, four runs)
+     - 13.5
+     - 10.4
+     - 16.5
+     - 40.4
+     - 40
+   * - transfer (nine points, model, noise and sine at tt)
+     - 6.2
+     - 4.8
+     - 7.3
+     - 18.3
+     - 25
+   * - mismatch (30 samples, three points each, tt)
+     - 16.3
+     -
+     -
+     - 16.3
+     - 15
+   * - fmax (two temperatures at each corner)
+     - 2.9
+     - 2.8
+     - 3.3
+     - 9.0
+     - 10
+   * - settling (one input at each corner)
+     - 1.1
+     - 0.9
+     - 1.3
+     - 3.4
+     - 6
+   * - bridge, powerdown, headroom, logic, flow, analog configuration
+     -
+     -
+     -
+     - 4.5
+     - 12
+   * - faults (layout rebuilt, transfer at tt; logic bench)
+     - 8.7
+     -
+     -
+     - 8.7
+     - 10
+
+Against the run of revision 8de2e4f below, the rings settled in the
+transfer's window took the crossing runs from 650 to 250 ns and let one set
+of four references serve both sides (89 to 40 minutes). The resistors drawn
+as meanders (14 devices against 108) shortened every extracted run by about
+a fifth, the system bench from 62 to 49 minutes, and the mismatch window
+from 130 to 260 ns to 80 to 180 ns after RUN took that bench from 27 to 16.
+The crossing bench and the mismatch bench stay a little above their own
+budgets, within the total. The fast-corner system run, 22.4 minutes inside
+the run and 23.1 by hand on the same revision, stays above the
+architecture's 20 minutes alone, because the settled rings run at 186 MHz
+at 0.60 V against 176 before, and it sets the critical path with the 8.7
+minutes of faults after it, so the wall time stays above the aim of 30
+minutes. Both stand in signoff/pending. On a 2-core machine the
+same 149 core-minutes are estimated at about 80 minutes: some 70 for the
+rows, which hold no run longer than the fast system run, then the faults
+one after another, the build and the tests.
+
 The whole `.ci/run` on a clean clone of revision 8de2e4f (2026-12-23, 8 cores,
 empty HOME, the five datasheet runs one at a time beside it for its first 20
 minutes) took 46.9 minutes of wall time and 218 core-minutes (user and

@@ -330,7 +330,9 @@ which are not built yet and stand in signoff/pending.
        settling after RUN). Every ring run is now timed from 230 ns after
        RUN, the crossing runs included.
      - Bench settling at the slowest input of each corner, row settling
-       (at most 0.1 MHz) of the project's own configuration.
+       (at most 0.1 MHz) of the project's own configuration: 0.025, 0.009
+       and 0.056 MHz at tt, slow and fast in the CI run of revision
+       c00c78b.
    * - R27
      - CI cost 218 core-minutes and 46.9 minutes on 8 cores, about 110
        minutes before the faults on a 2-core machine.
@@ -339,15 +341,18 @@ which are not built yet and stand in signoff/pending.
        one crossing bench with four shared references, each resistor drawn
        as one meander (14 resistor devices in the extraction against 108),
        and the two configurations run side by side.
-     - The CI benchmark of the design notes, per bench and whole.
+     - The CI benchmark of the design notes, per bench and whole: 149
+       core-minutes and 33.7 minutes on 8 cores for the CI run of revision
+       c00c78b. The wall time above the aim of 30 minutes and the fast
+       system run above 20 minutes stand in signoff/pending.
    * - R28
      - make convert ran the three-conversion system bench: 20 minutes of
        one core before it printed a code.
      - moderate
      - make convert converts once at a given input through the system
        deck's parts, checks the input first and shows its progress.
-     - Its time in the README (3.4 core-minutes at tt, by hand); the input
-       check in tests/convert.test.
+     - Its time in the README (3.3 core-minutes at tt, by hand, revision
+       d96586f); the input check in tests/convert.test.
    * - R29
      - The trim search was neither built nor listed as open.
      - minor

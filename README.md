@@ -33,36 +33,39 @@ VIN --------+      | gate net,  |  +-----+           |               |--> OVR
 ## Results
 
 Every figure below is from `signoff run signoff/ludix.toml`, run whole by
-`.ci/run` on a clean clone of revision 8de2e4f (2026-12-23: SIGNOFF PASS for ludix and for ludix_core, tests 357 of 357, 46.9 minutes and 218 core-minutes on 8 cores). The corners are tt
+`.ci/run` on a clean clone of revision c00c78b (2026-12-24: SIGNOFF PASS for ludix and for ludix_core, tests 367 of 367, 33.7 minutes and 149 core-minutes on 8 cores). The corners are tt
 (1.20 V, 27 C), slow (ss, 1.14 V, -40 C, resistors and capacitors wcs) and
 fast (ff, 1.26 V, 85 C, bcs). The netlist column says what each bench
 simulates: "extracted" is the drawn core (layout/core.py) as Magic extracts
 it, capacitance only; "schematic" is ip/*.sp; "model" is the real-number
 model built by the transfer bench from the extracted points of its corner.
-Figures marked "no" under "met" stand in `signoff/pending`.
+Limits marked "own row" belong to the project's own configuration, and
+"budget" marks a budget of the architecture that no row holds. Figures
+marked "no" under "met" stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench | netlist | met |
 |---|---|---|---|---|---|---|---|
-| code span, 0.40 to 0.80 V, 2 us (codes) | at least 256 | 544.1 | 350.5 | 755.5 | transfer | extracted | yes |
-| linearity against best-fit line (% FS) | at most 3 (stretch 1) | 0.29 | 0.46 | 0.85 | transfer | extracted | yes |
-| even, odd part of the difference (% FS) | 0.3 each at tt (budget) | 0.10, 0.19 | 0.41, 0.04 | 0.13, 0.62 | transfer | extracted | yes at tt |
-| cubic residual of nring, pring (% FS) | 0.3 (budget) | 0.16, 0.05 | 0.04, 0.03 | 0.24, 0.19 | transfer | extracted | yes |
-| model against the nine points (% FS) | at most 1 | 0.17 | 0.07 | 0.28 | transfer | model | yes |
-| SNDR, 10 kHz full-scale sine, noise estimate from .noise (dB) | at least 36 (stretch 44) | 45.8 | | | transfer | model | yes |
-| highest ring frequency at -40 C, 85 C (MHz) | at most 400 | 187.3, 215.8 | 132.9, 158.4 | 253.0, 278.5 | fmax | extracted | yes |
-| departure at -2, -1 MHz from the crossing (MHz) | at most 0.5 | 0.46 | 0.08 | 0.05 | crossing_below | extracted | yes |
-| departure at 1, 2 MHz from the crossing (MHz) | at most 0.5 | 0.08 | 0.09 | 0.21 | crossing_above | extracted | yes |
-| system code span (codes) | at least 256 | 540 | 353 | 750 | system | extracted | yes |
+| code span, 0.40 to 0.80 V, 2 us (codes) | at least 256 | 562.0 | 358.5 | 781.9 | transfer | extracted | yes |
+| linearity against best-fit line (% FS) | at most 3 (stretch 1) | 0.36 | 0.49 | 0.77 | transfer | extracted | yes |
+| even, odd part of the difference (% FS) | 0.3 each at tt (budget) | 0.17, 0.18 | 0.43, 0.05 | 0.17, 0.63 | transfer | extracted | yes at tt |
+| cubic residual of nring, pring (% FS) | 0.3 (budget) | 0.06, 0.09 | 0.03, 0.02 | 0.13, 0.04 | transfer | extracted | yes |
+| model against the nine points (% FS) | at most 1 | 0.05 | 0.03 | 0.14 | transfer | model | yes |
+| SNDR, 10 kHz full-scale sine, noise estimate from .noise (dB) | at least 36 (stretch 44) | 45.2 | | | transfer | model | yes |
+| highest ring frequency at -40 C, 85 C (MHz) | at most 400 | 196.7, 221.7 | 138.3, 161.6 | 269.5, 288.7 | fmax | extracted | yes |
+| departure of either ring in the transfer's window from settled (MHz) | at most 0.1 (own row) | 0.025 | 0.009 | 0.056 | settling | extracted | yes |
+| departure at -2, -1 MHz from the crossing (MHz) | at most 0.5 (own row) | 0.17 | 0.05 | 0.20 | crossing | extracted | yes |
+| departure at 1, 2 MHz from the crossing (MHz) | at most 0.5 (own row) | 0.17 | 0.05 | 0.43 | crossing | extracted | yes |
+| system code span (codes) | at least 256 | 555 | 360 | 778 | system | extracted | yes |
 | rings started before the first window | 1 | 1 | 1 | 1 | system | extracted | yes |
-| wake-up error at 0.60 V (LSB) | at most 4 | 2.20 | 2.77 | 2.04 | system | extracted | yes |
-| VDDA current at 250 kS/s (uA) | at most 150 at tt | 70.2 | 39.6 | 120.7 | system | extracted | yes |
-| first-stage margin to the tap swing, nring, pring (mV) | | 470, 459 | 533, 526 | 403, 394 | system | extracted | |
-| VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | 0.02, 0.44 | 0.02, 0.66 | 0.00, 0.45 | system | extracted | no (slow) |
-| code against counted edges (LSB) | at most 1 | 1 | 0 | 0 | system | extracted | |
-| mid-scale offset sigma, 30 seeds (% FS) | at most 3 | 1.32 | | | mismatch | schematic | yes |
+| wake-up error at 0.60 V (LSB) | at most 4 | 0.12 | 0.62 | 0.08 | system | extracted | yes |
+| VDDA current at 250 kS/s (uA) | at most 150 at tt | 82.0 | 47.9 | 137.7 | system | extracted | yes |
+| first-stage margin to the tap swing, nring, pring (mV) | | 480, 459 | 536, 526 | 416, 393 | system | extracted | |
+| VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | 0.03, 0.03 | 0.04, 0.19 | 0.02, 0.11 | system | extracted | yes |
+| code against counted edges (LSB) | at most 1 | 0 | 0 | 0 | system | extracted | |
+| mid-scale offset sigma, 30 seeds (% FS) | at most 3 (budget 1) | 1.42 | | | mismatch | schematic | yes (budget no) |
 | power-down current (uA) | at most 1 | 0.0018 | 0.00002 | 0.146 | powerdown | extracted | yes |
-| 100 MHz into CKN, code error (LSB) | at most 1 | 0 | 0 | 0 | bridge | logic and kit cells | yes |
-| own overdrive of feet, heads at ss, -40 C (mV) | at least 100 | | 140, 113 | | headroom | schematic leaves (DC) | yes |
+| 100 MHz into CKN, code error (LSB) | at most 1 (own row) | 0 | 0 | 0 | bridge | logic and kit cells | yes |
+| own overdrive of feet, heads at ss, -40 C (mV) | at least 100 (own row) | | 140, 119 | | headroom | schematic leaves (DC) | yes |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic | ctrl and model in Icarus | yes |
 | routing violations; setup, hold slack at slow and fast (ns) | 0; at least 0 | 0; 0.255, 0.251; 1.566, 0.095 | | | flow | routed ctrl | yes |
 | DRC errors, LVS | 0, match | 0, match | | | ludix_core | layout | yes |
@@ -72,19 +75,18 @@ decks that hold a kit buffer "schematic"; the core in every bench named
 extracted above is the extraction (datasheet, netlists of the benches).
 
 The system bench releases the core from power-down at 0.60 V, converts once,
-times both rings in the gap, then converts at 0.40 V and 0.80 V. The transfer
-bench times both rings from 250 to 450 ns after RUN at nine inputs; the
-crossing benches time them from 650 ns, after the rings have settled (design
-notes, settling).
+times both rings in the gap, then converts at 0.40 V and 0.80 V. The transfer,
+settling and crossing benches time both rings from 250 ns, 230 ns after RUN,
+where the rings have settled (design notes, settling after RUN).
 
-The drawn core (`make layout`, then `make layout-image`), 221.0 um by 262.7 um
-(58,054 um2, the figure core.area_um2 of the same CI run):
+The drawn core (`make layout`, then `make layout-image`), 320.6 um by 156.9 um
+(50,294 um2, the figure core.area_um2 of the same CI run):
 both rings mirrored about the axis between them with their bias sections and
 buffers, the header with the three 40 um MIM decoupling capacitors above, the
-long rppd resistors of the gate dividers below. The analog configuration
-`signoff/ludix_core.toml` holds its DRC (KLayout, zero errors), LVS (Magic and
-netgen, match), the power-down row on the extraction, the wiring match of the
-two rings and its two planted faults.
+rppd resistors of the gate dividers below, each drawn as one meander. The
+analog configuration `signoff/ludix_core.toml` holds its DRC (KLayout, zero
+errors), LVS (Magic and netgen, match), the power-down row on the extraction,
+the wiring match of the two rings and its two planted faults.
 
 ![layout of the core](doc/core_layout.png)
 
