@@ -999,11 +999,11 @@ the extraction (xcore.xpring_h4 at 0.72 V), printed after other text on its
 line by the kit's OSDI models. The check now passes such a warning only while
 ngspice searches the operating point and only where gmin stepping then
 completed it; a singular matrix in the transient still fails. The check
-passed every one of the 303 ring-deck logs of this session's runs, 26 of
+passed every one of the 303 ring-deck logs of the runs made then, 26 of
 which hold the warning, and tests/benches.test holds its cases.
 
 **Mismatch bench refused on the schematic.** With core listed by its layout,
-a first mismatch bench that included ip/*.sp itself (`signoff sim
+a first mismatch bench that included ``ip/*.sp`` itself (`signoff sim
 signoff/ludix.toml mismatch --corner tt --samples 2`) was refused by signoff:
 "the command of bench mismatch never read $SIGNOFF_NETLIST, so its figures
 are not this circuit's". The configuration now also lists the four leaves by
@@ -1241,7 +1241,7 @@ below, with those of the CI run of revision 8de2e4f in parentheses.
      -
 
 The noise estimate is unchanged: 99.9 and 108.4 ps of jitter for nring and
-pring against 100.1 and 108.6 ps on the old extraction in the same session,
+pring against 100.1 and 108.6 ps on the old extraction run the same way,
 whose transfer run at tt read 45.8 dB. The SNDR of one record moves with
 the model's cubics by a few tenths of a dB. Over ten seeds of the sine
 record (the bench uses seed 1) both extractions read a mean of 45.6 dB
