@@ -1,7 +1,18 @@
 namespace eval convert {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable out build/convert
-    variable stop 3.45
+}
+
+# the deck's stop time in us, for the progress line
+proc convert::stop_us {} {
+    variable root
+    set f [open [file join $root benches convert.sp] r]
+    set deck [read $f]
+    close $f
+    if {![regexp -line {^let stop_time = (\S+)$} $deck -> stop]} {
+        error "benches/convert.sp sets no stop_time"
+    }
+    return [expr {$stop * 1e6}]
 }
 
 # VDDA of the tt corner, from the specification's corners
@@ -63,15 +74,15 @@ proc convert::figures {path} {
 proc convert::run {vin} {
     variable root
     variable out
-    variable stop
     cd $root
+    set stop [stop_us]
 
     # the run folder of an earlier input would show its progress until
     # signoff empties the folder
     file delete -force $out
 
     set command [list signoff sim benches/convert.toml convert --corner tt --at vin=$vin --out $out]
-    puts "[join $command] (about 4 minutes)"
+    puts [join $command]
     set start [clock milliseconds]
     set pipe [open |[concat $command [list 2>@1]] r]
     fconfigure $pipe -blocking 0

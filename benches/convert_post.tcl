@@ -3,7 +3,13 @@ source [file join [file dirname [info script]] .. meas meas.tcl]
 set dir $env(SIGNOFF_DIR)
 set threshold [expr {$env(SIGNOFF_VDDD) / 2.0}]
 set period 125e-9
-set stop 3.45e-6
+# the deck's own stop time, so that a cut-off record is refused
+set f [open benches/convert.sp r]
+set deck [read $f]
+close $f
+if {![regexp -line {^let stop_time = (\S+)$} $deck -> stop]} {
+    error "benches/convert.sp sets no stop_time"
+}
 
 set wave [meas::read_wrdata [file join $dir convert.txt] 13 $stop]
 set time [meas::times $wave]
