@@ -99,12 +99,17 @@ and the words are read two cycles later. No synchroniser therefore has to
 settle before a window closes. The counters are timed
 at 400 MHz, and CLK is asynchronous to both ring clocks.
 
-Eleven bits wrap at 1.02 GHz. At ff, -40 C, 1.26 V, where the rings run
-fastest, neither ring of the extracted core passes 404 MHz (808 counts) at
-any input from 0 V to VDDA, and the code rises monotonically over those
-inputs, so an input beyond the range never wraps to a plausible code. CODE
+Eleven bits wrap at 1.02 GHz. In the extended run at ff, -40 C, 1.26 V
+(``make extended`` on the extraction of revision 8de2e4f, design notes,
+inputs beyond the range) neither ring passed 404 MHz (808 counts) at any
+input from 0 V to VDDA, and the code rose monotonically over those inputs,
+so an input beyond the range did not wrap to a plausible code. CODE
 saturates and OVR is asserted only where a count passes 800, which at that
-corner happens at the rails alone (design notes, inputs beyond the range).
+corner happened at the rails alone. The rings run faster at ff, 85 C, and
+faster again with the bias of the present revision (fmax at ff, 85 C of
+288.7 MHz in the CI run of revision c00c78b against 278.5 MHz in that of
+revision 8de2e4f), so the run at ff, 85 C that holds this statement is
+still to be made.
 
 Ports
 -----

@@ -946,6 +946,23 @@ with the crossing at 0.621, 0.649 and 0.602 V. The three corners took
 36.7 core-minutes, the fast one 15.1 minutes. At the slow corner the
 0.67 V reference lies 9.6 MHz from the crossing, above the bench's 5 MHz.
 
+**Degeneration meander refused by the layout script.** The settling change
+shortened the degeneration resistor to 24.51 um while the resistors became
+meanders, and the merged schematic gave it as one straight piece. The
+layout script refused it ("b must be odd"), and then one bend ("too few
+bends for two stubs"), because a meander needs an odd bend count for both
+ends to come out at the bottom and at least three bends to keep the two
+stubs a column apart. It is now four stripes of 5.62 um (b = 3), whose
+length with the bends is the same 24.51 um in the kit's model. DRC and LVS
+pass (`signoff run signoff/ludix_core.toml --only drc,lvs`, revision
+9b0cae5).
+
+**Starving-net trim not measured again.** The layout pads nring's starving
+gate net by a measured trim (0.65 fF, taken on the meander layout before the
+bias change). After the bias change the wiring bench reads 0.25 fF between
+the starving nets and 0.64 fF at the worst stage node (wiring_match, CI run
+of revision c00c78b, at most 1 fF), so the trim was left as it is.
+
 **Mismatch window.** With the rings settled, the mismatch bench reads its
 three points from 80 to 180 ns after RUN in place of 130 to 260 ns. Ten
 samples at tt on the schematic (`signoff sim signoff/ludix.toml mismatch
@@ -1701,8 +1718,10 @@ Inputs beyond the range
 
 `make extended` (benches/sweeps.toml, 2026-12-23, about 39 minutes of one
 core) ran the transfer deck on the extracted core at corner ff_cold_hv (ff,
--40 C, VDDA and VDDD 1.26 V, bcs resistors, capacitors and HBTs), where both
-rings run fastest, on the circuit and layout of revision 8de2e4f. It covers
+-40 C, VDDA and VDDD 1.26 V, bcs resistors, capacitors and HBTs), on the
+circuit and layout of revision 8de2e4f. That corner was taken as the
+fastest, but with resistor-set currents the rings run faster at ff, 85 C
+(finding R25), and the run there is still to be made. It covers
 the nine transfer inputs and 0, 0.2, 1.0 and 1.26 V. Each count is the
 ring's edge-timed frequency times the 2 us window, rounded. Where a ring
 gave too few edges for the transfer's timing, the input was run again over
