@@ -30,6 +30,9 @@ vpd pd_s 0 pwl(0 {vddd} 440n {vddd} {440n + tedge} 0)
 rpd pd_s pd_a {rs}
 xbpd pd pd_a vddd 0 sg13g2_buf_1
 
+* TRIM held low by a kit buffer
+xbtrim trim 0 vddd 0 sg13g2_buf_1
+
 * bridges and ctrl
 * every adc_bridge has a single threshold at vddd/2, because a band between
 * in_low and in_high reaches Verilog as x and doubles every posedge
@@ -39,10 +42,10 @@ xbpd pd pd_a vddd 0 sg13g2_buf_1
 .model ctrl_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=5p
 
 * d_cosim ports follow the declaration order of ctrl, inputs first, buses MSB first
-ain [clk rst_n pd ckn ckp] [d_clk d_rst_n d_pd d_ckn d_ckp] bridge_in
-actrl [d_clk d_rst_n d_pd d_ckn d_ckp]
+ain [clk rst_n pd trim ckn ckp] [d_clk d_rst_n d_pd d_trim d_ckn d_ckp] bridge_in
+actrl [d_clk d_rst_n d_pd d_trim d_ckn d_ckp]
 + [d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+  d_ovr d_ready d_pwr_en d_run] ctrl_vl
++  d_ovr d_ready d_trim_busy d_trim_hi d_trimmed d_trim_err d_pwr_en d_run] ctrl_vl
 aout [d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +  d_ovr d_ready]
 + [code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ovr ready] bridge_out

@@ -34,6 +34,9 @@ vpd pd_s 0 pwl(0 {vddd} 440n {vddd} 440.05n 0)
 rpd pd_s pd_a 100
 xbpd pd pd_a vddd 0 sg13g2_buf_1
 
+* TRIM held low by a kit buffer
+xbtrim trim 0 vddd 0 sg13g2_buf_1
+
 xcore vdda vss vin pwr_en run ckn ckp core
 
 xload ckn ckp 0 clock_load
@@ -42,10 +45,10 @@ xload ckn ckp 0 clock_load
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=2p fall_delay=2p)
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=5p t_fall=5p)
 .model ctrl_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"] delay=5p
-ain [clk rst_n pd ckn ckp] [d_clk d_rst_n d_pd d_ckn d_ckp] bridge_in
-actrl [d_clk d_rst_n d_pd d_ckn d_ckp]
+ain [clk rst_n pd trim ckn ckp] [d_clk d_rst_n d_pd d_trim d_ckn d_ckp] bridge_in
+actrl [d_clk d_rst_n d_pd d_trim d_ckn d_ckp]
 + [d_code10 d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+  d_ovr d_ready d_pwr_en d_run] ctrl_vl
++  d_ovr d_ready d_trim_busy d_trim_hi d_trimmed d_trim_err d_pwr_en d_run] ctrl_vl
 aout [d_ready d_pwr_en d_run] [ready en_d run_d] bridge_out
 
 * PWR_EN and RUN leave ctrl through kit buffers, as from the placed logic

@@ -11,7 +11,8 @@ module convert_tb;
     wire [10:0] CODE;
     wire        OVR, READY, PWR_EN, RUN, CKN, CKP;
 
-    ctrl dut (.CLK, .RST_N, .PD, .CKN, .CKP, .CODE, .OVR, .READY, .PWR_EN, .RUN);
+    ctrl dut (.CLK, .RST_N, .PD, .TRIM(1'b0), .CKN, .CKP, .CODE, .OVR, .READY,
+              .TRIM_BUSY(), .TRIM_HI(), .TRIMMED(), .TRIM_ERR(), .PWR_EN, .RUN);
     ludix_model model (.PWR_EN, .RUN, .VIN, .CKN, .CKP);
 
     initial begin

@@ -42,11 +42,16 @@ module ctrl (
     input  wire         CLK,
     input  wire         RST_N,
     input  wire         PD,
+    input  wire         TRIM,
     input  wire         CKN,
     input  wire         CKP,
     output logic [10:0] CODE,
     output logic        OVR,
     output logic        READY,
+    output logic        TRIM_BUSY,
+    output logic        TRIM_HI,
+    output logic        TRIMMED,
+    output logic        TRIM_ERR,
     output logic        PWR_EN,
     output logic        RUN
 );
@@ -115,10 +120,10 @@ module ctrl (
         if (!arst_n)    RUN <= 1'b0;
         else            RUN <= on_2 && (cycle >= C_RUN - 1'b1);
 
-    // counts and result
+    // counts
     logic [WIDTH-1:0] open_n, open_p;
     logic [WIDTH-1:0] binary_n, binary_p, dn, dp, difference;
-    logic             overflow;
+    logic             overflow, converted;
 
     assign binary_n   = gray2bin(sync_n2);
     assign binary_p   = gray2bin(sync_p2);
@@ -126,7 +131,150 @@ module ctrl (
     assign dp         = binary_p - open_p;
     assign overflow   = (dn > OVR_LIMIT) || (dp > OVR_LIMIT);
     assign difference = dn - dp;
+    assign converted  = on_2 && cycle == C_CLOSE + 1'b1;
 
+    // trim request, synchronised on RST_N alone, so that a TRIM level held
+    // over PD is not taken for a new edge
+    logic [2:0] trim_sync;
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) trim_sync <= '0;
+        else        trim_sync <= {trim_sync[1:0], TRIM};
+
+    wire trim_start = trim_sync[1] && !trim_sync[2] && on_2 && !TRIM_BUSY;
+
+    // trim sums, sixteen conversions per ring at each input
+    localparam int               SUM_WIDTH  = WIDTH + 4;
+    localparam logic [1:0]       DROPPED    = 2'd2;
+    localparam logic [3:0]       LAST_TAKEN = 4'd15;
+    localparam int               FRACTION   = 14;
+    localparam int               GAIN_WIDTH = FRACTION + 1;
+
+    // working-converter checks, in counts of sixteen conversions
+    localparam logic signed [16:0] MIN_RISE  = 17'sd1600;
+    localparam logic signed [16:0] MIN_SPAN  = 17'sd4096;
+    localparam logic [SUM_WIDTH-1:0] MIN_SUM = 15'd320;
+
+    logic                 searching, sum_over;
+    logic [1:0]           skip;
+    logic [3:0]           taken;
+    logic [SUM_WIDTH-1:0] n_lo, p_lo, n_hi, p_hi;
+    logic [3:0]           position;
+    logic [GAIN_WIDTH-1:0] search_gain, trial;
+
+    logic signed [16:0] rise_n, fall_p, span, s_lo_next;
+    logic               valid;
+
+    assign rise_n    = $signed({2'b00, n_hi}) - $signed({2'b00, n_lo});
+    assign fall_p    = $signed({2'b00, p_lo}) - $signed({2'b00, p_hi});
+    assign span      = rise_n + fall_p;
+    assign s_lo_next = $signed({2'b00, n_lo}) - $signed({2'b00, p_lo});
+    assign valid     = !sum_over && rise_n >= MIN_RISE && fall_p >= MIN_RISE && span > MIN_SPAN
+                       && n_lo >= MIN_SUM && p_lo >= MIN_SUM && n_hi >= MIN_SUM && p_hi >= MIN_SUM;
+
+    // one multiplier, for the gain search between conversions and for the
+    // trimmed code in the result cycle
+    logic [GAIN_WIDTH-1:0] gain;
+    logic signed [16:0]    s_lo, scaled, factor;
+    logic [GAIN_WIDTH-1:0] multiplicand;
+    logic signed [33:0]    product;
+    logic                  search_step, keep;
+
+    assign search_step  = searching && !converted;
+    assign trial        = search_gain | (GAIN_WIDTH'(1) << position);
+    assign scaled       = $signed({{2{difference[WIDTH-1]}}, difference, 4'b0000}) - s_lo;
+    assign multiplicand = search_step ? trial : gain;
+    assign factor       = search_step ? span : scaled;
+    assign product      = $signed({1'b0, multiplicand}) * factor;
+
+    // a bit stays while trial x D is at most 16 x 512 plus half of D, which
+    // rounds G to nearest instead of leaving it low by up to one step
+    assign keep = 2 * product <= (34'sd1 <<< (FRACTION + 14)) + 34'(span);
+
+    always_ff @(posedge CLK or negedge arst_n)
+        if (!arst_n) begin
+            TRIM_BUSY   <= 1'b0;
+            TRIM_HI     <= 1'b0;
+            searching   <= 1'b0;
+            sum_over    <= 1'b0;
+            skip        <= '0;
+            taken       <= '0;
+            n_lo        <= '0; p_lo <= '0;
+            n_hi        <= '0; p_hi <= '0;
+            position    <= '0;
+            search_gain <= '0;
+        end else if (trim_start) begin
+            TRIM_BUSY <= 1'b1;
+            TRIM_HI   <= 1'b0;
+            sum_over  <= 1'b0;
+            skip      <= DROPPED;
+            taken     <= '0;
+            n_lo      <= '0; p_lo <= '0;
+            n_hi      <= '0; p_hi <= '0;
+        end else if (TRIM_BUSY && !searching && converted) begin
+            if (skip != 0) begin
+                skip <= skip - 1'b1;
+            end else begin
+                sum_over <= sum_over || overflow;
+                taken    <= taken + 1'b1;
+                if (!TRIM_HI) begin
+                    n_lo <= n_lo + SUM_WIDTH'(dn);
+                    p_lo <= p_lo + SUM_WIDTH'(dp);
+                end else begin
+                    n_hi <= n_hi + SUM_WIDTH'(dn);
+                    p_hi <= p_hi + SUM_WIDTH'(dp);
+                end
+                if (taken == LAST_TAKEN) begin
+                    if (!TRIM_HI) begin
+                        TRIM_HI <= 1'b1;
+                        skip    <= DROPPED;
+                    end else begin
+                        searching   <= 1'b1;
+                        position    <= 4'(GAIN_WIDTH - 1);
+                        search_gain <= '0;
+                    end
+                end
+            end
+        end else if (search_step) begin
+            if (keep) search_gain <= trial;
+            position <= position - 1'b1;
+            if (position == 0) begin
+                searching <= 1'b0;
+                TRIM_BUSY <= 1'b0;
+                TRIM_HI   <= 1'b0;
+            end
+        end
+
+    // The trim is kept over PD, since ctrl stays on VDDD, and cleared by
+    // RST_N alone. A failed trim leaves the earlier one in force.
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            gain     <= '0;
+            s_lo     <= '0;
+            TRIMMED  <= 1'b0;
+            TRIM_ERR <= 1'b0;
+        end else if (search_step && position == 0) begin
+            if (valid) begin
+                gain     <= keep ? trial : search_gain;
+                s_lo     <= s_lo_next;
+                TRIMMED  <= 1'b1;
+                TRIM_ERR <= 1'b0;
+            end else begin
+                TRIM_ERR <= 1'b1;
+            end
+        end
+
+    // trimmed code, round(G (16 raw - S_LO) / 16) - 256, saturated
+    localparam int ROUNDING = FRACTION + 4;
+    logic signed [33:0] rounded;
+    logic signed [15:0] trimmed_wide;
+    logic [WIDTH-1:0]   trimmed;
+
+    assign rounded      = (product + (34'sd1 <<< (ROUNDING - 1))) >>> ROUNDING;
+    assign trimmed_wide = rounded[15:0] - 16'sd256;
+    assign trimmed      = (trimmed_wide > 16'sd1023)  ? 11'sd1023 :
+                          (trimmed_wide < -16'sd1024) ? -11'sd1024 : trimmed_wide[WIDTH-1:0];
+
+    // result
     always_ff @(posedge CLK or negedge arst_n)
         if (!arst_n) begin
             open_n <= '0;
@@ -140,12 +288,12 @@ module ctrl (
                 open_n <= binary_n;
                 open_p <= binary_p;
             end
-            if (on_2 && cycle == C_CLOSE + 1'b1) begin
+            if (converted) begin
                 READY <= 1'b1;
                 OVR   <= overflow;
-                if (!overflow)     CODE <= difference;
-                else if (dn > dp)  CODE <= 11'sd1023;
-                else               CODE <= -11'sd1024;
+                if (overflow)      CODE <= (dn > dp) ? 11'sd1023 : -11'sd1024;
+                else if (TRIMMED)  CODE <= trimmed;
+                else               CODE <= difference;
             end
         end
 

@@ -9,7 +9,8 @@ module ctrl_tb;
     wire [10:0] CODE;
     wire        OVR, READY, PWR_EN, RUN;
 
-    ctrl dut (.CLK, .RST_N, .PD, .CKN, .CKP, .CODE, .OVR, .READY, .PWR_EN, .RUN);
+    ctrl dut (.CLK, .RST_N, .PD, .TRIM(1'b0), .CKN, .CKP, .CODE, .OVR, .READY,
+              .TRIM_BUSY(), .TRIM_HI(), .TRIMMED(), .TRIM_ERR(), .PWR_EN, .RUN);
 
     int passed = 0, failed = 0;
     task automatic check(input bit ok, input string what);

@@ -13,7 +13,8 @@ module logic_tb;
     wire [10:0] CODE;
     wire        OVR, READY, PWR_EN, RUN, CKN, CKP;
 
-    ctrl dut (.CLK, .RST_N, .PD, .CKN, .CKP, .CODE, .OVR, .READY, .PWR_EN, .RUN);
+    ctrl dut (.CLK, .RST_N, .PD, .TRIM(1'b0), .CKN, .CKP, .CODE, .OVR, .READY,
+              .TRIM_BUSY(), .TRIM_HI(), .TRIMMED(), .TRIM_ERR(), .PWR_EN, .RUN);
     ludix_model #(.START_DELAY(START_DELAY * 1e-12)) model (.PWR_EN, .RUN, .VIN, .CKN, .CKP);
 
     always #(TCLK / 2) CLK = ~CLK;
