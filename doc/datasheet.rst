@@ -147,16 +147,21 @@ Ports
      - input
      - VDDD
      - Asynchronous reset, active low, released synchronously in each clock
-       domain.
+       domain. It clears the trim.
    * - PD
      - input
      - VDDD
      - Power-down request. High holds the header off and the clamps on, and
-       resets the sequencer and the result registers.
+       resets the sequencer and the result registers. The trim is kept.
+   * - TRIM
+     - input
+     - VDDD
+     - A rising edge starts a trim.
    * - CODE[10:0]
      - output
      - VDDD
-     - Difference of the two counts over the window, in two's complement.
+     - Difference of the two counts over the window, or the trimmed code
+       once TRIMMED is high, in two's complement.
    * - OVR
      - output
      - VDDD
@@ -165,6 +170,22 @@ Ports
      - output
      - VDDD
      - High for one CLK cycle when CODE and OVR are updated.
+   * - TRIM_BUSY
+     - output
+     - VDDD
+     - A trim is running.
+   * - TRIM_HI
+     - output
+     - VDDD
+     - Low while a trim needs 0.40 V at VIN, high while it needs 0.80 V.
+   * - TRIMMED
+     - output
+     - VDDD
+     - A trim has completed, and CODE is trimmed.
+   * - TRIM_ERR
+     - output
+     - VDDD
+     - The last trim failed. The earlier trim, or none, stays in force.
 
 The core (ip/core.sp) and ctrl are joined by inner nets, which are not
 ports of the macro.
@@ -267,6 +288,132 @@ Cycles are counted in rising CLK edges from the edge that raises PWR_EN
 The first READY comes 22 cycles after PWR_EN, which is 23 to 24 cycles after
 PD falls, depending on where in the CLK period the release lands.
 
+Trim
+----
+
+A trim maps the raw code onto one scale at every corner, -256 at
+VIN = 0.40 V and +256 at 0.80 V (512 codes over the range, 0.78 mV each).
+ctrl finds the gain and offset from two known inputs that the system applies
+on request, and keeps them until RST_N. From then on::
+
+    CODE = round(G (16 raw - S_LO) / 16) - 256
+
+saturated to -1024 and +1023, where raw is the count difference above, S_LO
+is the sum of sixteen raw codes at 0.40 V, and G is an unsigned gain below 2
+with 14 fractional bits. G is found by a successive-approximation search
+against 16 x 512 / (S_HI - S_LO), one bit per CLK cycle, rounded to the
+nearest step. A conversion with OVR still reads +1023 or -1024.
+
+Sequence
+~~~~~~~~
+
+A trim starts at a rising edge of TRIM while PD is low. TRIM is synchronised
+to CLK, so it must stay low for two CLK cycles before the edge and high for
+two after it. Conversions keep their 4 us frame during a trim, and READY and
+CODE go on as before, with the earlier trim in force. Conversions are
+counted below from the first READY after TRIM_BUSY rises.
+
+.. list-table:: Trim sequence
+   :header-rows: 1
+   :widths: 20 26 54
+
+   * - step
+     - when
+     - action
+   * - request
+     - second CLK edge after TRIM is sampled high
+     - TRIM_BUSY rises and TRIM_HI is low. The system applies 0.40 V.
+   * - settle low
+     - conversions 1 and 2
+     - Dropped. The first summed window opens at least 47 CLK cycles
+       (5.9 us) after TRIM_BUSY rises.
+   * - sum low
+     - conversions 3 to 18
+     - Each ring's sixteen counts are summed (N_LO, P_LO).
+   * - switch
+     - READY edge of conversion 18
+     - TRIM_HI rises. The system applies 0.80 V.
+   * - settle high
+     - conversions 19 and 20
+     - Dropped. The first summed window opens 78 CLK cycles (9.75 us)
+       after TRIM_HI rises.
+   * - sum high
+     - conversions 21 to 36
+     - N_HI and P_HI are summed.
+   * - search
+     - 15 CLK cycles after the READY edge of conversion 36
+     - G is found, one bit per cycle.
+   * - end
+     - 15th cycle of the search
+     - TRIM_BUSY and TRIM_HI fall, and TRIMMED or TRIM_ERR is updated.
+       Conversion 37 is the first trimmed code.
+
+A trim therefore takes 36 conversions and 15 CLK cycles after the first READY
+that follows TRIM_BUSY, some 146 us.
+
+The system must hold VIN at 0.40 V from the time given above until
+conversion 18 ends, and at 0.80 V from the time given above until conversion
+36 ends. The trimmed scale takes the applied inputs as exactly 0.40 V and
+0.80 V, so an error in either passes into every trimmed code. 1 mV at one
+input moves the trimmed code at that end by 1.28 LSB.
+
+Failure
+~~~~~~~
+
+A trim fails, raises TRIM_ERR and leaves the earlier gain and offset (or
+none) in force, when its counts do not show a working converter:
+
+.. list-table:: Trim checks
+   :header-rows: 1
+   :widths: 50 50
+
+   * - check, over sixteen conversions
+     - fails for
+   * - OVR in no summed conversion
+     - an input above the range, a ring above 400 MHz
+   * - N_HI - N_LO and P_LO - P_HI each at least 1600 counts, signed
+     - a stopped ring, rings exchanged, an input not switched
+   * - each of N_LO, P_LO, N_HI and P_HI at least 320 counts
+     - a ring stopped or below 10 MHz at either input
+   * - S_HI - S_LO above 4096 counts
+     - a span below 256 codes, for which G would reach 2
+
+Each ring is checked on its own, because one ring alone spans about half of
+S_HI - S_LO, and a check on the difference alone passes with one ring
+stopped. An input switched only part of the way cannot be told from a slower
+corner by its counts, since half of the fast span exceeds the whole slow
+span, so it gives a wrong trim without TRIM_ERR.
+
+TRIMMED and TRIM_ERR change only at the end of a trim. A good trim sets
+TRIMMED and clears TRIM_ERR, and a failed one sets TRIM_ERR and leaves
+TRIMMED as it was. PD or RST_N during a trim abandons it, and TRIM_BUSY and
+TRIM_HI fall at once with the flags unchanged. PD afterwards keeps the
+trim, since ctrl stays on VDDD, and RST_N clears it with both flags. A TRIM
+edge during a trim is ignored, and a TRIM level held over PD starts no new
+trim.
+
+Accuracy
+~~~~~~~~
+
+The transfer bench runs ctrl's trim on the model built from its own corner's
+extracted points, with the corner's noise estimate. The table gives the
+mean of sixteen trimmed codes at each trim input against -256 and +256, G,
+and the trimmed code at the nine points. The quantisation of the
+sixteen-code sums, the rounding of G and the mean of sixteen codes are
+budgeted at three sigma within 1 LSB at every corner, and the bench draws
+several seeds to show that margin.
+
+.. include:: figures.rst
+   :start-after: .. part trim
+   :end-before: .. part input
+
+A trim removes gain and offset at the supply and temperature where it ran.
+The drift after a trim at tt, 27 C, 1.20 V is given below.
+
+The wake-up row is judged on the raw code. A trimmed code carries the raw
+error times G, and the wake-up error in trimmed codes is given in the table
+above for each corner.
+
 Figures
 -------
 
@@ -349,7 +496,7 @@ terms. The offset is the sigma over the mismatch samples of the code at
 
 .. include:: figures.rst
    :start-after: .. part benches
-   :end-before: .. part input
+   :end-before: .. part trim
 
 The plots below are drawn by doc/plots.tcl (``make plots``) from the
 transfer bench's runs at tt, slow and fast of the sign-off run named in the

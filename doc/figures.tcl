@@ -499,6 +499,30 @@ foreach corner $corners {
 lappend bench_body [list "mid-scale offset, [dict get $entry qualifier] (% FS)" {*}$cells \
     mismatch [dict get $entry netlist]]
 
+# the trim on each corner's model, and the wake-up error carried into trimmed codes
+set trim_body {}
+foreach {label format names} {
+    "gain G" %.4f {trim_gain}
+    "error at 0.40, 0.80 V, seed 1 (LSB)" %.2f {trim_low_lsb trim_high_lsb}
+    "mean plus three sigma over the seeds at 0.40, 0.80 V (LSB)" %.2f {trim_low_3sigma_lsb trim_high_3sigma_lsb}
+} {
+    set cells [lmap corner $corners {
+        join [lmap name $names {format $format [bench_figure transfer $corner $name]}] ", "
+    }]
+    lappend trim_body [list $label {*}$cells transfer model]
+}
+foreach label {0p40 0p45 0p50 0p55 0p60 0p65 0p70 0p75 0p80} {
+    set vin [string map {p .} $label]
+    set ideal [expr {round(-256 + 1280 * ($vin - 0.40))}]
+    set cells [lmap corner $corners {format %.2f [bench_figure transfer $corner trim_code_$label]}]
+    lappend trim_body [list "trimmed code at $vin V (ideal $ideal)" {*}$cells transfer model]
+}
+set cells [lmap corner $corners {
+    format %.2f [expr {[bench_figure system $corner wake_error_lsb] * [bench_figure transfer $corner trim_gain]}]
+}]
+lappend trim_body [list "wake-up error at 0.60 V in trimmed codes (LSB)" {*}$cells \
+    "system, transfer" "extracted times model"]
+
 # datasheet runs
 set vins {0p40 0p45 0p50 0p55 0p60 0p65 0p70 0p75 0p80}
 set input_body {}
@@ -569,6 +593,11 @@ append text ".. part benches\n\n"
 append text "From $run_name.\n\n"
 append text [list_table "Main bench figures" "34 14 14 14 12 12" \
     {figure tt slow fast bench source} $bench_body]
+
+append text ".. part trim\n\n"
+append text "From $run_name.\n\n"
+append text [list_table "Trim on the model of each corner" "34 14 14 14 12 12" \
+    {figure tt slow fast bench source} $trim_body]
 
 foreach {part caption widths header body} [list \
     input "Input current into VIN (uA)" "10 15 15 15 15 15 15" \

@@ -80,15 +80,21 @@ set logs {
     transfer tt command.log {code_span 543.4 linearity_pct 0.35 even_pct 0.13 odd_pct 0.19
         resid_n_pct 0.17 resid_p_pct 0.02 n_f0_mhz 117.0 n_k_mhz_per_v 350.1
         n_c2_mhz_per_v2 7.2 n_c3_mhz_per_v3 -110.5 p_f0_mhz 129.9 p_k_mhz_per_v -329.6
-        p_c2_mhz_per_v2 12.3 p_c3_mhz_per_v3 95.0}
+        p_c2_mhz_per_v2 12.3 p_c3_mhz_per_v3 95.0
+        trim_gain 0.9424 trim_low_lsb -0.06 trim_high_lsb 0.12 trim_low_3sigma_lsb 0.31
+        trim_high_3sigma_lsb 0.38 trim_code_0p40 -256.1 trim_code_0p45 -192.4 trim_code_0p50 -128.2 trim_code_0p55 -63.9 trim_code_0p60 0.3 trim_code_0p65 64.2 trim_code_0p70 128.4 trim_code_0p75 192.1 trim_code_0p80 256.1}
     transfer slow command.log {code_span 350.4 linearity_pct 0.44 even_pct 0.40 odd_pct 0.03
         resid_n_pct 0.04 resid_p_pct 0.03 n_f0_mhz 70.2 n_k_mhz_per_v 220.0
         n_c2_mhz_per_v2 20.0 n_c3_mhz_per_v3 -40.0 p_f0_mhz 75.1 p_k_mhz_per_v -218.0
-        p_c2_mhz_per_v2 -15.0 p_c3_mhz_per_v3 30.0}
+        p_c2_mhz_per_v2 -15.0 p_c3_mhz_per_v3 30.0
+        trim_gain 1.4612 trim_low_lsb 0.19 trim_high_lsb -0.25 trim_low_3sigma_lsb 0.52
+        trim_high_3sigma_lsb 0.61 trim_code_0p40 -255.8 trim_code_0p45 -190.7 trim_code_0p50 -126.9 trim_code_0p55 -62.5 trim_code_0p60 1.1 trim_code_0p65 65.0 trim_code_0p70 128.8 trim_code_0p75 192.3 trim_code_0p80 255.7}
     transfer fast command.log {code_span 754.2 linearity_pct 1.22 even_pct 0.13 odd_pct 0.64
         resid_n_pct 0.15 resid_p_pct 0.14 n_f0_mhz 177.3 n_k_mhz_per_v 480.0
         n_c2_mhz_per_v2 30.0 n_c3_mhz_per_v3 -300.0 p_f0_mhz 178.0 p_k_mhz_per_v -462.0
-        p_c2_mhz_per_v2 25.0 p_c3_mhz_per_v3 280.0}
+        p_c2_mhz_per_v2 25.0 p_c3_mhz_per_v3 280.0
+        trim_gain 0.6789 trim_low_lsb -0.02 trim_high_lsb 0.04 trim_low_3sigma_lsb 0.22
+        trim_high_3sigma_lsb 0.27 trim_code_0p40 -256.0 trim_code_0p45 -193.9 trim_code_0p50 -130.2 trim_code_0p55 -65.4 trim_code_0p60 -0.6 trim_code_0p65 64.6 trim_code_0p70 128.9 trim_code_0p75 192.8 trim_code_0p80 256.0}
     fmax tt_temp_-40 command.log {fmax_mhz 186.7 fn_0p80_mhz 186.7}
     fmax tt_temp_85 command.log {fmax_mhz 215.1 fn_0p80_mhz 215.1}
     fmax slow_temp_-40 command.log {fmax_mhz 132.6 fn_0p80_mhz 132.6}
