@@ -2,7 +2,7 @@ CONFIG := signoff/ludix.toml
 CORNER ?= tt
 BENCH ?= transfer
 
-.PHONY: all rtl model layout layout-image test logic flow convert convert-input sim signoff datasheet datasheet-runs plots harmonic crossings crossings-system extended clean
+.PHONY: all rtl model layout layout-image test logic flow convert convert-input sim signoff datasheet datasheet-runs plots harmonic crossings crossings-system extended drift clean
 
 all: rtl model
 
@@ -89,9 +89,19 @@ crossings: rtl layout
 crossings-system: rtl layout
 	signoff sim $(SWEEPS) system --out build/sweeps/crossings-system --corner $(RANGES)
 
-# transfer beyond the input range, 0 V to VDDA, on the fastest rings
+# transfer beyond the input range, 0 V to VDDA, on the fastest rings (ff, 85 C,
+# bcs) at both ends of VDDA
 extended: rtl layout
-	signoff sim $(SWEEPS) extended --corner ff_cold_hv --out build/sweeps/extended
+	signoff sim $(SWEEPS) extended --corner fast,fast_lv --out build/sweeps/extended
+
+# residual after a trim at tt, at -40 C and 85 C and at either end of VDDA;
+# DRIFT_JOBS bounds the ngspice runs at once
+DRIFT := tt_cold,tt_hot,tt_vdda_low,tt_vdda_high
+DRIFT_JOBS ?= 3
+
+drift: rtl layout
+	signoff sim $(SWEEPS) drift --corner tt,$(DRIFT) --out build/sweeps/drift -j $(DRIFT_JOBS)
+	tclsh benches/drift_post.tcl build/sweeps/drift tt $(DRIFT)
 
 # datasheet figures at tt, one bench after another, into build/datasheet/runs.csv;
 # the energy is taken from a system run at tt (make sim BENCH=system, or a sign-off)
