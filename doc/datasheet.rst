@@ -99,17 +99,18 @@ and the words are read two cycles later. No synchroniser therefore has to
 settle before a window closes. The counters are timed
 at 400 MHz, and CLK is asynchronous to both ring clocks.
 
-Eleven bits wrap at 1.02 GHz. In the extended run at ff, -40 C, 1.26 V
-(``make extended`` on the extraction of revision 8de2e4f, design notes,
-inputs beyond the range) neither ring passed 404 MHz (808 counts) at any
-input from 0 V to VDDA, and the code rose monotonically over those inputs,
-so an input beyond the range did not wrap to a plausible code. CODE
-saturates and OVR is asserted only where a count passes 800, which at that
-corner happened at the rails alone. The rings run faster at ff, 85 C, and
-faster again with the bias of the present revision (fmax at ff, 85 C of
-288.7 MHz in the CI run of revision c00c78b against 278.5 MHz in that of
-revision 8de2e4f), so the run at ff, 85 C that holds this statement is
-still to be made.
+Eleven bits wrap at 1.02 GHz. In the extended runs at ff, 85 C with bcs
+resistors and capacitors, at VDDA 1.26 V and 1.14 V (``make extended`` on
+the extraction of revision 39fe174, design notes, inputs beyond the range),
+the fastest ring was the N ring at VIN = VDDA, with 464.5 MHz (929 counts)
+at 1.26 V. The code rose monotonically from 0 V to VDDA, so an input beyond
+the range did not wrap to a plausible code. CODE saturates and OVR is
+asserted only where a count passes 800, which at those corners happened at
+VIN = VDDA alone. At 0 V the code reads -781 at 1.26 V and -697 at 1.14 V
+with OVR low. Above about 1.1 V the N ring runs faster than the 400 MHz at
+which the counters are timed, so the saturation there assumes counters that
+keep up, which is not verified. An earlier run at ff, -40 C, 1.26 V
+(revision 8de2e4f) reached 404 MHz (808 counts, P ring at 0 V).
 
 Ports
 -----
@@ -393,6 +394,55 @@ ring's frequency per mV of VDDA.
 .. include:: figures.rst
    :start-after: .. part supply
    :end-before: .. part energy
+
+Drift after a trim
+------------------
+
+A trim maps the code onto -256 at 0.40 V and +256 at 0.80 V at the supply
+and temperature where it runs. The balance point of the rings' input pairs
+moves with VDDA and temperature, and the span with temperature, so the
+trimmed code drifts once the conditions change. The table below gives the
+trimmed code before rounding and its residual against -256 + 1280
+(VIN - 0.40 V), in trimmed LSB (0.78 mV), after a trim at tt, 27 C,
+1.20 V. The codes come from the edge-timed ring frequencies of the extracted
+core at each condition. VDDD is at 1.20 V at -40 C and 85 C, and at the
+other end of its range from VDDA at 1.14 V and 1.26 V.
+
+.. list-table:: Trimmed code and residual after a trim at tt, 27 C, 1.20 V
+   :header-rows: 1
+   :widths: 22 26 26 14
+
+   * - condition
+     - trimmed code at 0.40, 0.60, 0.80 V
+     - residual at 0.40, 0.60, 0.80 V (LSB)
+     - gain error (%)
+   * - tt, 27 C, 1.20 V
+     - -256.0, +1.3, +256.0
+     - 0.0, +1.3, 0.0
+     - 0.00
+   * - -40 C
+     - -246.3, -18.3, +209.5
+     - +9.7, -18.3, -46.5
+     - -10.98
+   * - 85 C
+     - -252.7, +25.6, +301.4
+     - +3.3, +25.6, +45.4
+     - +8.22
+   * - VDDA 1.14 V
+     - -218.3, +33.8, +282.6
+     - +37.7, +33.8, +26.6
+     - -2.18
+   * - VDDA 1.26 V
+     - -290.9, -31.5, +226.3
+     - -34.9, -31.5, -29.7
+     - +1.01
+
+The figures are from ``make drift``, run by hand outside CI on revision
+39fe174 (18 core-minutes). G (0.911011) and S_LO (-5009) were computed from
+the tt points with ctrl's arithmetic, each sum taken as sixteen times the
+point's code, and not by the trim search on the model. At 0.60 V the code
+moves by about 5.5 LSB per 10 mV of VDDA, and by +24.3 LSB at 85 C and
+-19.6 LSB at -40 C against tt.
 
 Energy
 ------

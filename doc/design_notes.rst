@@ -1716,17 +1716,115 @@ mended yet.
 Inputs beyond the range
 -----------------------
 
-`make extended` (benches/sweeps.toml, 2026-12-23, about 39 minutes of one
-core) ran the transfer deck on the extracted core at corner ff_cold_hv (ff,
--40 C, VDDA and VDDD 1.26 V, bcs resistors, capacitors and HBTs), on the
-circuit and layout of revision 8de2e4f. That corner was taken as the
-fastest, but with resistor-set currents the rings run faster at ff, 85 C
-(finding R25), and the run there is still to be made. It covers
-the nine transfer inputs and 0, 0.2, 1.0 and 1.26 V. Each count is the
-ring's edge-timed frequency times the 2 us window, rounded. Where a ring
-gave too few edges for the transfer's timing, the input was run again over
-one whole window (250 ns to 2.25 us after RUN), and a ring with fewer than
-two edges there is given as 0 MHz.
+`make extended` (benches/sweeps.toml, revision 39fe174, 2026-12-24, by hand
+outside CI, 42 core-minutes, 24.5 minutes for both corners side by side)
+ran the transfer deck on the extracted core where the rings run fastest,
+at ff, 85 C with bcs resistors, capacitors and HBTs (finding R25). It ran
+at the fast corner (VDDA and VDDD 1.26 V) and at fast_lv (1.14 V). It
+covers the nine transfer inputs and 0, 0.2 and 1.0 V and VDDA. Each count is
+the ring's edge-timed frequency times the 2 us window, rounded. Where a
+ring gave too few edges for the transfer's timing, the input was run again
+over one whole window (250 ns to 2.25 us after RUN), and a ring with fewer
+than two edges there is given as 0 MHz. At 0 V the N ring stopped at both
+supplies.
+
+.. list-table:: Ring frequencies and counts from 0 V to VDDA at ff, 85 C, bcs
+   :header-rows: 1
+
+   * - VIN (V)
+     - fN, fP at 1.26 V (MHz)
+     - N, P count at 1.26 V
+     - fN, fP at 1.14 V (MHz)
+     - N, P count at 1.14 V
+   * - 0
+     - 0, 390.6
+     - 0, 781
+     - 0, 348.7
+     - 0, 697
+   * - 0.20
+     - 13.2, 361.1
+     - 26, 722
+     - 15.0, 324.0
+     - 30, 648
+   * - 0.40
+     - 89.6, 288.7
+     - 179, 577
+     - 98.9, 250.1
+     - 198, 500
+   * - 0.45
+     - 112.6, 264.8
+     - 225, 530
+     - 123.4, 225.8
+     - 247, 452
+   * - 0.50
+     - 135.7, 240.3
+     - 271, 481
+     - 148.8, 201.2
+     - 298, 402
+   * - 0.55
+     - 161.4, 214.9
+     - 323, 430
+     - 174.9, 175.1
+     - 350, 350
+   * - 0.60
+     - 186.8, 189.4
+     - 374, 379
+     - 200.2, 150.1
+     - 400, 300
+   * - 0.65
+     - 213.5, 164.4
+     - 427, 329
+     - 226.1, 124.6
+     - 452, 249
+   * - 0.70
+     - 238.5, 140.2
+     - 477, 280
+     - 249.0, 100.5
+     - 498, 201
+   * - 0.75
+     - 262.9, 116.7
+     - 526, 233
+     - 271.8, 77.7
+     - 544, 155
+   * - 0.80
+     - 286.8, 95.0
+     - 574, 190
+     - 293.3, 57.3
+     - 587, 115
+   * - 1.00
+     - 373.5, 28.8
+     - 747, 58
+     - 366.1, 13.8
+     - 732, 28
+   * - VDDA
+     - 464.5, 7.2
+     - 929, 14
+     - 406.2, 6.5
+     - 812, 13
+
+The N ring at VDDA is the fastest ring at these corners, with 464.5 MHz
+(929 counts) at 1.26 V and 406.2 MHz (812 counts) at 1.14 V. That leaves
+1119 counts below the 11-bit wrap at 2048. The P ring at 0 V runs slower
+than at ff, -40 C (390.6 MHz against 403.8 MHz), so the estimate of finding
+R25 (fP near 445 MHz at 0 V) did not hold. The difference of the counts
+rises monotonically over the whole input, from -781 to +915 at 1.26 V and
+from -697 to +799 at 1.14 V. Only VIN = VDDA passes the 800 counts at which
+CODE saturates and OVR is asserted. At 0 V the code reads -781 and -697
+with OVR low, well outside the codes of the range (-398 to +384 at 1.26 V,
+-302 to +472 at 1.14 V), so no input beyond the range reads as a code of
+the range.
+
+Interpolated between 1.0 V and VDDA, the N ring passes 400 MHz from about
+1.08 V at 1.26 V and from about 1.12 V at 1.14 V. The counters are timed at
+400 MHz, so the counts above that input are the ring's edges and are not
+shown to be what ctrl counts. The saturation beyond the range therefore
+holds only where ctrl's counters keep up, which no run checks. This is
+listed in signoff/pending and not mended.
+
+The first `make extended` ran at ff, -40 C, VDDA and VDDD 1.26 V, bcs
+resistors, capacitors and HBTs (the corner ff_cold_hv, about 39 minutes of
+one core, 2026-12-23), on the circuit and layout of revision 8de2e4f. That
+corner was taken as the fastest, and its record follows.
 
 .. list-table:: Ring frequencies and counts from 0 V to VDDA at ff, -40 C, 1.26 V
    :header-rows: 1
@@ -1802,12 +1900,183 @@ two edges there is given as 0 MHz.
      - 802
      - 0
 
-The N ring stops at 0.2 V and below, and the P ring at 1.26 V. The largest
-count is 808 (P ring at 0 V), which leaves 1240 counts below the 11-bit wrap
-at 2048, and the difference of the counts rises monotonically from -808 to
-+802 over the whole input. Only the inputs at the rails pass the 800 counts
-at which CODE saturates and OVR is asserted, by 8 counts at 0 V and by 2
-counts at 1.26 V. At 0.2 V and 1.0 V the code reads -671 and +585, outside
-the codes of the range (-385 to +279 here), with OVR low. The first run of
-the bench, on the layout with 60 um resistor segments (revision e861ec4),
-read within 3 counts of these at every input.
+The N ring stopped at 0.2 V and below, and the P ring at 1.26 V. The
+largest count was 808 (P ring at 0 V), and the difference of the counts
+rose monotonically from -808 to +802 over the whole input. Only the inputs
+at the rails passed the 800 counts at which CODE saturates and OVR is
+asserted, by 8 counts at 0 V and by 2 counts at 1.26 V. At 0.2 V and 1.0 V
+the code read -671 and +585, outside the codes of the range (-385 to +279
+there), with OVR low. The first run of the bench, on the layout with 60 um
+resistor segments (revision e861ec4), read within 3 counts of these at
+every input.
+
+Drift after a trim
+------------------
+
+A trim at tt, 27 C, 1.20 V maps the code onto -256 at 0.40 V and +256 at
+0.80 V there (architecture, trim search). The pair's balance point moves
+with VDDA and temperature, and the span with temperature (finding R22), so
+the trim leaves an error wherever else the converter runs. `make drift`
+measures it. Its bench (drift in benches/sweeps.toml) times both rings on
+the extracted core with the transfer deck, clock-tree current included, at
+0.40, 0.60 and 0.80 V, at tt and at four conditions: tt at -40 C and at
+85 C (corners tt_cold and tt_hot, VDDA and VDDD 1.20 V), and tt at 27 C with
+VDDA at 1.14 V and at 1.26 V (tt_vdda_low and tt_vdda_high, where VDDD sits
+at the other end of its range). At tt the bench runs the transfer's nine
+points, fits each ring's cubic and builds the model. benches/drift_post.tcl
+then reads the tt run's G and S_LO and every condition's fN and fP, and
+prints each raw code 2 us (fN - fP), the trimmed code
+G (16 raw - S_LO) / 16 - 256 before rounding, the ideal code
+-256 + 1280 (VIN - 0.40 V) and the residual between the two.
+
+For this run G and S_LO came from ctrl's arithmetic applied to the tt
+points, with each sum of sixteen codes taken as sixteen times the point's
+code (G = 0.911011, S_LO = -5009). The trim search on the model was not in
+this revision. The search adds the truncation of the sums and the rings'
+noise, which the architecture holds to 1 LSB at the trim inputs, so the
+drift below would move by about that much.
+
+The run was `make drift` with DRIFT_JOBS=1 (revision 39fe174, 2026-12-24,
+by hand outside CI) took 18 core-minutes, one run at a time: 7.5 at tt
+and 2.3 to 2.9 at each other condition. Every code below is in trimmed LSB (0.78 mV).
+
+.. list-table:: Codes after a trim at tt, 27 C, 1.20 V
+   :header-rows: 1
+
+   * - condition
+     - VIN (V)
+     - raw
+     - trimmed
+     - ideal
+     - residual
+   * - tt
+     - 0.40
+     - -313.0
+     - -256.0
+     - -256
+     - 0.0
+   * - tt
+     - 0.60
+     - -30.7
+     - +1.3
+     - 0
+     - +1.3
+   * - tt
+     - 0.80
+     - +248.9
+     - +256.0
+     - +256
+     - 0.0
+   * - tt, -40 C
+     - 0.40
+     - -302.4
+     - -246.3
+     - -256
+     - +9.7
+   * - tt, -40 C
+     - 0.60
+     - -52.1
+     - -18.3
+     - 0
+     - -18.3
+   * - tt, -40 C
+     - 0.80
+     - +197.9
+     - +209.5
+     - +256
+     - -46.5
+   * - tt, 85 C
+     - 0.40
+     - -309.5
+     - -252.7
+     - -256
+     - +3.3
+   * - tt, 85 C
+     - 0.60
+     - -4.0
+     - +25.6
+     - 0
+     - +25.6
+   * - tt, 85 C
+     - 0.80
+     - +298.8
+     - +301.4
+     - +256
+     - +45.4
+   * - tt, VDDA 1.14 V
+     - 0.40
+     - -271.7
+     - -218.3
+     - -256
+     - +37.7
+   * - tt, VDDA 1.14 V
+     - 0.60
+     - +5.1
+     - +33.8
+     - 0
+     - +33.8
+   * - tt, VDDA 1.14 V
+     - 0.80
+     - +278.1
+     - +282.6
+     - +256
+     - +26.6
+   * - tt, VDDA 1.26 V
+     - 0.40
+     - -351.4
+     - -290.9
+     - -256
+     - -34.9
+   * - tt, VDDA 1.26 V
+     - 0.60
+     - -66.7
+     - -31.5
+     - 0
+     - -31.5
+   * - tt, VDDA 1.26 V
+     - 0.80
+     - +216.3
+     - +226.3
+     - +256
+     - -29.7
+
+At tt the residual at 0.60 V (+1.3 LSB) is the transfer's own curvature,
+which a two-point trim keeps. At every other condition the residual at the
+trim inputs themselves is 3.3 to 46.5 LSB.
+
+.. list-table:: Gain and mid-scale drift after a trim at tt
+   :header-rows: 1
+
+   * - condition
+     - trimmed span, 0.40 to 0.80 V
+     - gain error (%)
+     - residual at 0.60 V against tt
+   * - tt, -40 C
+     - 455.8
+     - -10.98
+     - -19.6
+   * - tt, 85 C
+     - 554.1
+     - +8.22
+     - +24.3
+   * - tt, VDDA 1.14 V
+     - 500.8
+     - -2.18
+     - +32.5
+   * - tt, VDDA 1.26 V
+     - 517.2
+     - +1.01
+     - -32.8
+
+At 85 C the mid-scale code moves by 24.3 LSB and the gain by 8.2 %, against
+the 29 codes and 7 % that finding R22 estimated. The worst residual is
+45.4 LSB at 0.80 V (8.9 % of the 512 codes). At -40 C the gain falls by 11.0 %
+and the worst residual is 46.5 LSB, also at 0.80 V. The temperature
+drift at mid-scale is not linear, 0.42 LSB/K towards 85 C against
+0.29 LSB/K towards -40 C. VDDA moves the mid-scale code by 5.4 LSB per 10 mV below
+1.20 V and by 5.5 above, against finding R22's 5.7, with the gain within
+2.2 %. In raw codes that is -0.60 LSB per mV, against -0.57 from the
+datasheet's supply deck at 0.60 V. VDDA moves mostly the offset, and
+temperature moves the gain as much as the offset, as finding R22 expected.
+The cure (a balance point and a gain set by quantities that follow neither
+VDDR nor a threshold) is not made.

@@ -80,9 +80,11 @@ failing case. Each serious finding has a test or run in the project.
        800, and the logic bench (rows logic_bench and logic_reset) forces
        the model's rings above the range and checks OVR and saturation at
        800 and 801 counts. make extended ran the transfer on the extracted
-       core at ff, -40 C, 1.26 V from VIN = 0 to 1.26 V (design notes,
-       inputs beyond the range). The largest count is 808, 1240 below the
-       wrap, and OVR is asserted at 0 V and 1.26 V only.
+       core at ff, 85 C, bcs, at 1.26 V and 1.14 V from VIN = 0 to VDDA
+       (design notes, inputs beyond the range). The largest count is 929,
+       1119 below the wrap, and OVR is asserted at VIN = VDDA only. Above
+       about 1.1 V the N ring runs faster than the counters' 400 MHz
+       (listed in signoff/pending).
    * - R8
      - A rail 1 mV from final costs about 2.1 LSB on top of up to 2 LSB of
        quantisation, against the 4 LSB row.
@@ -269,8 +271,8 @@ Review of the built converter
 The converter as built, with every transistor row on the extracted core, was
 read again as netlists and results, together with the plan revised for the
 trim search, the settling after RUN and the CI budget. The findings follow.
-Those marked planned are covered by the trim search and the drift runs,
-which are not built yet and stand in signoff/pending.
+Those marked planned are covered by the trim search, which is not built
+yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -291,9 +293,11 @@ which are not built yet and stand in signoff/pending.
        a trim. A balance point and a gain set by quantities that follow
        neither VDDR nor a threshold is the design step after the
        specification.
-     - Planned: a make target for the residual error after a trim at
-       -40 C, 85 C, 1.14 V and 1.26 V, recorded in the design notes and the
-       datasheet.
+     - make drift (design notes, drift after a trim; datasheet): after a
+       trim at tt, 85 C moves mid-scale by 24.3 LSB and the gain by 8.2 %,
+       -40 C by -19.6 LSB and -11.0 %, and VDDA by about 5.5 LSB per
+       10 mV. G and S_LO came from ctrl's arithmetic on the tt points until
+       the trim search runs on the model.
    * - R23
      - With the balance off centre by xb, a cubic term c (x - xb)^3 of the
        difference carries -3 c xb of quadratic, so odd order turns into even
@@ -316,9 +320,11 @@ which are not built yet and stand in signoff/pending.
      - The over-range run was made at ff, -40 C, where the rings are not
        fastest (fP near 445 MHz at 0 V at ff, 85 C, 890 counts).
      - minor
-     - make extended to be rerun at ff, 85 C and at ff, 85 C, 1.14 V.
-     - Planned with the trim search's runs; the record in the design notes
-       is the ff, -40 C run until then.
+     - make extended rerun at ff, 85 C and at ff, 85 C, 1.14 V.
+     - make extended at fast and fast_lv (design notes, inputs beyond the
+       range): fP at 0 V is 390.6 MHz, below the estimate, and the N ring
+       at VIN = VDDA is the fastest, with 464.5 MHz (929 counts) at 1.26 V.
+       The ff, -40 C run stays as the record of its own run.
    * - R26
      - The rings took about 600 ns after RUN to come within 0.1 MHz at the
        fast corner. pring read 0.9 % fast in the transfer's window, so the

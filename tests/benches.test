@@ -59,6 +59,54 @@ test extended-1.1 {ideal rings: counts beyond the range, a stopped ring read as 
     unset env(SIGNOFF_VDD)
 } -result {40 880 1 0 0 796 0 880 1168 560 0}
 
+test drift-1.1 {ideal rings away from the reference: the three inputs only, no trim} -setup {
+    array set env {SIGNOFF_CORNER tt_hot SIGNOFF_VDD 1.2 SIGNOFF_TEMP 85}
+} -body {
+    set f [idealFigures drift - 3e8 3e8]
+    list [lsort [dict keys $f]] [format %.3f [dict get $f fn_0p40_mhz]] [format %.3f [dict get $f fp_0p80_mhz]] \
+        [dict get $f temp_c]
+} -cleanup {
+    unset env(SIGNOFF_CORNER) env(SIGNOFF_VDD) env(SIGNOFF_TEMP)
+} -result {{fn_0p40_mhz fn_0p60_mhz fn_0p80_mhz fp_0p40_mhz fp_0p60_mhz fp_0p80_mhz temp_c vdda} 140.000 140.000 85}
+
+test drift-1.2 {ideal rings at the reference: the trim from the nine points} -setup {
+    array set env {SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27}
+} -body {
+    set f [idealFigures drift - 3e8 3e8]
+    list [format %.3f [dict get $f code_span]] [dict get $f trim_s_lo] [format %.6f [dict get $f trim_gain]] \
+        [expr {round([dict get $f trim_gain] * 2**14)}] [dict exists $f fn_0p45_mhz] [format %.3f [dict get $f fn_0p80_mhz]]
+} -cleanup {
+    unset env(SIGNOFF_CORNER) env(SIGNOFF_VDD) env(SIGNOFF_TEMP)
+} -result [list 480.000 -3840 1.066650 17476 0 260.000]
+
+# the residual table from run folders in tests/cases/drift
+proc driftPost {args} {
+    exec [info nameofexecutable] [file join $::here .. benches drift_post.tcl] [file join $::here cases drift] {*}$args
+}
+
+test drift-2.1 {the reference's trim applied to another condition} -body {
+    set lines [split [driftPost tt tt_hot] \n]
+    list [lindex $lines 0] [regexp -all -inline {\S+} [lindex $lines 8]] [regexp -all -inline {\S+} [lindex $lines 12]]
+} -result [list {trim at tt: ctrl's formula on the tt points (stand-in for the search on the model), G = 1.066650, S_LO = -3840} \
+    {tt_hot (1.20 V, 85 C) 0.80 +248.0 +264.5 +256 +8.5} \
+    {tt_hot (1.20 V, 85 C) 503.5 -1.67 +10.7 +10.7}]
+
+test drift-2.2 {a condition without a run folder fails} -body {
+    driftPost tt tt_hot,tt_vdda_high
+} -returnCodes error -match glob -result {drift: tt_vdda_high: no run folder *tt_vdda_high (make drift runs it)}
+
+test drift-2.3 {a figure that is not a number fails} -body {
+    driftPost tt tt_cold
+} -returnCodes error -match glob -result {drift: tt_cold: * gives fp_0p40_mhz as "nan", not a finite number}
+
+test drift-2.4 {a run that stopped early fails with its last line} -body {
+    driftPost tt tt_vdda_low
+} -returnCodes error -match glob -result {drift: tt_vdda_low: * holds no fn_0p60_mhz (its last line: "Error: ngspice failed")}
+
+test drift-2.5 {a reference without a trim fails} -body {
+    driftPost tt_hot tt
+} -returnCodes error -match glob -result {drift: tt_hot: * holds no trim_gain *}
+
 test settling-1.1 {ideal rings: no departure from the transfer's window to the late one} -setup {
     set env(SIGNOFF_CORNER) tt
 } -body {
