@@ -134,10 +134,11 @@ module ctrl (
     assign converted  = on_2 && cycle == C_CLOSE + 1'b1;
 
     // trim request, synchronised on RST_N alone, so that a TRIM level held
-    // over PD is not taken for a new edge
+    // over PD is not taken for a new edge. The chain resets high, so that a
+    // level held over RST_N is not taken for one either.
     logic [2:0] trim_sync;
     always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) trim_sync <= '0;
+        if (!RST_N) trim_sync <= '1;
         else        trim_sync <= {trim_sync[1:0], TRIM};
 
     wire trim_start = trim_sync[1] && !trim_sync[2] && on_2 && !TRIM_BUSY;

@@ -8,13 +8,13 @@ module logic_tb;
 
     // +start=pd_low begins with PD low as well as RST_N; either way RST_N
     // starts low with no event, the hard case for the ring-domain resets
-    logic CLK = 0, RST_N = 0, PD = 1;
+    logic CLK = 0, RST_N = 0, PD = 1, TRIM = 0;
     real  VIN = 0.60;
     wire [10:0] CODE;
-    wire        OVR, READY, PWR_EN, RUN, CKN, CKP;
+    wire        OVR, READY, TRIM_BUSY, TRIM_HI, TRIMMED, TRIM_ERR, PWR_EN, RUN, CKN, CKP;
 
-    ctrl dut (.CLK, .RST_N, .PD, .TRIM(1'b0), .CKN, .CKP, .CODE, .OVR, .READY,
-              .TRIM_BUSY(), .TRIM_HI(), .TRIMMED(), .TRIM_ERR(), .PWR_EN, .RUN);
+    ctrl dut (.CLK, .RST_N, .PD, .TRIM, .CKN, .CKP, .CODE, .OVR, .READY,
+              .TRIM_BUSY, .TRIM_HI, .TRIMMED, .TRIM_ERR, .PWR_EN, .RUN);
     ludix_model #(.START_DELAY(START_DELAY * 1e-12)) model (.PWR_EN, .RUN, .VIN, .CKN, .CKP);
 
     always #(TCLK / 2) CLK = ~CLK;
@@ -29,11 +29,11 @@ module logic_tb;
     endtask
 
     function automatic int unknown_outputs();
-        logic [14:0] outputs;
+        logic [18:0] outputs;
         int count;
-        outputs = {CODE, OVR, READY, PWR_EN, RUN};
+        outputs = {CODE, OVR, READY, TRIM_BUSY, TRIM_HI, TRIMMED, TRIM_ERR, PWR_EN, RUN};
         count = 0;
-        for (int i = 0; i < 15; i++)
+        for (int i = 0; i < 19; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) count = count + 1;
         return count;
     endfunction
@@ -106,15 +106,46 @@ module logic_tb;
     always @(posedge CKN) if (first_n < 0 && $realtime > opened) first_n = $realtime;
     always @(posedge CKP) if (first_p < 0 && $realtime > opened) first_p = $realtime;
 
+    // trim arithmetic on the bench's own counts, in exact integers: G with
+    // 14 fractional bits rounded to nearest below 2, and the trimmed code
+    // round(G (16 raw - S_LO) / 16) - 256, halves rounded up, saturated
+    localparam int TRIM_CONVERSIONS = 36;
+    localparam int SEARCH_EDGES     = 15;
+
+    function automatic longint trim_gain(input longint span);
+        longint gain;
+        gain = ((64'sd1 <<< 28) + span) / (2 * span);
+        if (gain > 32767) gain = 32767;
+        return gain;
+    endfunction
+
+    function automatic longint trimmed_code(input longint raw, input longint gain, input longint offset);
+        longint code;
+        code = ((gain * (16 * raw - offset) + (64'sd1 <<< 17)) >>> 18) - 256;
+        if (code > 1023)  code = 1023;
+        if (code < -1024) code = -1024;
+        return code;
+    endfunction
+
+    // Gain and S_LO of the trim in force. A tie at a capture instant inside
+    // a summed window leaves the bench more than one candidate sum, and each
+    // candidate stays listed.
+    bit     trimmed_expected = 0, error_expected = 0;
+    longint gains [$], lows [$];
+
     // what ctrl must report for one window's counts
     function automatic bit agrees(input longint n, input longint p, input int code, input bit ovr);
-        bit over;
-        int expected;
-        over = n > OVR_LIMIT || p > OVR_LIMIT;
-        if (!over)        expected = n - p;
-        else if (n > p)   expected = 1023;
-        else              expected = -1024;
-        return ovr == over && code == expected;
+        bit over, found;
+        over  = n > OVR_LIMIT || p > OVR_LIMIT;
+        found = 0;
+        if (over)
+            found = code == ((n > p) ? 1023 : -1024);
+        else if (!trimmed_expected)
+            found = code == n - p;
+        else
+            for (int i = 0; i < gains.size(); i++)
+                if (code == trimmed_code(n - p, gains[i], lows[i])) found = 1;
+        return ovr == over && found;
     endfunction
 
     // A tie at the opening capture can take one count off the window, and a
@@ -132,36 +163,176 @@ module logic_tb;
         return found;
     endfunction
 
-    // every READY against the window that closed two cycles before it
+    // trim in progress as the bench follows it: conversions since TRIM_BUSY
+    // rose (-1 outside a trim), and each of the sums N_LO, P_LO, N_HI and
+    // P_HI as the lowest and highest count that the ties allow
+    int     trim_index = -1, sum_slot;
+    longint sum_least [4], sum_most [4];
+    bit     sum_over, busy_before = 0;
+    longint clk_edges = 0, last_summed_edge;
+    always @(posedge CLK) clk_edges++;
+
+    // every READY against the window that closed two cycles before it; a
+    // READY after a cycle with TRIM_BUSY high belongs to the trim
     int     conversions = 0, ovr_count = 0;
     bit     saw_800 = 0, saw_801 = 0;
     event   converted;
     real    ready_rise = -1;
     longint reported_n, reported_p;
     int     tie_n, tie_p;
-    always @(negedge CLK) if (READY === 1'b1) begin
-        check(PWR_EN === 1'b1 && cycle >= 22 && (cycle - 22) % 32 == 0,
-              $sformatf("READY in cycle %0d, PWR_EN %b", cycle, PWR_EN));
-        if (window_n.size() == 0) begin
-            check(0, "READY with no window closed since power-up");
-        end else begin
-            reported_n = window_n.pop_front();
-            reported_p = window_p.pop_front();
-            tie_n = window_tie_n.pop_front();
-            tie_p = window_tie_p.pop_front();
-            check((^{CODE, OVR}) !== 1'bx && acceptable(reported_n, reported_p, tie_n, tie_p, $signed(CODE), OVR),
-                  $sformatf("CODE %0d, OVR %b against counts %0d and %0d", $signed(CODE), OVR, reported_n, reported_p));
-            if (OVR) ovr_count++;
-            if (reported_n == OVR_LIMIT || reported_p == OVR_LIMIT) saw_800 = 1;
-            if (reported_n == OVR_LIMIT + 1 || reported_p == OVR_LIMIT + 1) saw_801 = 1;
+    int     collected [$];
+    always @(negedge CLK) begin
+        if (READY === 1'b1) begin
+            check(PWR_EN === 1'b1 && cycle >= 22 && (cycle - 22) % 32 == 0,
+                  $sformatf("READY in cycle %0d, PWR_EN %b", cycle, PWR_EN));
+            if (window_n.size() == 0) begin
+                check(0, "READY with no window closed since power-up");
+            end else begin
+                reported_n = window_n.pop_front();
+                reported_p = window_p.pop_front();
+                tie_n = window_tie_n.pop_front();
+                tie_p = window_tie_p.pop_front();
+                check((^{CODE, OVR}) !== 1'bx && acceptable(reported_n, reported_p, tie_n, tie_p, $signed(CODE), OVR),
+                      $sformatf("CODE %0d, OVR %b against counts %0d and %0d (%s)", $signed(CODE), OVR,
+                                reported_n, reported_p, trimmed_expected ? "trimmed" : "raw"));
+                if (OVR) ovr_count++;
+                if (reported_n == OVR_LIMIT || reported_p == OVR_LIMIT) saw_800 = 1;
+                if (reported_n == OVR_LIMIT + 1 || reported_p == OVR_LIMIT + 1) saw_801 = 1;
+                collected.push_back($signed(CODE));
+
+                if (busy_before && trim_index >= 0) begin
+                    check(TRIM_BUSY === 1'b1 && TRIM_HI === (trim_index >= 17),
+                          $sformatf("trim conversion %0d: TRIM_BUSY %b, TRIM_HI %b", trim_index, TRIM_BUSY, TRIM_HI));
+                    check(trim_index < TRIM_CONVERSIONS, $sformatf("trim conversion %0d", trim_index));
+                    sum_slot = -1;
+                    if (trim_index >= 2 && trim_index < 18)  sum_slot = 0;
+                    if (trim_index >= 20 && trim_index < 36) sum_slot = 2;
+                    if (sum_slot >= 0) begin
+                        sum_least[sum_slot]     += reported_n - tie_n / 2;
+                        sum_most[sum_slot]      += reported_n + tie_n % 2;
+                        sum_least[sum_slot + 1] += reported_p - tie_p / 2;
+                        sum_most[sum_slot + 1]  += reported_p + tie_p % 2;
+                        if (reported_n > OVR_LIMIT || reported_p > OVR_LIMIT) sum_over = 1;
+                    end
+                    if (trim_index == TRIM_CONVERSIONS - 1) last_summed_edge = clk_edges;
+                    trim_index++;
+                end
+            end
+            conversions++;
+            -> converted;
         end
-        conversions++;
-        -> converted;
+        busy_before = TRIM_BUSY === 1'b1;
     end
     always @(posedge READY) ready_rise = $realtime;
     always @(negedge READY)
         if (ready_rise >= 0 && PWR_EN === 1'b1)
             check($realtime - ready_rise == TCLK, "READY one CLK cycle wide");
+
+    // trim start and end
+    bit     start_expected = 0, system_drive = 0, switch_input = 1, flag_checks = 0;
+    longint switch_delay = 0;
+    real    trim_started;
+    int     abandoned = 0;
+    event   trim_ended;
+    always @(posedge TRIM_BUSY) begin
+        check(start_expected, "TRIM_BUSY rose with no TRIM edge to start a trim");
+        start_expected = 0;
+        trim_index = 0;
+        for (int i = 0; i < 4; i++) begin
+            sum_least[i] = 0;
+            sum_most[i]  = 0;
+        end
+        sum_over = 0;
+        trim_started = $realtime;
+        if (system_drive) VIN = 0.40;
+    end
+
+    // the system applies 0.80 V once TRIM_HI rises, switch_delay late
+    always @(posedge TRIM_HI) if (system_drive) begin
+        #(switch_delay);
+        if (switch_input && TRIM_BUSY === 1'b1) VIN = 0.80;
+    end
+
+    // outcome of the last completed trim, for the tests
+    bit     last_valid;
+    longint last_gain, last_low, last_span;
+
+    longint candidate_gains [$], candidate_lows [$];
+    task automatic conclude_trim();
+        longint n_lo, p_lo, n_hi, p_hi, rise_n, fall_p, span;
+        int     count, valid_count;
+        bit     valid;
+        count = 0;
+        valid_count = 0;
+        candidate_gains.delete();
+        candidate_lows.delete();
+        for (n_lo = sum_least[0]; n_lo <= sum_most[0]; n_lo++)
+            for (p_lo = sum_least[1]; p_lo <= sum_most[1]; p_lo++)
+                for (n_hi = sum_least[2]; n_hi <= sum_most[2]; n_hi++)
+                    for (p_hi = sum_least[3]; p_hi <= sum_most[3]; p_hi++) begin
+                        rise_n = n_hi - n_lo;
+                        fall_p = p_lo - p_hi;
+                        span   = rise_n + fall_p;
+                        valid  = !sum_over && rise_n >= 1600 && fall_p >= 1600 && span > 4096 &&
+                                 n_lo >= 320 && p_lo >= 320 && n_hi >= 320 && p_hi >= 320;
+                        count++;
+                        if (valid) begin
+                            valid_count++;
+                            candidate_gains.push_back(trim_gain(span));
+                            candidate_lows.push_back(n_lo - p_lo);
+                        end
+                        last_span = span;
+                    end
+        check(valid_count == 0 || valid_count == count, "a tie in a summed window decides whether the trim passes");
+        last_valid = valid_count > 0;
+        if (last_valid) begin
+            gains.delete();
+            lows.delete();
+            for (int i = 0; i < candidate_gains.size(); i++) begin
+                gains.push_back(candidate_gains[i]);
+                lows.push_back(candidate_lows[i]);
+            end
+            last_gain = gains[0];
+            last_low = lows[0];
+            trimmed_expected = 1;
+            error_expected = 0;
+        end else begin
+            error_expected = 1;
+        end
+        $display("trim: N_LO %0d P_LO %0d N_HI %0d P_HI %0d (%0d candidates), D %0d, %s, G %0d/16384, S_LO %0d, %.3f us",
+                 sum_least[0], sum_least[1], sum_least[2], sum_least[3], count, last_span,
+                 last_valid ? "passed" : "failed", last_valid ? last_gain : 0, last_valid ? last_low : 0,
+                 ($realtime - trim_started) * 1e-6);
+    endtask
+
+    // The trim ends on its own 15 CLK edges after the READY of its last
+    // summed conversion, or at once on PD or RST_N.
+    always @(negedge TRIM_BUSY) if (trim_index >= 0) begin
+        if (PD === 1'b1 || RST_N !== 1'b1) begin
+            abandoned++;
+        end else begin
+            check(trim_index == TRIM_CONVERSIONS && clk_edges - last_summed_edge == SEARCH_EDGES,
+                  $sformatf("trim ended after %0d conversions, %0d CLK edges after the last", trim_index,
+                            clk_edges - last_summed_edge));
+            conclude_trim();
+        end
+        trim_index = -1;
+        -> trim_ended;
+    end
+
+    always @(negedge RST_N) begin
+        trimmed_expected = 0;
+        error_expected = 0;
+        gains.delete();
+        lows.delete();
+    end
+
+    always @(negedge CLK) if (flag_checks) begin
+        check(TRIMMED === trimmed_expected && TRIM_ERR === error_expected,
+              $sformatf("TRIMMED %b, TRIM_ERR %b, expected %b and %b", TRIMMED, TRIM_ERR, trimmed_expected, error_expected));
+        check(TRIM_BUSY === (trim_index >= 0), $sformatf("TRIM_BUSY %b, trim conversion %0d", TRIM_BUSY, trim_index));
+        check(TRIM_BUSY === 1'b1 || TRIM_HI === 1'b0, "TRIM_HI low outside a trim");
+    end
 
     // the model's states: clamped low while off, held high while RUN is low,
     // and its first edge after RUN exactly the start delay late
@@ -278,6 +449,153 @@ module logic_tb;
         check(cycle == 22, $sformatf("first READY after %s in cycle %0d", name, cycle));
     endtask
 
+    // trim requests, raised just after a falling CLK edge
+    task automatic raise_trim(input bit starts);
+        @(negedge CLK);
+        start_expected = starts;
+        TRIM = 1;
+        repeat (2) @(posedge CLK);
+        #1;
+        if (starts) begin
+            check(TRIM_BUSY === 1'b0, "no trim two CLK edges after TRIM rose");
+            @(posedge CLK);
+            #1;
+            check(TRIM_BUSY === 1'b1 && TRIM_HI === 1'b0, "TRIM_BUSY three CLK edges after TRIM rose, TRIM_HI low");
+        end else begin
+            repeat (2) @(posedge CLK);
+        end
+        start_expected = 0;
+    endtask
+
+    task automatic wait_trim(input int index);
+        while (trim_index >= 0 && trim_index < index) @(negedge CLK);
+    endtask
+
+    task automatic run_trim();
+        raise_trim(1);
+        TRIM = 0;
+        wait_trim(TRIM_CONVERSIONS + 1);
+    endtask
+
+    // rings of three corners, cubics with curvature; spans of 348.5, 549.4
+    // and 748.8 codes over 0.40 to 0.80 V
+    task automatic corner_rings(input string corner);
+        if (corner == "slow") begin
+            model.ring_n.set_cubic(80e6, 230e6, 40e6, -60e6);
+            model.ring_p.set_cubic(78e6, -210e6, 45e6, 50e6);
+        end else if (corner == "tt") begin
+            model.ring_n.set_cubic(130e6, 362e6, 30e6, -100e6);
+            model.ring_p.set_cubic(122e6, -332e6, 20e6, 80e6);
+        end else begin
+            model.ring_n.set_cubic(186e6, 480e6, 60e6, -200e6);
+            model.ring_p.set_cubic(180e6, -470e6, 50e6, 150e6);
+        end
+    endtask
+
+    // mean of 16 trimmed codes at one input, set just after a READY
+    task automatic trimmed_mean(input real vin, input int target, input string name);
+        real mean;
+        VIN = vin;
+        collected.delete();
+        convert(16);
+        mean = 0.0;
+        for (int i = 0; i < 16; i++) mean += collected[i] / 16.0;
+        check(mean >= target - 1.0 && mean <= target + 1.0,
+              $sformatf("%s: mean of 16 trimmed codes at %.2f V is %.3f", name, vin, mean));
+        $display("trim %s: mean of 16 trimmed codes at %.2f V %.3f", name, vin, mean);
+    endtask
+
+    // The nine points against the line from -256 at 0.40 V to +256 at
+    // 0.80 V. With x = VIN - 0.60 V the difference's departure from its
+    // chord is dc2 (x^2 - 0.04) + dc3 (x^3 - 0.04 x), at most
+    // 0.04 |dc2| + 0.00308 |dc3|, and the trimmed code carries it times 2 us
+    // times G. One window adds under 2 raw counts of quantisation, and half a
+    // count more covers the rings' jitter (about 0.3 at 5 ps per period, six
+    // sigma, both rings). Each end point may sit 1 LSB off, and the rounding
+    // adds half an LSB.
+    task automatic trimmed_line(input string name);
+        real dk, dc2, dc3, span, gain, chord, tolerance, deviation, worst;
+        dk   = model.ring_n.k - model.ring_p.k;
+        dc2  = model.ring_n.c2 - model.ring_p.c2;
+        dc3  = model.ring_n.c3 - model.ring_p.c3;
+        span = 2e-6 * (0.4 * dk + 0.016 * dc3);
+        gain = 512.0 / span;
+        chord = 0.04 * (dc2 < 0 ? -dc2 : dc2) + 0.00308 * (dc3 < 0 ? -dc3 : dc3);
+        tolerance = gain * (2e-6 * chord + 2.5) + 1.5;
+        worst = 0.0;
+        for (int i = 0; i < 9; i++) begin
+            VIN = 0.40 + 0.05 * i;
+            collected.delete();
+            convert(1);
+            deviation = collected[0] - (-256.0 + 64.0 * i);
+            check(deviation <= tolerance && deviation >= -tolerance,
+                  $sformatf("%s: trimmed code %0d at %.2f V, %.2f from the line, tolerance %.2f",
+                            name, collected[0], VIN, deviation, tolerance));
+            if (deviation > worst || -deviation > worst) worst = deviation < 0 ? -deviation : deviation;
+        end
+        $display("trim %s: nine points within %.2f of the line, tolerance %.2f", name, worst, tolerance);
+    endtask
+
+    task automatic known_trim(input string corner);
+        corner_rings(corner);
+        run_trim();
+        check(last_valid && TRIMMED === 1'b1 && TRIM_ERR === 1'b0, {corner, ": trim passes"});
+        convert(1);
+        trimmed_mean(0.40, -256, corner);
+        trimmed_mean(0.80, 256, corner);
+        trimmed_line(corner);
+    endtask
+
+    // a trim that must fail and leave the earlier one (or none) in force
+    task automatic failing_trim(input string what);
+        bit trimmed_before;
+        trimmed_before = trimmed_expected;
+        run_trim();
+        check(!last_valid, {what, ": the bench's own arithmetic rejects the trim"});
+        check(TRIM_ERR === 1'b1 && TRIMMED === trimmed_before && TRIM_BUSY === 1'b0,
+              $sformatf("%s: TRIM_ERR %b, TRIMMED %b, TRIM_BUSY %b", what, TRIM_ERR, TRIMMED, TRIM_BUSY));
+        convert(2);
+    endtask
+
+    // PD or RST_N during a trim, once it has reached a given conversion and
+    // some CLK edges more
+    task automatic interrupted_trim(input bit use_reset, input int index, input int edges, input string phase);
+        bit    trimmed_before, error_before;
+        string name;
+        name = use_reset ? "RST_N" : "PD";
+        raise_trim(1);
+        TRIM = 0;
+        wait_trim(index);
+        repeat (edges) @(posedge CLK);
+        #7000;
+        check(trim_index >= 0, {name, " while ", phase, ": trim running"});
+        trimmed_before = TRIMMED;
+        error_before = TRIM_ERR;
+        if (use_reset) RST_N = 0; else PD = 1;
+        #1;
+        check(TRIM_BUSY === 1'b0 && TRIM_HI === 1'b0 && trim_index < 0,
+              $sformatf("%s while %s: TRIM_BUSY %b, TRIM_HI %b", name, phase, TRIM_BUSY, TRIM_HI));
+        if (use_reset)
+            check(TRIMMED === 1'b0 && TRIM_ERR === 1'b0, {name, " while ", phase, ": trim cleared"});
+        else
+            check(TRIMMED === trimmed_before && TRIM_ERR === error_before, {name, " while ", phase, ": flags kept"});
+        repeat (3) @(posedge CLK);
+        #5000;
+        if (use_reset) RST_N = 1; else PD = 0;
+        @(posedge PWR_EN);
+        convert(2);
+    endtask
+
+    task automatic power_cycle();
+        #5000;
+        PD = 1;
+        repeat (3) @(posedge CLK);
+        #5000;
+        PD = 0;
+        @(posedge PWR_EN);
+        convert(2);
+    endtask
+
     longint offsets [5] = '{0, 1, 40_000, TCLK / 2, TCLK - 1};
     string  start;
     initial begin
@@ -348,6 +666,157 @@ module logic_tb;
         interrupt(0, 12, 5000, 40, 60_000);
         convert(2);
 
+        // trim; the system applies 0.40 V while TRIM_HI is low, 0.80 V while high
+        flag_checks = 1;
+        system_drive = 1;
+        model.set_noise(5e-12, 11);
+
+        // N ring under its 20-count floor, no earlier trim
+        corner_rings("fast");
+        model.ring_n.force_hz = 5e6;
+        failing_trim("N ring at 10 counts a window, no earlier trim");
+        model.ring_n.force_hz = 0.0;
+        check(TRIMMED === 1'b0, "raw code after a failed first trim");
+
+        // known answers; the first also clears TRIM_ERR
+        known_trim("slow");
+        known_trim("tt");
+        known_trim("fast");
+
+        // failures with the fast trim in force. The stopped ring only runs
+        // again after a power cycle, which keeps the trim.
+        model.ring_p.force_hz = 1.0;
+        failing_trim("P ring stopped");
+        model.ring_p.force_hz = 0.0;
+        power_cycle();
+
+        model.ring_n.set_cubic(122e6, -332e6, 20e6, 80e6);
+        model.ring_p.set_cubic(130e6, 362e6, 30e6, -100e6);
+        failing_trim("rings exchanged");
+
+        corner_rings("tt");
+        switch_input = 0;
+        failing_trim("input never switched");
+        switch_input = 1;
+
+        raise_trim(1);
+        TRIM = 0;
+        wait_trim(8);
+        model.ring_n.force_hz = 450e6;
+        wait_trim(9);
+        model.ring_n.force_hz = 0.0;
+        wait_trim(TRIM_CONVERSIONS + 1);
+        check(!last_valid && TRIM_ERR === 1'b1 && TRIMMED === 1'b1, "OVR in the low sum fails the trim");
+        convert(1);
+
+        raise_trim(1);
+        TRIM = 0;
+        wait_trim(30);
+        model.ring_p.force_hz = 450e6;
+        wait_trim(31);
+        model.ring_p.force_hz = 0.0;
+        wait_trim(TRIM_CONVERSIONS + 1);
+        check(!last_valid && TRIM_ERR === 1'b1 && TRIMMED === 1'b1, "OVR in the high sum fails the trim");
+        convert(1);
+
+        // spans of 240 codes, each ring 120; then N 90 and P 300 (D 6240);
+        // then N at 8 counts a window at 0.40 V, rising by 112
+        model.ring_n.set_cubic(100e6, 150e6, 10e6, 0.0);
+        model.ring_p.set_cubic(100e6, -150e6, 10e6, 0.0);
+        failing_trim("span of 240 codes");
+        model.ring_n.set_cubic(100e6, 112.5e6, 10e6, 0.0);
+        model.ring_p.set_cubic(100e6, -375e6, 10e6, 0.0);
+        failing_trim("N ring spanning 90 codes");
+        model.ring_n.set_cubic(32e6, 140e6, 0.0, 0.0);
+        model.ring_p.set_cubic(122e6, -332e6, 20e6, 80e6);
+        failing_trim("N ring at 8 counts a window at 0.40 V");
+
+        // PD at each phase of a trim, with TRIMMED and TRIM_ERR both high
+        corner_rings("tt");
+        check(TRIMMED === 1'b1 && TRIM_ERR === 1'b1, "TRIMMED and TRIM_ERR both high before PD");
+        interrupted_trim(0, 0, 4, "dropping");
+        interrupted_trim(0, 6, 20, "summing low");
+        interrupted_trim(0, 18, 20, "dropping high");
+        interrupted_trim(0, 27, 20, "summing high");
+        interrupted_trim(0, TRIM_CONVERSIONS, 7, "searching");
+
+        // a TRIM level held over PD, and one raised during PD, start nothing
+        raise_trim(1);
+        wait_trim(TRIM_CONVERSIONS + 1);
+        check(TRIMMED === 1'b1 && TRIM_ERR === 1'b0, "trim with TRIM held high passes, TRIM_ERR cleared");
+        power_cycle();
+        convert(1);
+        TRIM = 0;
+        PD = 1;
+        repeat (2) @(posedge CLK);
+        TRIM = 1;
+        repeat (4) @(posedge CLK);
+        PD = 0;
+        @(posedge PWR_EN);
+        convert(2);
+        TRIM = 0;
+
+        // Late switches to 0.80 V. Within either dropped conversion the trim
+        // finds the same gain. Within the first summed window that window
+        // reads part of the way, the sums span less and G comes out high;
+        // ctrl cannot tell this case from a slower corner, so the bench
+        // checks only that ctrl's result follows the counts it saw.
+        switch_delay = 20 * TCLK;
+        known_trim("tt");
+        switch_delay = 54 * TCLK;
+        run_trim();
+        check(last_valid && TRIMMED === 1'b1, "switched in the second dropped conversion: trim passes");
+        convert(1);
+        trimmed_mean(0.80, 256, "switched in the second dropped conversion");
+        switch_delay = 86 * TCLK;
+        run_trim();
+        convert(1);
+        VIN = 0.80;
+        collected.delete();
+        convert(16);
+        begin
+            real mean;
+            mean = 0.0;
+            foreach (collected[i]) mean += collected[i] / 16.0;
+            $display("trim switched in the first summed window: %s, mean of 16 trimmed codes at 0.80 V %.3f",
+                     last_valid ? "passed" : "failed", mean);
+        end
+        switch_delay = 0;
+
+        // a TRIM edge during a trim is ignored
+        raise_trim(1);
+        TRIM = 0;
+        wait_trim(10);
+        raise_trim(0);
+        TRIM = 0;
+        wait_trim(TRIM_CONVERSIONS + 1);
+        check(last_valid && TRIMMED === 1'b1, "trim with a second TRIM edge passes");
+        convert(2);
+
+        // RST_N at each phase clears the trim
+        interrupted_trim(1, 0, 4, "dropping");
+        interrupted_trim(1, 6, 20, "summing low");
+        interrupted_trim(1, 18, 20, "dropping high");
+        interrupted_trim(1, 27, 20, "summing high");
+        run_trim();
+        convert(1);
+        interrupted_trim(1, TRIM_CONVERSIONS, 7, "searching");
+        check(abandoned == 10, $sformatf("%0d trims abandoned", abandoned));
+
+        // a TRIM level held over the release of RST_N starts nothing
+        #5000;
+        RST_N = 0;
+        repeat (2) @(posedge CLK);
+        TRIM = 1;
+        repeat (2) @(posedge CLK);
+        #5000;
+        RST_N = 1;
+        @(posedge PWR_EN);
+        convert(2);
+        TRIM = 0;
+        system_drive = 0;
+        model.set_noise(0.0, 1);
+
         // reset while running
         #(5 * TCLK + 3000);
         RST_N = 0;
@@ -366,7 +835,7 @@ module logic_tb;
     end
 
     initial begin
-        #(20_000_000_000);
+        #(40_000_000_000);
         $fatal(1, "logic_tb: time-out");
     end
 endmodule
