@@ -71,6 +71,9 @@ foreach corner {slow fast} liberty {
     if {[catch {exec {*}$command 2>@1} output]} {
         fail "timing at $corner stopped: $output"
     }
+    set channel [open [file join $work timing_$corner.rpt] w]
+    puts $channel $output
+    close $channel
     foreach {line name value} [regexp -all -inline -line {^figure (\S+) (\S+)$} $output] {
         if {![string is double -strict $value]} {
             fail "timing at $corner: $line"
@@ -79,11 +82,19 @@ foreach corner {slow fast} liberty {
     }
 }
 
-foreach name {setup_slack_ns hold_slack_ns ckn_load_f ckp_load_f clk_load_f} {
+foreach name {setup_slack_ns hold_slack_ns ckn_load_f ckp_load_f clk_load_f gray_paths gray_slack_ns
+              cell_area_um2 die_area_um2} {
     foreach corner {slow fast} {
         if {![dict exists $figures $corner $name]} {
             fail "timing at $corner printed no $name"
         }
+    }
+}
+
+# every bit of both Gray words must reach its synchroniser under the max delay
+foreach corner {slow fast} {
+    if {[dict get $figures $corner gray_paths] != 22} {
+        fail "timing at $corner: [dict get $figures $corner gray_paths] Gray paths under the max delay, not 22"
     }
 }
 
@@ -94,6 +105,11 @@ foreach corner {slow fast} {
             [dict get $figures $corner ${kind}_slack_ns]]
     }
 }
+foreach corner {slow fast} {
+    puts [format "gray_slack_%s_ns = %.4f" $corner [dict get $figures $corner gray_slack_ns]]
+}
+puts [format "cell_area_um2 = %.0f" [dict get $figures slow cell_area_um2]]
+puts [format "die_area_um2 = %.0f" [dict get $figures slow die_area_um2]]
 foreach port {ckn ckp clk} {
     set load [expr {max([dict get $figures slow ${port}_load_f], [dict get $figures fast ${port}_load_f])}]
     puts [format "%s_load_ff = %.2f" $port [expr {$load * 1e15}]]
