@@ -1304,6 +1304,95 @@ e9d6363, 14.4 minutes of one core) read every figure of the CI run at tt: a
 span of 540 codes, a wake-up error of 2.20 LSB, 70.2 uA, margins of 470 and
 459 mV and rail errors of 0.02 and 0.44 mV.
 
+**TRIM held over a reset started a trim.** ctrl synchronises TRIM through
+three flip-flops that only RST_N resets, so that a TRIM level held over PD is
+not taken for a new edge. The first cut of the trim reset them low, so a TRIM
+held high while RST_N was released looked like a rising edge once PWR_EN had
+risen, and a trim started that nothing had asked for. The logic bench's case
+of TRIM raised while RST_N is low found it (one failure in each start run,
+`make logic` on revision 34abceb). The chain now resets high, and only a
+rising edge seen after the release starts a trim.
+
+**Trim checked on the model.** The logic bench trims ctrl around the model
+at three sets of cubics with curvature, with 5 ps of period jitter. The
+system in the bench applies 0.40 V while TRIM_HI is low and 0.80 V while it is
+high. The bench takes S_LO, D and G from its own window counts and checks
+every later code against them, the mean of 16 trimmed codes at each trim input
+and the nine points against the line from -256 to +256. The tolerance of the
+nine points follows from the cubic's departure from its chord, the
+quantisation of one window, the rings' jitter and the end points' error
+(`signoff sim signoff/ludix.toml logic`, revision 9161bf1, +start=pd_low):
+
+.. list-table:: Known-answer trims of the logic bench
+   :header-rows: 1
+
+   * - span of the cubics (codes)
+     - D (counts)
+     - G
+     - mean at 0.40 V
+     - mean at 0.80 V
+     - nine points, worst (tolerance)
+   * - 348.5
+     - 5577
+     - 24066/16384 (1.4689)
+     - -255.69
+     - 255.88
+     - 2.00 (6.76)
+   * - 549.4
+     - 8794
+     - 15262/16384 (0.9315)
+     - -256.06
+     - 255.63
+     - 2.00 (5.61)
+   * - 748.8
+     - 11983
+     - 11201/16384 (0.6836)
+     - -256.06
+     - 256.00
+     - 2.00 (5.23)
+
+Every trim took 145.375 us from TRIM_BUSY rising to falling, with TRIM raised
+in cycle 23 of the frame. With the input switched to 0.80 V 20 or 54 CLK
+cycles after TRIM_HI rose (inside the first or the second dropped conversion)
+the trim found G = 15268 and 15264, as with an immediate switch, and the
+mean at 0.80 V read 255.50 after the later one. Switched 86 cycles after
+TRIM_HI, inside the first summed window, that window read part of the way, D
+came out 8516, G 15761 (3.3 % high) and the mean at 0.80 V 272.56, with
+TRIMMED high (finding R33). ctrl cannot tell such a trim from one at a slower
+corner, so the system must apply each input before the dropped conversions
+end. The bench runs in 40 s of one core for both start runs.
+
+Both planted logic faults were applied by hand to copies of revision
+9161bf1 and run with `signoff sim signoff/ludix.toml logic`: trim_span_only
+read 17,046 failures, ovr_one_ring 2,876. A search that truncates (a bit kept
+while trial times D stays at or below 2^27) was tried as a fault first and read
+8 failures, each a trimmed code one count off near the top of the range, so
+the span check, which every failure case exercises, was planted instead.
+
+**Gray crossing under a max delay.** The SDC put CLK, CKN and CKP in
+asynchronous clock groups, so the paths from each Gray word into sync_n1 and
+sync_p1 were not timed at all (finding R36). A max delay of 2.5 ns, one ring
+period, without clock latency now holds each of the 22 paths, and a clock
+group or a false path on the same paths would override it, so only the
+crossings from CLK to the ring clocks and between the ring clocks are false
+paths, and the Gray paths have a hold false path alone. TRIM joined the
+inputs with the same input delays as RST_N and PD, and its hold check, new
+with it, read -0.49 ns at slow on the first cut's routed ctrl until the flow
+repaired it. With the routed ctrl of revision 29ae668 (`make flow`, by hand)
+the Gray paths keep 1.95 ns of slack at slow and 2.28 ns at fast.
+
+**ctrl four times larger with the trim.** The trim's sums, gain search and
+multiplier took the synthesised ctrl from 15,050 um2 (revision 018a79e) to
+64,776 um2, and the routed one (revision 29ae668) to 65,161 um2 of cells on a
+die of 400 um by 400 um at 50 % utilisation. Yosys alone (generic synthesis, ABC on the typical
+Liberty) put the multiplier at about 23,000 um2 and the rest of the trim at
+about 11,000 um2. ORFS's area script for ABC gave 54,379 um2 (synthesis only,
+not routed). The detailed router starts from about 2,000 violations and
+clears them in five iterations, and the flow takes 14 minutes and about
+23 core-minutes against 2.2 and 3 before the trim. The clock ports' routed
+loads grew with the die to 37.2 fF on CKN and 31.5 fF on CKP (16.4 and
+22.5 fF before), which benches/clock_load.sp now carries.
+
 CI benchmark
 ------------
 

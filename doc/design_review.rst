@@ -377,24 +377,25 @@ which are not built yet and stand in signoff/pending.
        on D accepts a stopped ring.
      - serious
      - Each ring's own counts checked, signed, at each trim input.
-     - Planned: the logic bench with one ring stopped, the rings exchanged
-       and the input never switched.
+     - The logic bench: one ring stopped or under its floor, the rings
+       exchanged, the input never switched, each ring's own span too small;
+       planted fault trim_span_only.
    * - R33
      - Without dropped conversions after TRIM_HI rises, an input switched
        in the first high window gives G = 1.076 in place of 0.941 at tt.
      - serious
      - The conversion in progress and the next one are dropped after each
        input change.
-     - Planned: the logic bench with the input switched late, inside and
-       after the dropped conversions.
+     - The logic bench with the input switched late, inside each dropped
+       conversion and inside the first summed window.
    * - R34
      - A truncating gain search and four-code sums use up the 1 LSB trim
        budget.
      - serious
      - Sixteen codes per input, G with at least 14 fractional bits, a
        search that rounds to nearest.
-     - Planned: the transfer bench's trim figures at every corner and the
-       logic bench's known-answer trims.
+     - The logic bench's known-answer trims at spans of 349, 549 and 749
+       codes; planned: the transfer bench's trim figures at every corner.
    * - R35
      - A trim kept over power-down multiplies the wake-up error by G (2.77
        raw LSB read 4.04 trimmed codes at slow).
@@ -408,4 +409,5 @@ which are not built yet and stand in signoff/pending.
      - moderate
      - A max delay of one ring period on the Gray words into the first
        synchroniser stage, datapath only.
-     - Planned: the flow bench's slack with that constraint.
+     - The flow bench's slack on the 22 Gray paths at slow and fast
+       (gray_slack_slow_ns, gray_slack_fast_ns).
