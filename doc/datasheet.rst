@@ -347,10 +347,12 @@ counted below from the first READY after TRIM_BUSY rises.
    * - end
      - 15th cycle of the search
      - TRIM_BUSY and TRIM_HI fall, and TRIMMED or TRIM_ERR is updated.
-       Conversion 37 is the first trimmed code.
+       This is cycle 5 of a frame, one cycle after its window opened.
 
-A trim therefore takes 36 conversions and 15 CLK cycles after the first READY
-that follows TRIM_BUSY, some 146 us.
+TRIM_BUSY is high for 1136 to 1167 CLK cycles (142.0 to 145.9 us).
+Conversion 37 is the first trimmed code. Its window opened one cycle before
+TRIM_BUSY fell, so it still converts the 0.80 V that the system holds until
+then, and conversion 38 is the first trimmed code of the system's own input.
 
 The system must hold VIN at 0.40 V from the time given above until
 conversion 18 ends, and at 0.80 V from the time given above until conversion

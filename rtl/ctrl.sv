@@ -133,6 +133,21 @@ module ctrl (
     assign difference = dn - dp;
     assign converted  = on_2 && cycle == C_CLOSE + 1'b1;
 
+    // counts since the previous closing capture, for the trim
+    logic [WIDTH-1:0] close_n, close_p, frame_n, frame_p;
+
+    assign frame_n = binary_n - close_n;
+    assign frame_p = binary_p - close_p;
+
+    always_ff @(posedge CLK or negedge arst_n)
+        if (!arst_n) begin
+            close_n <= '0;
+            close_p <= '0;
+        end else if (converted) begin
+            close_n <= binary_n;
+            close_p <= binary_p;
+        end
+
     // trim request, synchronised on RST_N alone, so that a TRIM level held
     // over PD is not taken for a new edge. The chain resets high, so that a
     // level held over RST_N is not taken for one either.
@@ -143,17 +158,22 @@ module ctrl (
 
     wire trim_start = trim_sync[1] && !trim_sync[2] && on_2 && !TRIM_BUSY;
 
-    // trim sums, sixteen conversions per ring at each input
+    // Each ring is counted over sixteen whole frames at each input, from one
+    // closing capture to the next, so that the sum telescopes to a single
+    // truncation per ring. Sixteen window counts would each truncate, and
+    // where a ring's count per frame is near a whole number its phase at the
+    // captures barely moves, so their errors add instead of averaging. A
+    // frame is twice a window, so every figure below is twice the window's.
     localparam int               SUM_WIDTH  = WIDTH + 4;
     localparam logic [1:0]       DROPPED    = 2'd2;
     localparam logic [3:0]       LAST_TAKEN = 4'd15;
     localparam int               FRACTION   = 14;
     localparam int               GAIN_WIDTH = FRACTION + 1;
 
-    // working-converter checks, in counts of sixteen conversions
-    localparam logic signed [16:0] MIN_RISE  = 17'sd1600;
-    localparam logic signed [16:0] MIN_SPAN  = 17'sd4096;
-    localparam logic [SUM_WIDTH-1:0] MIN_SUM = 15'd320;
+    // working-converter checks, in counts of sixteen frames
+    localparam logic signed [16:0] MIN_RISE  = 17'sd3200;
+    localparam logic signed [16:0] MIN_SPAN  = 17'sd8192;
+    localparam logic [SUM_WIDTH-1:0] MIN_SUM = 15'd640;
 
     logic                 searching, sum_over;
     logic [1:0]           skip;
@@ -182,14 +202,14 @@ module ctrl (
 
     assign search_step  = searching && !converted;
     assign trial        = search_gain | (GAIN_WIDTH'(1) << position);
-    assign scaled       = $signed({{2{difference[WIDTH-1]}}, difference, 4'b0000}) - s_lo;
+    assign scaled       = $signed({{1{difference[WIDTH-1]}}, difference, 5'b00000}) - s_lo;
     assign multiplicand = search_step ? trial : gain;
     assign factor       = search_step ? span : scaled;
     assign product      = $signed({1'b0, multiplicand}) * factor;
 
-    // a bit stays while trial x D is at most 16 x 512 plus half of D, which
+    // a bit stays while trial x D is at most 32 x 512 plus half of D, which
     // rounds G to nearest instead of leaving it low by up to one step
-    assign keep = 2 * product <= (34'sd1 <<< (FRACTION + 14)) + 34'(span);
+    assign keep = 2 * product <= (34'sd1 <<< (FRACTION + 15)) + 34'(span);
 
     always_ff @(posedge CLK or negedge arst_n)
         if (!arst_n) begin
@@ -218,11 +238,11 @@ module ctrl (
                 sum_over <= sum_over || overflow;
                 taken    <= taken + 1'b1;
                 if (!TRIM_HI) begin
-                    n_lo <= n_lo + SUM_WIDTH'(dn);
-                    p_lo <= p_lo + SUM_WIDTH'(dp);
+                    n_lo <= n_lo + SUM_WIDTH'(frame_n);
+                    p_lo <= p_lo + SUM_WIDTH'(frame_p);
                 end else begin
-                    n_hi <= n_hi + SUM_WIDTH'(dn);
-                    p_hi <= p_hi + SUM_WIDTH'(dp);
+                    n_hi <= n_hi + SUM_WIDTH'(frame_n);
+                    p_hi <= p_hi + SUM_WIDTH'(frame_p);
                 end
                 if (taken == LAST_TAKEN) begin
                     if (!TRIM_HI) begin
@@ -264,8 +284,8 @@ module ctrl (
             end
         end
 
-    // trimmed code, round(G (16 raw - S_LO) / 16) - 256, saturated
-    localparam int ROUNDING = FRACTION + 4;
+    // trimmed code, round(G (32 raw - S_LO) / 32) - 256, saturated
+    localparam int ROUNDING = FRACTION + 5;
     logic signed [33:0] rounded;
     logic signed [15:0] trimmed_wide;
     logic [WIDTH-1:0]   trimmed;
