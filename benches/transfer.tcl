@@ -36,19 +36,68 @@ set vvp [model::build]
 lassign [meas::model_agreement $result [model::differences $vvp $cubicN $cubicP $vins]] agreement at
 lappend figures agreement_pct $agreement agreement_vin $at
 
-# 10 kHz full-scale sine on the model at tt, with the noise estimate
+# noise estimate from .noise at this corner, for the sine and the trim
+set noise [noise::jitter $cubicN $cubicP]
+set jitterN [dict get $noise n]
+set jitterP [dict get $noise p]
+lappend figures jitter_n_ps [expr {$jitterN * 1e12}] jitter_p_ps [expr {$jitterP * 1e12}]
+
+# 10 kHz full-scale sine on the model at tt
 if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "tt"} {
-    set noise [noise::jitter $cubicN $cubicP]
-    lassign [model::sine $vvp $cubicN $cubicP [dict get $noise n] [dict get $noise p] 1] fin codes
+    lassign [model::sine $vvp $cubicN $cubicP $jitterN $jitterP 1] fin codes
     set f [open [file join [ring::setting SIGNOFF_DIR] sine_codes.txt] w]
     puts $f [join $codes \n]
     close $f
     set fit [meas::sine_fit $codes $model::rate $fin]
     lappend figures \
         sndr_db [dict get $fit sndr_db] \
-        sine_amplitude_codes [dict get $fit amplitude] \
-        jitter_n_ps [expr {[dict get $noise n] * 1e12}] \
-        jitter_p_ps [expr {[dict get $noise p] * 1e12}]
+        sine_amplitude_codes [dict get $fit amplitude]
+}
+
+# ctrl's trim on the model, seed 1 with the nine points. A trim that raises
+# TRIM_ERR prints trim_error and no trim figures, so that the trim rows fail
+# while every other figure is still judged.
+set trim [model::trim $vvp $cubicN $cubicP $jitterN $jitterP 1 $vins]
+lappend figures trim_error [dict get $trim error]
+if {![dict get $trim error]} {
+    set gain [dict get $trim gain]
+    lappend figures \
+        trim_gain $gain \
+        trim_s_lo [dict get $trim s_lo] \
+        trim_low_lsb [dict get $trim low_lsb] \
+        trim_high_lsb [dict get $trim high_lsb]
+    foreach point [dict get $trim codes] {
+        lassign $point vin code
+        lappend figures trim_code_[ring::label $vin] $code
+    }
+
+    # the same trim over further seeds, which move the noise and the rings' phases
+    set lows [list [dict get $trim low_lsb]]
+    set highs [list [dict get $trim high_lsb]]
+    for {set seed 2} {$seed <= $model::trimSeeds} {incr seed} {
+        set run [model::trim $vvp $cubicN $cubicP $jitterN $jitterP $seed {}]
+        if {[dict get $run error]} {
+            error "the trim raised TRIM_ERR at seed $seed, and not at seed 1"
+        }
+        lappend lows [dict get $run low_lsb]
+        lappend highs [dict get $run high_lsb]
+    }
+    foreach end {low high} values [list $lows $highs] {
+        set spread [meas::three_sigma $values]
+        lappend figures \
+            trim_${end}_mean_lsb [dict get $spread mean] \
+            trim_${end}_sigma_lsb [dict get $spread sigma] \
+            trim_${end}_3sigma_lsb [dict get $spread three_sigma]
+    }
+    lappend figures trim_seeds $model::trimSeeds
+
+    # three sigma as budgeted, from G, the span and the noise per code
+    set codeNoise [expr {hypot([dict get $noise window_n_hz], [dict get $noise window_p_hz]) * $ring::codeWindow}]
+    set budget [meas::trim_budget $gain [dict get $result code_span] $codeNoise]
+    lappend figures \
+        code_noise_lsb $codeNoise \
+        trim_budget_low_3sigma_lsb [expr {3 * [dict get $budget low_sigma]}] \
+        trim_budget_high_3sigma_lsb [expr {3 * [dict get $budget high_sigma]}]
 }
 
 puts -nonewline [meas::format_figures $figures]

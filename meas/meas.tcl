@@ -5,7 +5,7 @@ namespace eval meas {
     variable dir [file dirname [file normalize [info script]]]
 }
 
-foreach meas::part {wrdata edges fit transfer sndr figures noise} {
+foreach meas::part {wrdata edges fit transfer sndr figures noise trim} {
     source [file join $meas::dir $meas::part.tcl]
 }
 unset meas::part

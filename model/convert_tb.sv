@@ -5,14 +5,19 @@ module convert_tb;
     localparam longint TCLK   = 125_000;
     localparam real    TWO_PI = 2.0 * 3.14159265358979323846;
 
+    // trim inputs, and the longest a trim may take (145.75 us expected)
+    localparam real    TRIM_LOW   = 0.40;
+    localparam real    TRIM_HIGH  = 0.80;
+    localparam longint TRIM_LIMIT = 40 * 32 * TCLK;
+
     // CLK, RST_N and PD as the system bench drives them
-    logic CLK = 0, RST_N = 0, PD = 1;
+    logic CLK = 0, RST_N = 0, PD = 1, TRIM = 0;
     real  VIN = 0.60;
     wire [10:0] CODE;
-    wire        OVR, READY, PWR_EN, RUN, CKN, CKP;
+    wire        OVR, READY, TRIM_BUSY, TRIM_HI, TRIMMED, TRIM_ERR, PWR_EN, RUN, CKN, CKP;
 
-    ctrl dut (.CLK, .RST_N, .PD, .TRIM(1'b0), .CKN, .CKP, .CODE, .OVR, .READY,
-              .TRIM_BUSY(), .TRIM_HI(), .TRIMMED(), .TRIM_ERR(), .PWR_EN, .RUN);
+    ctrl dut (.CLK, .RST_N, .PD, .TRIM, .CKN, .CKP, .CODE, .OVR, .READY,
+              .TRIM_BUSY, .TRIM_HI, .TRIMMED, .TRIM_ERR, .PWR_EN, .RUN);
     ludix_model model (.PWR_EN, .RUN, .VIN, .CKN, .CKP);
 
     initial begin
@@ -24,6 +29,13 @@ module convert_tb;
     end
     initial #190_000 RST_N = 1;
     initial #440_000 PD = 0;
+
+    string mode;
+    bit    sine = 0, trim_mode = 0;
+    real   vins [$];
+    int    counts [$];
+    int    conversions;
+    real   amplitude, offset, fin;
 
     // plusargs, each number parsed whole
     task automatic parse_number(input string name, input string text, output real value);
@@ -39,27 +51,45 @@ module convert_tb;
         else if (required) $fatal(1, "convert_tb: plusarg +%s missing", name);
     endtask
 
-    task automatic number_list(input string name);
+    // a comma-separated list into parsed
+    real parsed [$];
+    task automatic number_list(input string name, input bit required, input real fallback);
         string text;
         int start;
         real value;
-        if (!$value$plusargs({name, "=%s"}, text)) $fatal(1, "convert_tb: plusarg +%s missing", name);
+        parsed.delete();
+        if (!$value$plusargs({name, "=%s"}, text)) begin
+            if (required) $fatal(1, "convert_tb: plusarg +%s missing", name);
+            parsed.push_back(fallback);
+            return;
+        end
         start = 0;
         for (int i = 0; i <= text.len(); i++)
             if (i == text.len() || text[i] == ",") begin
                 parse_number(name, text.substr(start, i - 1), value);
-                vins.push_back(value);
+                parsed.push_back(value);
                 start = i + 1;
             end
     endtask
 
-    string mode;
-    bit    sine = 0;
-    real   vins [$];
-    int    windows, conversions;
-    real   amplitude, offset, fin;
+    // conversions at each input: one count for all, or one per input
+    task automatic input_list();
+        number_list("vins", 1, 0);
+        vins = parsed;
+        number_list("windows", 0, 1);
+        if (parsed.size() != 1 && parsed.size() != vins.size())
+            $fatal(1, "convert_tb: %0d counts in +windows for %0d inputs", parsed.size(), vins.size());
+        conversions = 0;
+        foreach (vins[i]) begin
+            counts.push_back($rtoi(parsed[parsed.size() == 1 ? 0 : i]));
+            if (counts[i] < 1 || counts[i] != parsed[parsed.size() == 1 ? 0 : i])
+                $fatal(1, "convert_tb: +windows must hold whole numbers of at least 1");
+            conversions += counts[i];
+        end
+    endtask
 
     real f0n, kn, c2n, c3n, f0p, kp, c2p, c3p, jitter, jitter_n, jitter_p, seed, count;
+    integer phase_seed;
     initial begin
         if (!$value$plusargs("mode=%s", mode)) $fatal(1, "convert_tb: plusarg +mode missing");
         number("f0n", 1, 0, f0n); number("kn", 1, 0, kn); number("c2n", 1, 0, c2n); number("c3n", 1, 0, c3n);
@@ -74,12 +104,15 @@ module convert_tb;
         model.ring_n.jitter_rms = jitter_n;
         model.ring_p.jitter_rms = jitter_p;
         if (mode == "points") begin
-            number_list("vins");
-            number("windows", 0, 1, count);
-            windows = $rtoi(count);
-            if (windows < 1) $fatal(1, "convert_tb: +windows must be at least 1");
-            conversions = windows * vins.size();
+            input_list();
             VIN = vins[0];
+        end else if (mode == "trim") begin
+            // each seed starts the rings at phases of its own
+            trim_mode = 1;
+            input_list();
+            phase_seed = $rtoi(seed);
+            model.ring_n.start_phase = $dist_uniform(phase_seed, 0, 1_000_000) / 1.0e6;
+            model.ring_p.start_phase = $dist_uniform(phase_seed, 0, 1_000_000) / 1.0e6;
         end else if (mode == "sine") begin
             sine = 1;
             number("amplitude", 0, 0.20, amplitude);
@@ -90,7 +123,7 @@ module convert_tb;
             if (conversions < 1) $fatal(1, "convert_tb: +conversions must be at least 1");
             VIN = offset;
         end else begin
-            $fatal(1, "convert_tb: +mode=%s, expected points or sine", mode);
+            $fatal(1, "convert_tb: +mode=%s, expected points, trim or sine", mode);
         end
     end
 
@@ -168,36 +201,92 @@ module convert_tb;
 
     // every output known once reset has reached ctrl
     always @(negedge CLK)
-        if ($realtime > 2 * TCLK && (^{CODE, OVR, READY, PWR_EN, RUN}) === 1'bx)
-            $fatal(1, "convert_tb: unknown output at %0t ps", $realtime);
+        if ($realtime > 2 * TCLK
+            && (^{CODE, OVR, READY, TRIM_BUSY, TRIM_HI, TRIMMED, TRIM_ERR, PWR_EN, RUN}) === 1'bx)
+            $fatal(1, "convert_tb: unknown output at %.3f us", $realtime * 1e-6);
+
+    // trim mode: TRIM after the first conversion, then the trim inputs as
+    // TRIM_HI asks while TRIM_BUSY is high; the conversion in progress when
+    // the trim ends is dropped, and the inputs of +vins follow
+    typedef enum {WAITING, TRIMMING, ENDING, MEASURING} stage_t;
+    stage_t stage = MEASURING;
+    real    trim_started;
+    bit     busy_seen = 0;
+
+    initial begin
+        wait (trim_mode);
+        stage = WAITING;
+    end
+
+    always @(TRIM_BUSY or TRIM_HI)
+        if (trim_mode && TRIM_BUSY === 1'b1) VIN = TRIM_HI ? TRIM_HIGH : TRIM_LOW;
+
+    always @(posedge TRIM) begin
+        repeat (4) @(negedge CLK);
+        TRIM = 0;
+    end
+
+    always @(negedge CLK) if (stage == TRIMMING) begin
+        if (TRIM_BUSY === 1'b1) begin
+            busy_seen = 1;
+        end else if (busy_seen) begin
+            $display("trim %0d %0d %0d %0d", dut.gain, dut.s_lo, TRIMMED, TRIM_ERR);
+            if (TRIM_ERR !== 1'b0 || TRIMMED !== 1'b1)
+                $fatal(1, "convert_tb: trim failed at %.3f us, TRIMMED %b, TRIM_ERR %b", $realtime * 1e-6, TRIMMED, TRIM_ERR);
+            stage = ENDING;
+        end else if ($realtime - trim_started > 8 * TCLK) begin
+            $fatal(1, "convert_tb: TRIM_BUSY still low %.3f us after TRIM", ($realtime - trim_started) * 1e-6);
+        end
+        if (stage == TRIMMING && $realtime - trim_started > TRIM_LIMIT)
+            $fatal(1, "convert_tb: trim time-out, TRIM_BUSY high %.3f us after TRIM", ($realtime - trim_started) * 1e-6);
+    end
 
     // one line per conversion, read while READY is high
-    int     index = 0;
+    int     index = 0, input_index = 0, taken = 0;
     real    vin, fn, fp;
     longint reported_n, reported_p;
     always @(negedge CLK) if (READY === 1'b1) begin
-        if (window_vin.size() == 0) $fatal(1, "convert_tb: READY at %0t ps before a window closed", $realtime);
+        if (window_vin.size() == 0) $fatal(1, "convert_tb: READY at %.3f us before a window closed", $realtime * 1e-6);
         vin = window_vin.pop_front();
         fn = window_fn.pop_front();
         fp = window_fp.pop_front();
         reported_n = window_n.pop_front();
         reported_p = window_p.pop_front();
-        $display("code %0d %.10g %0d %0d", index, vin, $signed(CODE), OVR);
-        if (!sine) begin
-            $display("model %0d %.10g %0d %0d %.10g %.10g %.10g", index, vin, reported_n, reported_p, fn, fp, fn - fp);
-            if ((index + 1) % windows == 0 && index + 1 < conversions)
-                VIN = vins[(index + 1) / windows];
-        end
-        index++;
-        if (index == conversions) begin
-            $display("convert_tb: %0d conversions, mode %s", index, mode);
-            $finish;
-        end
+        case (stage)
+            WAITING: begin
+                TRIM = 1;
+                trim_started = $realtime;
+                stage = TRIMMING;
+            end
+            ENDING: begin
+                VIN = vins[0];
+                stage = MEASURING;
+            end
+            MEASURING: begin
+                $display("code %0d %.10g %0d %0d", index, vin, $signed(CODE), OVR);
+                if (!sine) begin
+                    $display("model %0d %.10g %0d %0d %.10g %.10g %.10g", index, vin, reported_n, reported_p, fn, fp, fn - fp);
+                    taken++;
+                    if (taken == counts[input_index] && input_index + 1 < vins.size()) begin
+                        input_index++;
+                        taken = 0;
+                        VIN = vins[input_index];
+                    end
+                end
+                index++;
+                if (index == conversions) begin
+                    $display("convert_tb: %0d conversions, mode %s", index, mode);
+                    $finish;
+                end
+            end
+            default: ;
+        endcase
     end
 
+    // the trim adds its own limit and two conversions
     initial begin
         wait (conversions > 0);
-        #((conversions + 2) * 32 * TCLK + 10 * TCLK);
+        #((conversions + 2) * 32 * TCLK + 10 * TCLK + (trim_mode ? TRIM_LIMIT + 2 * 32 * TCLK : 0));
         $fatal(1, "convert_tb: time-out after %0d of %0d conversions", index, conversions);
     end
 endmodule

@@ -25,6 +25,9 @@ module ludix_ring #(
     real    jitter_rms = 0.0;
     integer seed = 1;
 
+    // start delayed by this fraction of a period, to set the ring's phase
+    real start_phase = 0.0;
+
     task set_cubic(input real f0_hz, input real k_hz, input real c2_hz, input real c3_hz);
         f0 = f0_hz;
         k  = k_hz;
@@ -53,7 +56,7 @@ module ludix_ring #(
 
     always begin : oscillation
         wait (PWR_EN === 1'b1 && RUN === 1'b1);
-        #(START_DELAY);
+        #(START_DELAY + start_phase / frequency(VIN));
         next_edge = $realtime;
         forever begin
             CK = 1'b0;

@@ -48,6 +48,17 @@ test transfer-1.1 {ideal rings: the model agrees with the nine points} -body {
         [dict exists $f sndr_db]
 } -result {440.0 1 0}
 
+# 440 codes from 0.40 to 0.80 V: G = 512 / 440, S_LO = 16 x -220, and the
+# trimmed codes 64 apart
+test transfer-1.2 {ideal rings: ctrl's trim on the model} -body {
+    set f [idealFigures transfer - 3e8 2.5e8]
+    list [dict get $f trim_error] [expr {abs([dict get $f trim_gain] - 512 / 440.0) < 0.001}] \
+        [expr {abs([dict get $f trim_s_lo] + 3520) <= 16}] \
+        [expr {abs([dict get $f trim_low_lsb]) < 0.5}] [expr {abs([dict get $f trim_high_lsb]) < 0.5}] \
+        [lmap label {0p40 0p50 0p60 0p70 0p80} {expr {round([dict get $f trim_code_$label])}}] \
+        [dict get $f trim_seeds] [dict exists $f trim_low_3sigma_lsb] [dict exists $f trim_high_3sigma_lsb]
+} -result {0 1 1 1 1 {-256 -128 0 128 256} 3 1 1}
+
 test extended-1.1 {ideal rings: counts beyond the range, a stopped ring read as 0, the wrap margin} -setup {
     set env(SIGNOFF_VDD) 1.26
 } -body {
