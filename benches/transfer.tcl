@@ -54,12 +54,13 @@ if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "tt"} {
         sine_amplitude_codes [dict get $fit amplitude]
 }
 
-# ctrl's trim on the model, seed 1 with the nine points. A trim that raises
-# TRIM_ERR prints trim_error and no trim figures, so that the trim rows fail
-# while every other figure is still judged.
+# ctrl's trim on the model, seed 1 with the nine points, then further seeds,
+# which move the noise and the rings' phases. A trim that raises TRIM_ERR
+# leaves out the figures that it would give, so that their rows fail while
+# every other figure is still judged; trim_errors counts such seeds.
 set trim [model::trim $vvp $cubicN $cubicP $jitterN $jitterP 1 $vins]
-lappend figures trim_error [dict get $trim error]
-if {![dict get $trim error]} {
+set errors [dict get $trim error]
+if {!$errors} {
     set gain [dict get $trim gain]
     lappend figures \
         trim_gain $gain \
@@ -71,25 +72,27 @@ if {![dict get $trim error]} {
         lappend figures trim_code_[ring::label $vin] $code
     }
 
-    # the same trim over further seeds, which move the noise and the rings' phases
     set lows [list [dict get $trim low_lsb]]
     set highs [list [dict get $trim high_lsb]]
     for {set seed 2} {$seed <= $model::trimSeeds} {incr seed} {
         set run [model::trim $vvp $cubicN $cubicP $jitterN $jitterP $seed {}]
         if {[dict get $run error]} {
-            error "the trim raised TRIM_ERR at seed $seed, and not at seed 1"
+            incr errors
+            continue
         }
         lappend lows [dict get $run low_lsb]
         lappend highs [dict get $run high_lsb]
     }
-    foreach end {low high} values [list $lows $highs] {
-        set spread [meas::three_sigma $values]
-        lappend figures \
-            trim_${end}_mean_lsb [dict get $spread mean] \
-            trim_${end}_sigma_lsb [dict get $spread sigma] \
-            trim_${end}_3sigma_lsb [dict get $spread three_sigma]
+    if {!$errors} {
+        foreach end {low high} values [list $lows $highs] {
+            set spread [meas::three_sigma $values]
+            lappend figures \
+                trim_${end}_mean_lsb [dict get $spread mean] \
+                trim_${end}_sigma_lsb [dict get $spread sigma] \
+                trim_${end}_3sigma_lsb [dict get $spread three_sigma]
+        }
+        lappend figures trim_seeds $model::trimSeeds
     }
-    lappend figures trim_seeds $model::trimSeeds
 
     # three sigma as budgeted, from G, the span and the noise per code
     set codeNoise [expr {hypot([dict get $noise window_n_hz], [dict get $noise window_p_hz]) * $ring::codeWindow}]
@@ -99,5 +102,6 @@ if {![dict get $trim error]} {
         trim_budget_low_3sigma_lsb [expr {3 * [dict get $budget low_sigma]}] \
         trim_budget_high_3sigma_lsb [expr {3 * [dict get $budget high_sigma]}]
 }
+lappend figures trim_errors $errors
 
 puts -nonewline [meas::format_figures $figures]

@@ -373,7 +373,7 @@ proc significant {value} {
 # specification rows
 # signoff names the transistor netlist that a bench was given; these rows
 # judge a figure of the real-number model instead
-set model_rows {sndr sndr_stretch logic_bench logic_reset}
+set model_rows {sndr sndr_stretch logic_bench logic_reset trim_low trim_high trim_low_3sigma trim_high_3sigma}
 set comparison_rows {model_agreement}
 set spec_body {}
 set own_body {}

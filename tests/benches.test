@@ -52,12 +52,19 @@ test transfer-1.1 {ideal rings: the model agrees with the nine points} -body {
 # trimmed codes 64 apart
 test transfer-1.2 {ideal rings: ctrl's trim on the model} -body {
     set f [idealFigures transfer - 3e8 2.5e8]
-    list [dict get $f trim_error] [expr {abs([dict get $f trim_gain] - 512 / 440.0) < 0.001}] \
+    list [dict get $f trim_errors] [expr {abs([dict get $f trim_gain] - 512 / 440.0) < 0.001}] \
         [expr {abs([dict get $f trim_s_lo] + 3520) <= 16}] \
         [expr {abs([dict get $f trim_low_lsb]) < 0.5}] [expr {abs([dict get $f trim_high_lsb]) < 0.5}] \
         [lmap label {0p40 0p50 0p60 0p70 0p80} {expr {round([dict get $f trim_code_$label])}}] \
         [dict get $f trim_seeds] [dict exists $f trim_low_3sigma_lsb] [dict exists $f trim_high_3sigma_lsb]
 } -result {0 1 1 1 1 {-256 -128 0 128 256} 3 1 1}
+
+# the N ring rises by 96 counts a conversion over the range, under ctrl's 100
+test transfer-1.3 {ideal rings: a trim that raises TRIM_ERR leaves out the trim figures, not the others} -body {
+    set f [idealFigures transfer - 1.2e8 2.5e8]
+    list [dict get $f trim_errors] [dict exists $f trim_gain] [dict exists $f trim_low_lsb] \
+        [dict exists $f trim_low_3sigma_lsb] [format %.1f [dict get $f code_span]] [dict exists $f agreement_pct]
+} -result {1 0 0 0 296.0 1}
 
 test extended-1.1 {ideal rings: counts beyond the range, a stopped ring read as 0, the wrap margin} -setup {
     set env(SIGNOFF_VDD) 1.26
