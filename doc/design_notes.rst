@@ -1811,3 +1811,159 @@ counts at 1.26 V. At 0.2 V and 1.0 V the code reads -671 and +585, outside
 the codes of the range (-385 to +279 here), with OVR low. The first run of
 the bench, on the layout with 60 um resistor segments (revision e861ec4),
 read within 3 counts of these at every input.
+
+Trim on the model
+-----------------
+
+The transfer bench runs ctrl's trim search on the model that it builds from
+its own nine points, at every corner, after the model agreement. The model's
+testbench (model/convert_tb.sv, mode trim) converts once at 0.60 V, pulses
+TRIM and then applies 0.40 V while TRIM_BUSY is high and TRIM_HI low and
+0.80 V while both are high. It fails when TRIM_ERR rises or when TRIM_BUSY
+is still high 40 conversions after TRIM. The conversion in progress when
+TRIM_BUSY falls is dropped, and sixteen trimmed conversions at 0.40 V,
+sixteen at 0.80 V and four at each of the nine points follow. Each ring
+draws its per-cycle jitter from the corner's own noise estimate, and the
+seed sets both the draws and the phase at which each ring starts (a fraction
+of a period, uniform). Seed 1 gives the figures of the nine points, and
+seeds 1 to 32 the spread at the two trim inputs.
+
+.. list-table:: Trim figures of the transfer bench
+   :header-rows: 1
+
+   * - figure
+     - content
+   * - trim_low_lsb, trim_high_lsb
+     - mean of the sixteen trimmed codes at 0.40 V less -256, and at 0.80 V
+       less 256, seed 1
+   * - trim_gain, trim_s_lo
+     - G (ctrl's gain register over 16384) and S_LO, seed 1
+   * - trim_code_0p40 to trim_code_0p80
+     - mean of four trimmed codes at each point, seed 1
+   * - trim_low_mean_lsb, trim_low_sigma_lsb, trim_low_3sigma_lsb
+     - mean, sigma and absolute mean plus three sigma of the error at
+       0.40 V over the 32 seeds (trim_high_* at 0.80 V)
+   * - trim_budget_low_3sigma_lsb, trim_budget_high_3sigma_lsb
+     - three sigma of the budget below at the corner
+   * - jitter_n_ps, jitter_p_ps, code_noise_lsb
+     - noise estimate of the corner and the code noise that it gives
+   * - trim_errors
+     - seeds whose trim raised TRIM_ERR
+
+A trim that raises TRIM_ERR returns error 1 from model::trim, and the bench
+then leaves out the trim figures that it would give. Their rows fail as not
+measured, while every other figure is still printed and judged, so that a
+circuit fault that leaves a ring too flat for the trim is still judged on
+its other figures, SNDR among them, rather than failing the bench.
+
+The noise estimate's .noise deck took 2.6 s at slow and about 3 s at fast
+on the extracted core, so every corner runs the trim with its own jitter:
+110.7 and 103.1 ps (N, P) at slow, 71.3 and 79.8 ps at tt, 53.7 and 62.8 ps
+at fast.
+
+Budget
+~~~~~~
+
+The budget takes the rings' phases at successive windows as independent.
+A ring's count in a window is then off by r (1 - r) in variance, where r is
+the fraction of a period that the window holds beyond whole periods, and by
+1/6 for r spread evenly. A raw code carries two rings, and the noise adds
+its own variance n^2, so the mean of a sum of sixteen is off by
+sqrt((1/3 + n^2) / 16) raw LSB. The error of the mean trimmed code at
+0.40 V is G (v - e) plus the rounding of the trimmed codes, where e is the
+error of the trim's sum and v that of the sixteen averaged codes. At 0.80 V
+the error of the low sum cancels, and the same form holds with the high
+sums, plus the rounding of G. The three parts are therefore:
+
+* quantisation of the sixteen-code sums, G times the sum's error,
+* G rounded to the nearest 2^-14, at 0.80 V only, 2^-14 / sqrt(12) times
+  the raw span,
+* the mean of sixteen trimmed codes, G times the same sum's error, and the
+  rounding of each trimmed code (1/12 in variance) over sixteen.
+
+.. list-table:: Trim budget against the seeds (transfer bench at each corner, revision 0fb6e98)
+   :header-rows: 1
+
+   * - quantity
+     - slow
+     - tt
+     - fast
+   * - G, raw span (codes)
+     - 1.4307, 358.5
+     - 0.9104, 562.0
+     - 0.6550, 781.9
+   * - code noise (LSB rms)
+     - 0.153
+     - 0.227
+     - 0.302
+   * - error of a sum of sixteen (raw LSB)
+     - 0.149
+     - 0.155
+     - 0.163
+   * - sums' part, G times that (LSB)
+     - 0.214
+     - 0.141
+     - 0.107
+   * - mean of sixteen trimmed codes (LSB)
+     - 0.226
+     - 0.159
+     - 0.129
+   * - G rounding (LSB)
+     - 0.006
+     - 0.010
+     - 0.014
+   * - budget, three sigma at 0.40 V, 0.80 V (LSB)
+     - 0.93, 0.93
+     - 0.64, 0.64
+     - 0.50, 0.50
+   * - seed 1, error at 0.40 V, 0.80 V (LSB)
+     - 0, 1.125
+     - 0.19, -0.06
+     - 0.38, 0.06
+   * - 32 seeds, absolute mean plus three sigma (LSB)
+     - 0.97, 1.04
+     - 0.43, 0.43
+     - 1.08, 0.57
+   * - 100 seeds, the same (LSB)
+     - 1.01, 1.18
+     - 0.46, 0.45
+     - 0.99, 0.57
+
+The rows of 100 seeds were run by hand outside CI (model::trim on the
+cubics and noise of the same runs). At tt the seeds fall below the budget,
+and at slow and fast above it. trim_high at slow (1.125 LSB at seed 1),
+trim_low_3sigma at fast and trim_high_3sigma at slow miss their 1 LSB and
+stand in signoff/pending.
+
+Between two windows the rings run freely for 4 us, twice the window, so each
+ring's phase at the opening edge moves on by the fractional part of
+f x 4 us, which is 2r modulo 1. Where r is near one half, a window's count
+is most uncertain and the phase hardly moves, so the sixteen codes of a sum
+repeat one error instead of averaging it. Only the noise moves that phase,
+by about sqrt(f x 4 us) times the jitter times f in cycles per conversion.
+At fast the N ring at 0.40 V runs at 89.75 MHz in the model (179.50 periods
+in a window), so its count is 179 or 180 through most of a sum, as the
+starting phase chose, and the noise moves the phase by only 0.09 of a cycle
+a conversion. With the N ring's cubic raised by 0.125 MHz, so that its phase
+alternates between halves of a cycle instead, the same 100 seeds read
+0.70 LSB at 0.40 V in place of 0.99 (by hand). At slow the P ring at 0.80 V
+holds 0.47 of a period beyond whole ones and moves on by -0.06 of a cycle a
+conversion, with 0.05 of a cycle of noise, and G of 1.43 multiplies the
+error that is left. Averaged over evenly spread frequencies, the variance
+of a sum is the budget's, but each corner, and each part, has its own
+frequencies, so the row can miss where the budget holds.
+
+Nothing in the trim has been mended. The sums' part can be reduced only in
+ctrl, for example by a frame that varies by whole CLK cycles from one
+conversion to the next during the trim, so that the rings' phases at the
+opening edges spread, or by longer sums. The mean of
+sixteen trimmed codes that the rows judge keeps its own part, G times the
+sum's error, whatever the trim does.
+
+The trim adds 25 s of Icarus at slow, 45 s at tt and 53 s at fast to the
+transfer bench, and the noise estimate at slow and fast about 3 s each, in
+all about 2.2 core-minutes. The three corners of the bench took 26.4
+core-minutes side by side (`signoff sim signoff/ludix.toml transfer
+--corner tt,slow,fast`, revision 0fb6e98, 10.8 minutes, beside other
+simulations on the machine), where the runs without the trim took 18.3 in
+the CI run of revision c00c78b.
