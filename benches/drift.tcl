@@ -11,29 +11,6 @@ set seed 1
 # the transfer bench's deck, clock-tree current included
 set ring::aggressor 1
 
-# Stand-in for ctrl's search on the model until model::trim is in this
-# branch. It applies ctrl's arithmetic to the reference points, taking each
-# sum of sixteen codes as sixteen times the point's code, so neither the
-# counts' truncation nor the rings' noise enters.
-proc formula_trim {points} {
-    set codes {}
-    foreach point $points {
-        lassign $point vin fn fp
-        dict set codes [format %.2f $vin] [expr {($fn - $fp) * $ring::codeWindow}]
-    }
-    set low [expr {round(16 * [dict get $codes 0.40])}]
-    set high [expr {round(16 * [dict get $codes 0.80])}]
-    set span [expr {$high - $low}]
-    if {$span <= 0} {
-        error "formula trim: S_HI - S_LO is $span"
-    }
-    set gain [expr {round(16.0 * 512 / $span * 2**14)}]
-    if {$gain >= 2**15} {
-        error "formula trim: G = [expr {$gain / 2.0**14}] is not below 2"
-    }
-    return [dict create gain [expr {$gain / 2.0**14}] s_lo $low trimmed 1 error 0]
-}
-
 set corner [ring::setting SIGNOFF_CORNER]
 set figures [list vdda [ring::setting SIGNOFF_VDD] temp_c [ring::setting SIGNOFF_TEMP]]
 
@@ -47,17 +24,11 @@ if {$corner eq $reference} {
 
     set vvp [model::build]
     set noise [noise::jitter $cubicN $cubicP]
-    if {[namespace which model::trim] ne ""} {
-        set trim [model::trim $vvp $cubicN $cubicP [dict get $noise n] [dict get $noise p] $seed]
-        set onModel 1
-    } else {
-        set trim [formula_trim $points]
-        set onModel 0
-    }
+    set trim [model::trim $vvp $cubicN $cubicP [dict get $noise n] [dict get $noise p] $seed]
     if {[dict get $trim error] != 0 || [dict get $trim trimmed] != 1} {
         error "the trim at $corner failed: $trim"
     }
-    lappend figures trim_on_model $onModel \
+    lappend figures \
         trim_gain [dict get $trim gain] trim_s_lo [dict get $trim s_lo] \
         jitter_n_ps [expr {[dict get $noise n] * 1e12}] \
         jitter_p_ps [expr {[dict get $noise p] * 1e12}]

@@ -1,7 +1,8 @@
 namespace eval drift {
     variable window 2e-6
     variable vins {0.40 0.60 0.80}
-    variable sums 16
+    # S_LO counts sixteen frames of two windows each, 32 raw codes
+    variable sums 32
     variable halfScale 256
     variable lsbPerVolt 1280
 }
@@ -59,17 +60,13 @@ proc drift::label {vin} {
 proc drift::trim {figures corner} {
     set gain [figure $figures $corner trim_gain]
     set low [figure $figures $corner trim_s_lo]
-    set onModel [figure $figures $corner trim_on_model]
     if {!($gain > 0 && $gain < 2)} {
         error "$corner: trim_gain is $gain, outside 0 to 2"
     }
     if {![string is entier -strict $low]} {
         error "$corner: trim_s_lo is $low, not an integer"
     }
-    if {$onModel ni {0 1}} {
-        error "$corner: trim_on_model is $onModel, not 0 or 1"
-    }
-    return [list $gain $low $onModel]
+    return [list $gain $low]
 }
 
 # raw, trimmed (before rounding), ideal and residual codes at each input
@@ -134,7 +131,7 @@ proc drift::report {out reference conditions} {
     foreach corner $conditions {
         dict set runs $corner [figures $out $corner]
     }
-    lassign [trim [dict get $runs $reference] $reference] gain low onModel
+    lassign [trim [dict get $runs $reference] $reference] gain low
 
     set codeRows {}
     set summaryRows {}
@@ -160,8 +157,7 @@ proc drift::report {out reference conditions} {
             [signed $mid 1] [signed [expr {$mid - $middle}] 1]]
     }
 
-    set method [expr {$onModel ? "ctrl's search on the model" : "ctrl's formula on the $reference points (stand-in for the search on the model)"}]
-    puts [format "trim at %s: %s, G = %.6f, S_LO = %d" $reference $method $gain $low]
+    puts [format "trim at %s: ctrl's search on the model, G = %.6f, S_LO = %d" $reference $gain $low]
     puts ""
     puts [table {condition VIN raw trimmed ideal residual} $codeRows]
     puts ""

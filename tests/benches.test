@@ -87,15 +87,16 @@ test drift-1.1 {ideal rings away from the reference: the three inputs only, no t
     unset env(SIGNOFF_CORNER) env(SIGNOFF_VDD) env(SIGNOFF_TEMP)
 } -result {{fn_0p40_mhz fn_0p60_mhz fn_0p80_mhz fp_0p40_mhz fp_0p60_mhz fp_0p80_mhz temp_c vdda} 140.000 140.000 85}
 
-test drift-1.2 {ideal rings at the reference: the trim from the nine points} -setup {
+test drift-1.2 {ideal rings at the reference: ctrl's trim on the model of the nine points} -setup {
     array set env {SIGNOFF_CORNER tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27}
 } -body {
     set f [idealFigures drift - 3e8 3e8]
-    list [format %.3f [dict get $f code_span]] [dict get $f trim_s_lo] [format %.6f [dict get $f trim_gain]] \
-        [expr {round([dict get $f trim_gain] * 2**14)}] [dict exists $f fn_0p45_mhz] [format %.3f [dict get $f fn_0p80_mhz]]
+    list [format %.3f [dict get $f code_span]] [expr {abs([dict get $f trim_s_lo] + 7680) <= 32}] \
+        [expr {abs([dict get $f trim_gain] - 512 / 480.0) < 0.001}] [dict exists $f fn_0p45_mhz] \
+        [format %.3f [dict get $f fn_0p80_mhz]]
 } -cleanup {
     unset env(SIGNOFF_CORNER) env(SIGNOFF_VDD) env(SIGNOFF_TEMP)
-} -result [list 480.000 -3840 1.066650 17476 0 260.000]
+} -result [list 480.000 1 1 0 260.000]
 
 # the residual table from run folders in tests/cases/drift
 proc driftPost {args} {
@@ -105,7 +106,7 @@ proc driftPost {args} {
 test drift-2.1 {the reference's trim applied to another condition} -body {
     set lines [split [driftPost tt tt_hot] \n]
     list [lindex $lines 0] [regexp -all -inline {\S+} [lindex $lines 8]] [regexp -all -inline {\S+} [lindex $lines 12]]
-} -result [list {trim at tt: ctrl's formula on the tt points (stand-in for the search on the model), G = 1.066650, S_LO = -3840} \
+} -result [list {trim at tt: ctrl's search on the model, G = 1.066650, S_LO = -7680} \
     {tt_hot (1.20 V, 85 C) 0.80 +248.0 +264.5 +256 +8.5} \
     {tt_hot (1.20 V, 85 C) 503.5 -1.67 +10.7 +10.7}]
 

@@ -39,10 +39,6 @@ proc ring::run_deck {name vin stop} {
     }
     return $rings
 }
-# The noise estimate needs the core's netlist, so it is fixed here.
-proc noise::jitter {cubicN cubicP {vin 0.60}} {
-    return [dict create n 1e-12 p 1e-12]
-}
 # the bench's own first line sources ring.tcl, which would undo the above
 set f [open benches/$bench.tcl r]
 set text [join [lrange [split [read $f] \n] 1 end] \n]
