@@ -297,13 +297,23 @@ VIN = 0.40 V and +256 at 0.80 V (512 codes over the range, 0.78 mV each).
 ctrl finds the gain and offset from two known inputs that the system applies
 on request, and keeps them until RST_N. From then on::
 
-    CODE = round(G (16 raw - S_LO) / 16) - 256
+    CODE = round(G (32 raw - S_LO) / 32) - 256
 
-saturated to -1024 and +1023, where raw is the count difference above, S_LO
-is the sum of sixteen raw codes at 0.40 V, and G is an unsigned gain below 2
-with 14 fractional bits. G is found by a successive-approximation search
-against 16 x 512 / (S_HI - S_LO), one bit per CLK cycle, rounded to the
-nearest step. A conversion with OVR still reads +1023 or -1024.
+saturated to -1024 and +1023, where raw is the count difference above and G
+is an unsigned gain below 2 with 14 fractional bits. At each trim input ctrl
+counts both rings over sixteen whole 4 us frames, from the closing capture
+of one conversion to that of the next (N_LO and P_LO at 0.40 V, N_HI and
+P_HI at 0.80 V). A frame is twice a window, so S_LO = N_LO - P_LO is
+32 times the raw code at 0.40 V, and S_HI likewise at 0.80 V. G is found by
+a successive-approximation search against 32 x 512 / (S_HI - S_LO), one bit
+per CLK cycle, rounded to the nearest step. A conversion with OVR still
+reads +1023 or -1024.
+
+The counts over consecutive frames add up to the count between the first
+and the last capture, so each sum carries a single truncation per ring.
+Sixteen separate window counts would each truncate, and where a ring's count
+per frame is close to a whole number its phase at the captures hardly
+moves, so their errors would add instead of averaging.
 
 Sequence
 ~~~~~~~~
@@ -326,21 +336,23 @@ counted below from the first READY after TRIM_BUSY rises.
      - TRIM_BUSY rises and TRIM_HI is low. The system applies 0.40 V.
    * - settle low
      - conversions 1 and 2
-     - Dropped. The first summed window opens at least 47 CLK cycles
-       (5.9 us) after TRIM_BUSY rises.
-   * - sum low
+     - Dropped. The count starts at the closing capture of conversion 2,
+       at least 31 CLK cycles (3.9 us) after TRIM_BUSY rises.
+   * - count low
      - conversions 3 to 18
-     - Each ring's sixteen counts are summed (N_LO, P_LO).
+     - Each ring is counted up to the closing capture of conversion 18
+       (N_LO, P_LO).
    * - switch
      - READY edge of conversion 18
      - TRIM_HI rises. The system applies 0.80 V.
    * - settle high
      - conversions 19 and 20
-     - Dropped. The first summed window opens 78 CLK cycles (9.75 us)
-       after TRIM_HI rises.
-   * - sum high
+     - Dropped. The count starts at the closing capture of conversion 20,
+       62 CLK cycles (7.75 us) after TRIM_HI rises.
+   * - count high
      - conversions 21 to 36
-     - N_HI and P_HI are summed.
+     - N_HI and P_HI are counted up to the closing capture of
+       conversion 36.
    * - search
      - 15 CLK cycles after the READY edge of conversion 36
      - G is found, one bit per cycle.
@@ -354,9 +366,9 @@ Conversion 37 is the first trimmed code. Its window opened one cycle before
 TRIM_BUSY fell, so it still converts the 0.80 V that the system holds until
 then, and conversion 38 is the first trimmed code of the system's own input.
 
-The system must hold VIN at 0.40 V from the time given above until
-conversion 18 ends, and at 0.80 V from the time given above until conversion
-36 ends. The trimmed scale takes the applied inputs as exactly 0.40 V and
+The system must hold VIN at 0.40 V, settled, from the closing capture of
+conversion 2 to that of conversion 18, and at 0.80 V from that of conversion
+20 to that of conversion 36. The trimmed scale takes the applied inputs as exactly 0.40 V and
 0.80 V, so an error in either passes into every trimmed code. 1 mV at one
 input moves the trimmed code at that end by 1.28 LSB.
 
@@ -370,15 +382,16 @@ none) in force, when its counts do not show a working converter:
    :header-rows: 1
    :widths: 50 50
 
-   * - check, over sixteen conversions
+   * - check, over sixteen frames
      - fails for
-   * - OVR in no summed conversion
+   * - OVR in none of conversions 3 to 18 and 21 to 36
      - an input above the range, a ring above 400 MHz
-   * - N_HI - N_LO and P_LO - P_HI each at least 1600 counts, signed
+   * - N_HI - N_LO and P_LO - P_HI each at least 3200 counts, signed
+       (100 a window)
      - a stopped ring, rings exchanged, an input not switched
-   * - each of N_LO, P_LO, N_HI and P_HI at least 320 counts
+   * - each of N_LO, P_LO, N_HI and P_HI at least 640 counts (20 a window)
      - a ring stopped or below 10 MHz at either input
-   * - S_HI - S_LO above 4096 counts
+   * - S_HI - S_LO above 8192 counts (256 codes)
      - a span below 256 codes, for which G would reach 2
 
 Each ring is checked on its own, because one ring alone spans about half of

@@ -9,7 +9,9 @@ even-order curvature of the two rings cancels (the complementary VFC technique,
 from "Design of Frequency Based Analog to Digital Converter (FADC): New Design
 Methodology for Voltage-to-Frequency-Converter (VFC) Circuits", chapter 5).
 The analog core runs from switched rails behind a PMOS header, whose clamps give
-a defined power-down state. The conversion control is SystemVerilog.
+a defined power-down state. The conversion control is SystemVerilog, and it
+holds a two-point trim that maps the code onto -256 at 0.40 V and +256 at
+0.80 V at every corner.
 
 ```
                VDDA                                        VDDD
@@ -18,18 +20,17 @@ a defined power-down state. The conversion control is SystemVerilog.
 PWR_EN -->| hdr        |-- VDDRN, VDDRP              | ctrl          |<-- CLK
           | header,    |                             |               |<-- RST_N
           | clamps     |                             |               |<-- PD
-          +------------+                             |               |
+          +------------+                             |               |<-- TRIM
                    +------------+  +-----+   CKN     | Gray counter  |
             +----->| nring      |->| buf |---------->| (CKN domain)  |--> CODE[10:0]
-VIN --------+      | gate net,  |  +-----+           |               |--> OVR
-(5 kOhm,    |      | feet       |                    |               |--> READY
- 1 pF)      |      +------------+  +-----+   CKP     | Gray counter  |
-            +----->| pring      |->| buf |---------->| (CKP domain)  |--> PWR_EN
-                   | gate net,  |  +-----+           | window, seq.  |--> RUN
-                   | heads      |                    +---------------+
-                   +------------+
+VIN --------+      | gate net,  |  +-----+           |               |--> OVR, READY
+(5 kOhm,    |      | feet       |                    |               |--> TRIM_BUSY
+ 1 pF)      |      +------------+  +-----+   CKP     | Gray counter  |--> TRIM_HI
+            +----->| pring      |->| buf |---------->| (CKP domain)  |--> TRIMMED
+                   | gate net,  |  +-----+           | window, seq., |--> TRIM_ERR
+                   | heads      |                    | trim search   |--> PWR_EN, RUN
+                   +------------+                    +---------------+
 ```
-
 ## Results
 
 Every figure below is from `signoff run signoff/ludix.toml`, run whole by
@@ -99,7 +100,7 @@ the wiring match of the two rings and its two planted faults.
 | buf | ip/buf.sp | skewed first stage on the ring's rail, so that it trips inside the tap's partial swing, then an inverter chain on VDDRB to the counter clock |
 | hdr | ip/hdr.sp | PMOS headers from VDDA to VDDRN, VDDRP and VDDRB, each with a 40 um MIM decoupling capacitor, gate driver, NMOS clamps on the rails and on CKN and CKP |
 | core | ip/core.sp | wiring of the four blocks |
-| ctrl | rtl/ctrl.sv | sequencer, window, two 11-bit Gray counters, synchronisers, subtraction, saturation, READY |
+| ctrl | rtl/ctrl.sv | sequencer, window, two 11-bit Gray counters, synchronisers, subtraction, saturation, READY, trim search and trimmed code |
 | layout | layout/core.py | places the kit's PCells for core, reading every device, size and net from the five schematic files |
 
 ## Ports
@@ -111,11 +112,16 @@ the wiring match of the two rings and its two planted faults.
 | VSS | ground | | common ground |
 | VIN | input | analog | 0.40 to 0.80 V |
 | CLK | input | VDDD | 8 MHz window clock |
-| RST_N | input | VDDD | asynchronous reset, released synchronously in each domain |
-| PD | input | VDDD | power-down request, high holds the header off and the clamps on |
-| CODE[10:0] | output | VDDD | count difference in two's complement, valid while READY is high |
+| RST_N | input | VDDD | asynchronous reset, released synchronously in each domain; clears the trim |
+| PD | input | VDDD | power-down request, high holds the header off and the clamps on; the trim is kept |
+| TRIM | input | VDDD | a rising edge starts a trim |
+| CODE[10:0] | output | VDDD | count difference, or the trimmed code once TRIMMED is high, in two's complement, valid while READY is high |
 | OVR | output | VDDD | a count passed 800 in the window, CODE saturated |
 | READY | output | VDDD | high for one CLK cycle when CODE is updated |
+| TRIM_BUSY | output | VDDD | a trim is running |
+| TRIM_HI | output | VDDD | during a trim, low while 0.40 V must be applied and high for 0.80 V |
+| TRIMMED | output | VDDD | a trim completed, CODE is trimmed |
+| TRIM_ERR | output | VDDD | the last trim failed, the earlier trim (or none) stays in force |
 
 ## Operation
 
@@ -127,6 +133,14 @@ the wiring match of the two rings and its two planted faults.
 | window | 4 to 20 | the first synchroniser stage captures both Gray words at the edges of cycles 4 and 20 (2 us) |
 | result | 22 | CODE = (N_close - N_open) - (P_close - P_open), READY for one cycle |
 | next | 36 | the next window opens, so conversions repeat every 32 cycles |
+
+A rising edge of TRIM starts a trim of 36 conversions (about 145 us). The
+system applies 0.40 V while TRIM_HI is low and 0.80 V while it is high. ctrl
+counts each ring over sixteen frames at each input, finds the gain by a
+successive-approximation search, and from then on reports
+CODE = round(G (32 raw - S_LO) / 32) - 256 with TRIMMED high. The datasheet
+gives the sequence, the checks behind TRIM_ERR, the accuracy at each corner
+and the drift after a trim.
 
 ## Setting up
 
