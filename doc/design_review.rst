@@ -398,17 +398,22 @@ yet and stands in signoff/pending.
      - A truncating gain search and four-code sums use up the 1 LSB trim
        budget.
      - serious
-     - Sixteen codes per input, G with at least 14 fractional bits, a
-       search that rounds to nearest.
-     - The logic bench's known-answer trims at spans of 349, 549 and 749
-       codes; planned: the transfer bench's trim figures at every corner.
+     - Each ring counted over sixteen whole frames per input, so that each
+       sum truncates once whatever the ring's phase (design notes, trim
+       sums over whole frames), G with 14 fractional bits, and a search that
+       rounds to nearest.
+     - The transfer bench's trim rows at every corner (trim_low, trim_high,
+       and their three-sigma rows over 32 seeds); the logic bench's
+       known-answer trims at spans of 349, 549 and 749 codes.
    * - R35
      - A trim kept over power-down multiplies the wake-up error by G (2.77
        raw LSB read 4.04 trimmed codes at slow).
      - moderate
-     - The wake-up row stays on the raw code, and the datasheet is to give
-       the wake error in trimmed codes as well.
-     - Planned: the datasheet's trim section.
+     - The wake-up row stays on the raw code, and the datasheet gives the
+       wake error in trimmed codes as well.
+     - The datasheet's trim table: the system bench's raw wake-up error
+       times the corner's G, written by doc/figures.tcl from the sign-off
+       run (tests/figures.test, figures-1.9).
    * - R36
      - The Gray words' crossing into CLK is only declared asynchronous, so
        no skew between their bits is bounded.
