@@ -581,28 +581,28 @@ other end of its range from VDDA at 1.14 V and 1.26 V.
    * - tt, 27 C, 1.20 V
      - -256.0, +1.3, +256.0
      - 0.0, +1.3, 0.0
-     - 0.00
+     - -0.01
    * - -40 C
-     - -246.3, -18.3, +209.5
-     - +9.7, -18.3, -46.5
-     - -10.98
+     - -246.2, -18.3, +209.5
+     - +9.8, -18.3, -46.5
+     - -10.99
    * - 85 C
      - -252.7, +25.6, +301.4
      - +3.3, +25.6, +45.4
-     - +8.22
+     - +8.21
    * - VDDA 1.14 V
-     - -218.3, +33.8, +282.6
-     - +37.7, +33.8, +26.6
-     - -2.18
+     - -218.2, +33.8, +282.5
+     - +37.8, +33.8, +26.5
+     - -2.20
    * - VDDA 1.26 V
-     - -290.9, -31.5, +226.3
-     - -34.9, -31.5, -29.7
-     - +1.01
+     - -290.9, -31.5, +226.2
+     - -34.9, -31.5, -29.8
+     - +1.00
 
 The figures are from ``make drift``, run by hand outside CI on revision
-39fe174 (18 core-minutes). G (0.911011) and S_LO (-5009) were computed from
-the tt points with ctrl's arithmetic, each sum taken as sixteen times the
-point's code, and not by the trim search on the model. At 0.60 V the code
+7811e32 (18 core-minutes). G (0.910889) and S_LO (-10020) are ctrl's own,
+from its trim search on the model built from the tt run's nine points, with
+the tt noise estimate. At 0.60 V the code
 moves by about 5.5 LSB per 10 mV of VDDA, and by +24.3 LSB at 85 C and
 -19.6 LSB at -40 C against tt.
 

@@ -2015,19 +2015,20 @@ at the other end of its range). At tt the bench runs the transfer's nine
 points, fits each ring's cubic and builds the model. benches/drift_post.tcl
 then reads the tt run's G and S_LO and every condition's fN and fP, and
 prints each raw code 2 us (fN - fP), the trimmed code
-G (16 raw - S_LO) / 16 - 256 before rounding, the ideal code
+G (32 raw - S_LO) / 32 - 256 before rounding, the ideal code
 -256 + 1280 (VIN - 0.40 V) and the residual between the two.
 
-For this run G and S_LO came from ctrl's arithmetic applied to the tt
-points, with each sum of sixteen codes taken as sixteen times the point's
-code (G = 0.911011, S_LO = -5009). The trim search on the model was not in
-this revision. The search adds the truncation of the sums and the rings'
-noise, which the architecture holds to 1 LSB at the trim inputs, so the
-drift below would move by about that much.
+G and S_LO are ctrl's own, from its trim search on the model of the tt
+run's nine points with the tt noise estimate (G = 0.910889,
+S_LO = -10020, S_LO counting sixteen frames). The first run of the target
+(revision 39fe174) took them from ctrl's arithmetic on the tt points,
+before the search ran on the model, and read within 0.1 LSB of every
+figure below.
 
-The run was `make drift` with DRIFT_JOBS=1 (revision 39fe174, 2026-12-24,
-by hand outside CI) took 18 core-minutes, one run at a time: 7.5 at tt
-and 2.3 to 2.9 at each other condition. Every code below is in trimmed LSB (0.78 mV).
+The run was `make drift` with three runs at a time (revision 7811e32,
+2026-12-24, by hand outside CI). It took 18.3 core-minutes and 8.3 minutes:
+8.3 at tt, with the trim on the model and the noise runs, and 2.4 to 2.7
+at each other condition. Every code below is in trimmed LSB (0.78 mV).
 
 .. list-table:: Codes after a trim at tt, 27 C, 1.20 V
    :header-rows: 1
@@ -2040,7 +2041,7 @@ and 2.3 to 2.9 at each other condition. Every code below is in trimmed LSB (0.78
      - residual
    * - tt
      - 0.40
-     - -313.0
+     - -313.1
      - -256.0
      - -256
      - 0.0
@@ -2059,12 +2060,12 @@ and 2.3 to 2.9 at each other condition. Every code below is in trimmed LSB (0.78
    * - tt, -40 C
      - 0.40
      - -302.4
-     - -246.3
+     - -246.2
      - -256
-     - +9.7
+     - +9.8
    * - tt, -40 C
      - 0.60
-     - -52.1
+     - -52.2
      - -18.3
      - 0
      - -18.3
@@ -2082,7 +2083,7 @@ and 2.3 to 2.9 at each other condition. Every code below is in trimmed LSB (0.78
      - +3.3
    * - tt, 85 C
      - 0.60
-     - -4.0
+     - -3.9
      - +25.6
      - 0
      - +25.6
@@ -2095,9 +2096,9 @@ and 2.3 to 2.9 at each other condition. Every code below is in trimmed LSB (0.78
    * - tt, VDDA 1.14 V
      - 0.40
      - -271.7
-     - -218.3
+     - -218.2
      - -256
-     - +37.7
+     - +37.8
    * - tt, VDDA 1.14 V
      - 0.60
      - +5.1
@@ -2107,9 +2108,9 @@ and 2.3 to 2.9 at each other condition. Every code below is in trimmed LSB (0.78
    * - tt, VDDA 1.14 V
      - 0.80
      - +278.1
-     - +282.6
+     - +282.5
      - +256
-     - +26.6
+     - +26.5
    * - tt, VDDA 1.26 V
      - 0.40
      - -351.4
@@ -2125,9 +2126,9 @@ and 2.3 to 2.9 at each other condition. Every code below is in trimmed LSB (0.78
    * - tt, VDDA 1.26 V
      - 0.80
      - +216.3
-     - +226.3
+     - +226.2
      - +256
-     - -29.7
+     - -29.8
 
 At tt the residual at 0.60 V (+1.3 LSB) is the transfer's own curvature,
 which a two-point trim keeps. At every other condition the residual at the
@@ -2141,20 +2142,20 @@ trim inputs themselves is 3.3 to 46.5 LSB.
      - gain error (%)
      - residual at 0.60 V against tt
    * - tt, -40 C
-     - 455.8
-     - -10.98
+     - 455.7
+     - -10.99
      - -19.6
    * - tt, 85 C
-     - 554.1
-     - +8.22
+     - 554.0
+     - +8.21
      - +24.3
    * - tt, VDDA 1.14 V
      - 500.8
-     - -2.18
+     - -2.20
      - +32.5
    * - tt, VDDA 1.26 V
-     - 517.2
-     - +1.01
+     - 517.1
+     - +1.00
      - -32.8
 
 At 85 C the mid-scale code moves by 24.3 LSB and the gain by 8.2 %, against

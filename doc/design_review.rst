@@ -296,8 +296,8 @@ yet and stands in signoff/pending.
      - make drift (design notes, drift after a trim; datasheet): after a
        trim at tt, 85 C moves mid-scale by 24.3 LSB and the gain by 8.2 %,
        -40 C by -19.6 LSB and -11.0 %, and VDDA by about 5.5 LSB per
-       10 mV. G and S_LO came from ctrl's arithmetic on the tt points until
-       the trim search runs on the model.
+       10 mV, with G and S_LO from ctrl's trim search on the model of the
+       tt run (revision 7811e32).
    * - R23
      - With the balance off centre by xb, a cubic term c (x - xb)^3 of the
        difference carries -3 c xb of quadratic, so odd order turns into even
