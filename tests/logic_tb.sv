@@ -51,7 +51,7 @@ module logic_tb;
     longint open_n, open_p;
     bit     open_tie_n, open_tie_p;
     real    first_n, first_p, opened;
-    longint window_n [$], window_p [$];
+    longint window_n [$], window_p [$], closed_n [$], closed_p [$];
     int     window_tie_n [$], window_tie_p [$];
 
     function automatic real edge_timed(input longint count, input real first, input real last);
@@ -71,6 +71,7 @@ module logic_tb;
             cycle = 0;
             window_n.delete(); window_p.delete();
             window_tie_n.delete(); window_tie_p.delete();
+            closed_n.delete(); closed_p.delete();
         end else begin
             cycle = cycle + 1;
         end
@@ -93,6 +94,8 @@ module logic_tb;
             count_p = edges_p - close_tie_p - open_p;
             window_n.push_back(count_n);
             window_p.push_back(count_p);
+            closed_n.push_back(edges_n - close_tie_n);
+            closed_p.push_back(edges_p - close_tie_p);
             window_tie_n.push_back({open_tie_n, close_tie_n});
             window_tie_p.push_back({open_tie_p, close_tie_p});
             if (steady) begin
@@ -106,30 +109,32 @@ module logic_tb;
     always @(posedge CKN) if (first_n < 0 && $realtime > opened) first_n = $realtime;
     always @(posedge CKP) if (first_p < 0 && $realtime > opened) first_p = $realtime;
 
-    // trim arithmetic on the bench's own counts, in exact integers: G with
-    // 14 fractional bits rounded to nearest below 2, and the trimmed code
-    // round(G (16 raw - S_LO) / 16) - 256, halves rounded up, saturated
+    // trim arithmetic on the bench's own counts, in exact integers: each sum
+    // is a ring's edges from the closing capture of the last dropped
+    // conversion to that of the last summed one (sixteen frames), G has 14
+    // fractional bits rounded to nearest below 2, and the trimmed code is
+    // round(G (32 raw - S_LO) / 32) - 256, halves rounded up, saturated
     localparam int TRIM_CONVERSIONS = 36;
     localparam int SEARCH_EDGES     = 15;
 
     function automatic longint trim_gain(input longint span);
         longint gain;
-        gain = ((64'sd1 <<< 28) + span) / (2 * span);
+        gain = ((64'sd1 <<< 29) + span) / (2 * span);
         if (gain > 32767) gain = 32767;
         return gain;
     endfunction
 
     function automatic longint trimmed_code(input longint raw, input longint gain, input longint offset);
         longint code;
-        code = ((gain * (16 * raw - offset) + (64'sd1 <<< 17)) >>> 18) - 256;
+        code = ((gain * (32 * raw - offset) + (64'sd1 <<< 18)) >>> 19) - 256;
         if (code > 1023)  code = 1023;
         if (code < -1024) code = -1024;
         return code;
     endfunction
 
-    // Gain and S_LO of the trim in force. A tie at a capture instant inside
-    // a summed window leaves the bench more than one candidate sum, and each
-    // candidate stays listed.
+    // Gain and S_LO of the trim in force. A tie at either closing capture
+    // that bounds a sum leaves the bench more than one candidate sum, and
+    // each candidate stays listed.
     bit     trimmed_expected = 0, error_expected = 0;
     longint gains [$], lows [$];
 
@@ -164,10 +169,11 @@ module logic_tb;
     endfunction
 
     // trim in progress as the bench follows it: conversions since TRIM_BUSY
-    // rose (-1 outside a trim), and each of the sums N_LO, P_LO, N_HI and
-    // P_HI as the lowest and highest count that the ties allow
+    // rose (-1 outside a trim), each of the sums N_LO, P_LO, N_HI and P_HI
+    // as the lowest and highest count that the ties allow, and the same sums
+    // over the sixteen windows alone, for comparison
     int     trim_index = -1, sum_slot;
-    longint sum_least [4], sum_most [4];
+    longint sum_least [4], sum_most [4], window_sum [4];
     bit     sum_over, busy_before = 0;
     longint clk_edges = 0, last_summed_edge;
     always @(posedge CLK) clk_edges++;
@@ -178,7 +184,7 @@ module logic_tb;
     bit     saw_800 = 0, saw_801 = 0;
     event   converted;
     real    ready_rise = -1;
-    longint reported_n, reported_p;
+    longint reported_n, reported_p, close_n, close_p, previous_n = 0, previous_p = 0;
     int     tie_n, tie_p;
     int     collected [$];
     always @(negedge CLK) begin
@@ -192,6 +198,8 @@ module logic_tb;
                 reported_p = window_p.pop_front();
                 tie_n = window_tie_n.pop_front();
                 tie_p = window_tie_p.pop_front();
+                close_n = closed_n.pop_front();
+                close_p = closed_p.pop_front();
                 check((^{CODE, OVR}) !== 1'bx && acceptable(reported_n, reported_p, tie_n, tie_p, $signed(CODE), OVR),
                       $sformatf("CODE %0d, OVR %b against counts %0d and %0d (%s)", $signed(CODE), OVR,
                                 reported_n, reported_p, trimmed_expected ? "trimmed" : "raw"));
@@ -205,18 +213,36 @@ module logic_tb;
                           $sformatf("trim conversion %0d: TRIM_BUSY %b, TRIM_HI %b", trim_index, TRIM_BUSY, TRIM_HI));
                     check(trim_index < TRIM_CONVERSIONS, $sformatf("trim conversion %0d", trim_index));
                     sum_slot = -1;
-                    if (trim_index >= 2 && trim_index < 18)  sum_slot = 0;
-                    if (trim_index >= 20 && trim_index < 36) sum_slot = 2;
-                    if (sum_slot >= 0) begin
-                        sum_least[sum_slot]     += reported_n - tie_n / 2;
-                        sum_most[sum_slot]      += reported_n + tie_n % 2;
-                        sum_least[sum_slot + 1] += reported_p - tie_p / 2;
-                        sum_most[sum_slot + 1]  += reported_p + tie_p % 2;
+                    if (trim_index >= 1 && trim_index < 18)  sum_slot = 0;
+                    if (trim_index >= 19 && trim_index < 36) sum_slot = 2;
+
+                    // A sum opens at the closing capture of the last dropped
+                    // conversion, where a tie can take one count off it, and
+                    // ends at that of the last summed one, where a tie can add one.
+                    if (trim_index == 1 || trim_index == 19) begin
+                        sum_least[sum_slot]     = -close_n - tie_n % 2;
+                        sum_most[sum_slot]      = -close_n;
+                        sum_least[sum_slot + 1] = -close_p - tie_p % 2;
+                        sum_most[sum_slot + 1]  = -close_p;
+                    end else if (sum_slot >= 0) begin
+                        window_sum[sum_slot]     += reported_n;
+                        window_sum[sum_slot + 1] += reported_p;
+                        check(close_n - previous_n < 2047 && close_p - previous_p < 2047,
+                              $sformatf("frame counts %0d and %0d within the 11-bit counters",
+                                        close_n - previous_n, close_p - previous_p));
                         if (reported_n > OVR_LIMIT || reported_p > OVR_LIMIT) sum_over = 1;
+                    end
+                    if (trim_index == 17 || trim_index == 35) begin
+                        sum_least[sum_slot]     += close_n;
+                        sum_most[sum_slot]      += close_n + tie_n % 2;
+                        sum_least[sum_slot + 1] += close_p;
+                        sum_most[sum_slot + 1]  += close_p + tie_p % 2;
                     end
                     if (trim_index == TRIM_CONVERSIONS - 1) last_summed_edge = clk_edges;
                     trim_index++;
                 end
+                previous_n = close_n;
+                previous_p = close_p;
             end
             conversions++;
             -> converted;
@@ -230,7 +256,7 @@ module logic_tb;
 
     // trim start and end
     bit     start_expected = 0, system_drive = 0, switch_input = 1, flag_checks = 0;
-    longint switch_delay = 0;
+    longint low_delay = 0, switch_delay = 0;
     real    trim_started;
     int     abandoned = 0;
     event   trim_ended;
@@ -239,15 +265,21 @@ module logic_tb;
         start_expected = 0;
         trim_index = 0;
         for (int i = 0; i < 4; i++) begin
-            sum_least[i] = 0;
-            sum_most[i]  = 0;
+            sum_least[i]  = 0;
+            sum_most[i]   = 0;
+            window_sum[i] = 0;
         end
         sum_over = 0;
         trim_started = $realtime;
-        if (system_drive) VIN = 0.40;
     end
 
-    // the system applies 0.80 V once TRIM_HI rises, switch_delay late
+    // the system applies 0.40 V once TRIM_BUSY rises, low_delay late, and
+    // 0.80 V once TRIM_HI rises, switch_delay late
+    always @(posedge TRIM_BUSY) if (system_drive) begin
+        #(low_delay);
+        if (TRIM_BUSY === 1'b1) VIN = 0.40;
+    end
+
     always @(posedge TRIM_HI) if (system_drive) begin
         #(switch_delay);
         if (switch_input && TRIM_BUSY === 1'b1) VIN = 0.80;
@@ -273,8 +305,8 @@ module logic_tb;
                         rise_n = n_hi - n_lo;
                         fall_p = p_lo - p_hi;
                         span   = rise_n + fall_p;
-                        valid  = !sum_over && rise_n >= 1600 && fall_p >= 1600 && span > 4096 &&
-                                 n_lo >= 320 && p_lo >= 320 && n_hi >= 320 && p_hi >= 320;
+                        valid  = !sum_over && rise_n >= 3200 && fall_p >= 3200 && span > 8192 &&
+                                 n_lo >= 640 && p_lo >= 640 && n_hi >= 640 && p_hi >= 640;
                         count++;
                         if (valid) begin
                             valid_count++;
@@ -283,7 +315,7 @@ module logic_tb;
                         end
                         last_span = span;
                     end
-        check(valid_count == 0 || valid_count == count, "a tie in a summed window decides whether the trim passes");
+        check(valid_count == 0 || valid_count == count, "a tie at a closing capture decides whether the trim passes");
         last_valid = valid_count > 0;
         if (last_valid) begin
             gains.delete();
@@ -335,21 +367,29 @@ module logic_tb;
     end
 
     // the model's states: clamped low while off, held high while RUN is low,
-    // and its first edge after RUN exactly the start delay late
+    // and its first edge after RUN the start delay and its own start phase
+    // late, to the model's 1 fs step
     real run_rise = -1;
     always @(posedge RUN) run_rise = $realtime;
+    function automatic bit on_time(input real start_phase, input real frequency);
+        real late;
+        late = $realtime - run_rise - START_DELAY - start_phase / frequency * 1e12;
+        return late < 0.002 && late > -0.002;
+    endfunction
     always @(negedge CLK)
         if (PWR_EN !== 1'b1) check(CKN === 1'b0 && CKP === 1'b0, "ring clocks low while PWR_EN is low");
     bit started_n = 0, started_p = 0;
     always @(posedge RUN) {started_n, started_p} = 2'b00;
     always @(negedge CKN) if (PWR_EN === 1'b1) begin
         check(RUN === 1'b1, "CKN falls only while RUN is high");
-        if (!started_n) check($realtime - run_rise == START_DELAY, "CKN starts at the start delay after RUN");
+        if (!started_n) check(on_time(model.ring_n.start_phase, model.ring_n.frequency(VIN)),
+                              "CKN starts at the start delay after RUN");
         started_n = 1;
     end
     always @(negedge CKP) if (PWR_EN === 1'b1) begin
         check(RUN === 1'b1, "CKP falls only while RUN is high");
-        if (!started_p) check($realtime - run_rise == START_DELAY, "CKP starts at the start delay after RUN");
+        if (!started_p) check(on_time(model.ring_p.start_phase, model.ring_p.frequency(VIN)),
+                              "CKP starts at the start delay after RUN");
         started_p = 1;
     end
 
@@ -546,6 +586,39 @@ module logic_tb;
         trimmed_line(corner);
     endtask
 
+    // The last trim's sums against sixteen frames (64 us) of each ring at
+    // 0.40 V and 0.80 V. Each sum carries one truncation, and with jitter
+    // the phase walks about 0.1 period rms over the sum.
+    function automatic real sum_departure(input int slot);
+        real frequency;
+        frequency = (slot % 2) ? model.ring_p.frequency(slot < 2 ? 0.40 : 0.80)
+                               : model.ring_n.frequency(slot < 2 ? 0.40 : 0.80);
+        return 0.5 * (sum_least[slot] + sum_most[slot]) - 16 * 32 * TCLK * 1e-12 * frequency;
+    endfunction
+
+    function automatic bit steady_sums(input real tolerance);
+        bit steady;
+        steady = 1;
+        for (int i = 0; i < 4; i++)
+            if (sum_departure(i) > tolerance || sum_departure(i) < -tolerance) steady = 0;
+        return steady;
+    endfunction
+
+    // a trim with the input switched late, low_delay after TRIM_BUSY or
+    // switch_delay after TRIM_HI
+    task automatic late_trim(input string name, input bit in_time, input bit low);
+        run_trim();
+        convert(1);
+        $display("trim %s: sums from 64 us of steady rings %+.1f %+.1f %+.1f %+.1f", name,
+                 sum_departure(0), sum_departure(1), sum_departure(2), sum_departure(3));
+        if (in_time) begin
+            check(last_valid && TRIMMED === 1'b1 && steady_sums(2.0), {name, ": trim passes on steady sums"});
+            trimmed_mean(low ? 0.40 : 0.80, low ? -256 : 256, name);
+        end else begin
+            check(!steady_sums(2.0), {name, ": the first summed frame reads the earlier input"});
+        end
+    endtask
+
     // a trim that must fail and leave the earlier one (or none) in force
     task automatic failing_trim(input string what);
         bit trimmed_before;
@@ -683,6 +756,31 @@ module logic_tb;
         known_trim("tt");
         known_trim("fast");
 
+        // The N ring at 179.5 periods a window at 0.40 V and 400.5 at 0.80 V
+        // runs a whole number of periods per frame, so its phase at the
+        // captures stands still and sixteen window counts all truncate alike.
+        // Without jitter each frame sum must be exact to one count at any
+        // starting phase.
+        model.set_noise(0.0, 1);
+        model.ring_n.set_cubic(145e6, 276.25e6, 0.0, 0.0);
+        model.ring_p.set_cubic(122e6, -332e6, 20e6, 80e6);
+        VIN = 0.40;
+        for (int i = 0; i < 4; i++) begin
+            model.ring_n.start_phase = 0.25 * i;
+            power_cycle();
+            run_trim();
+            check(last_valid && steady_sums(1.0),
+                  $sformatf("N at 179.5 a window, start phase %.2f: N_LO %0d, N_HI %0d against 5744 and 12816",
+                            0.25 * i, sum_least[0], sum_least[2]));
+            $display("trim N at 179.5 a window, start phase %.2f: N_LO %0d, N_HI %0d; windows alone %0d and %0d against 2872 and 6408",
+                     0.25 * i, sum_least[0], sum_least[2], window_sum[0], window_sum[2]);
+        end
+        model.ring_n.start_phase = 0.0;
+        convert(1);
+        trimmed_mean(0.40, -256, "N at 179.5 a window");
+        trimmed_mean(0.80, 256, "N at 179.5 a window");
+        model.set_noise(5e-12, 11);
+
         // failures with the fast trim in force. The stopped ring only runs
         // again after a power cycle, which keeps the trim.
         model.ring_p.force_hz = 1.0;
@@ -719,7 +817,7 @@ module logic_tb;
         check(!last_valid && TRIM_ERR === 1'b1 && TRIMMED === 1'b1, "OVR in the high sum fails the trim");
         convert(1);
 
-        // spans of 240 codes, each ring 120; then N 90 and P 300 (D 6240);
+        // spans of 240 codes, each ring 120; then N 90 and P 300 (D 12480);
         // then N at 8 counts a window at 0.40 V, rising by 112
         model.ring_n.set_cubic(100e6, 150e6, 10e6, 0.0);
         model.ring_p.set_cubic(100e6, -150e6, 10e6, 0.0);
@@ -756,18 +854,23 @@ module logic_tb;
         convert(2);
         TRIM = 0;
 
-        // Late switches to 0.80 V. Within either dropped conversion the trim
-        // finds the same gain. Within the first summed window that window
-        // reads part of the way, the sums span less and G comes out high;
-        // ctrl cannot tell this case from a slower corner, so the bench
-        // checks only that ctrl's result follows the counts it saw.
+        // Late switches. Each sum opens at the closing capture of the second
+        // dropped conversion at its input, 62 CLK cycles after TRIM_HI rises
+        // and 31 to 62 after TRIM_BUSY does, and a switch before it gives
+        // the trim of a switch at once. A switch after it leaves the start of
+        // the first summed frame at the earlier input; ctrl cannot tell that
+        // from a slower corner, so the bench checks only that ctrl's result
+        // follows the counts it saw. The model keeps each half period at the
+        // frequency where it began, so the switches just before a capture
+        // come 20 ns (over two of the slowest half periods) ahead of it.
         switch_delay = 20 * TCLK;
         known_trim("tt");
         switch_delay = 54 * TCLK;
-        run_trim();
-        check(last_valid && TRIMMED === 1'b1, "switched in the second dropped conversion: trim passes");
-        convert(1);
-        trimmed_mean(0.80, 256, "switched in the second dropped conversion");
+        late_trim("switched in the second dropped window", 1, 0);
+        switch_delay = 62 * TCLK - 20_000;
+        late_trim("switched 20 ns before the high sum opens", 1, 0);
+        switch_delay = 63 * TCLK;
+        late_trim("switched a cycle after the high sum opens", 0, 0);
         switch_delay = 86 * TCLK;
         run_trim();
         convert(1);
@@ -782,6 +885,18 @@ module logic_tb;
                      last_valid ? "passed" : "failed", mean);
         end
         switch_delay = 0;
+
+        // 0.40 V late, with TRIM_BUSY raised in cycle 21 just after a window
+        // closed, so that the low sum opens 31 cycles later
+        VIN = 0.80;
+        low_delay = 31 * TCLK - 20_000;
+        while (!(PWR_EN === 1'b1 && phase(cycle + 1) == 18)) @(negedge CLK);
+        late_trim("0.40 V 20 ns before the low sum opens", 1, 1);
+        VIN = 0.80;
+        low_delay = 32 * TCLK;
+        while (!(PWR_EN === 1'b1 && phase(cycle + 1) == 18)) @(negedge CLK);
+        late_trim("0.40 V a cycle after the low sum opens", 0, 1);
+        low_delay = 0;
 
         // a TRIM edge during a trim is ignored
         raise_trim(1);
