@@ -9,14 +9,21 @@ export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 2500
 
+# ABC maps for area. Its delay script sized the whole of ctrl for the 2.5 ns
+# ring clock, which only the two counters see, into a netlist a fifth larger
+# that routed slowly.
+export ABC_AREA = 1
+
 # corners
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY    = 0.70
+# A loose floorplan, because the trim's netlist routes much faster with room
+# to spare and the larger die costs little slack.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.50
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 export IO_CONSTRAINTS   = $(FLOW_DIR)/io.tcl
 
