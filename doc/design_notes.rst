@@ -1316,12 +1316,15 @@ rising edge seen after the release starts a trim.
 **Trim checked on the model.** The logic bench trims ctrl around the model
 at three sets of cubics with curvature, with 5 ps of period jitter. The
 system in the bench applies 0.40 V while TRIM_HI is low and 0.80 V while it is
-high. The bench takes S_LO, D and G from its own window counts and checks
-every later code against them, the mean of 16 trimmed codes at each trim input
-and the nine points against the line from -256 to +256. The tolerance of the
-nine points follows from the cubic's departure from its chord, the
-quantisation of one window, the rings' jitter and the end points' error
-(`signoff sim signoff/ludix.toml logic`, revision 9161bf1, +start=pd_low):
+high. The bench counts each ring's edges between the closing captures that
+bound each of ctrl's sums (sixteen frames, from the second dropped conversion
+to the last summed one), takes S_LO, D and G from them in exact integers and
+checks every later code against them, the mean of 16 trimmed codes at each
+trim input and the nine points against the line from -256 to +256. The
+tolerance of the nine points follows from the cubic's departure from its
+chord, the quantisation of one window, the rings' jitter and the end
+points' error (`signoff sim signoff/ludix.toml logic`, revision 423b7c5, run
+with +start=pd_low):
 
 .. list-table:: Known-answer trims of the logic bench
    :header-rows: 1
@@ -1333,40 +1336,59 @@ quantisation of one window, the rings' jitter and the end points' error
      - mean at 0.80 V
      - nine points, worst (tolerance)
    * - 348.5
-     - 5577
-     - 24066/16384 (1.4689)
-     - -255.69
+     - 11149
+     - 24077/16384 (1.4695)
+     - -256.38
      - 255.88
      - 2.00 (6.76)
    * - 549.4
-     - 8794
-     - 15262/16384 (0.9315)
-     - -256.06
-     - 255.63
-     - 2.00 (5.61)
-   * - 748.8
-     - 11983
-     - 11201/16384 (0.6836)
+     - 17581
+     - 15268/16384 (0.9319)
      - -256.06
      - 256.00
+     - 2.00 (5.61)
+   * - 748.8
+     - 23962
+     - 11203/16384 (0.6838)
+     - -256.06
+     - 256.19
      - 2.00 (5.23)
 
-Every trim took 145.375 us from TRIM_BUSY rising to falling, with TRIM raised
-in cycle 23 of the frame. With the input switched to 0.80 V 20 or 54 CLK
-cycles after TRIM_HI rose (inside the first or the second dropped conversion)
-the trim found G = 15268 and 15264, as with an immediate switch, and the
-mean at 0.80 V read 255.50 after the later one. Switched 86 cycles after
-TRIM_HI, inside the first summed window, that window read part of the way, D
-came out 8516, G 15761 (3.3 % high) and the mean at 0.80 V 272.56, with
-TRIMMED high (finding R33). ctrl cannot tell such a trim from one at a slower
-corner, so the system must apply each input before the dropped conversions
-end. The bench runs in 40 s of one core for both start runs.
+Most trims took 145.375 us from TRIM_BUSY rising to falling, with TRIM raised
+in cycle 23 of the frame, and 142.000 us with TRIM_BUSY raised in cycle 21.
+The sums open at the closing capture of the second dropped conversion at
+each input, which comes 62 CLK cycles after TRIM_HI rises and 31 to 62
+cycles after TRIM_BUSY rises, depending on where in the frame TRIM_BUSY
+rises. The late switches
+were placed on either side of it (finding R33). With 0.80 V applied 20, 54
+and 62 cycles less 20 ns after TRIM_HI, and 0.40 V applied 31 cycles less
+20 ns after a TRIM_BUSY raised in cycle 21, G read 15268 as with an
+immediate switch, and the mean at the late input read 255.88 to 256.00 at
+0.80 V and -255.94 at 0.40 V. In the last three cases the bench compared
+each sum with 64 us of the steady ring, and every one came within 0.8
+counts. The model holds each half period at the frequency where it began,
+which is why the switches just before the capture come 20 ns (more than two
+of the slowest half periods) early. One cycle after the capture, the first
+summed frame starts at the earlier input: N_HI read 18.2 counts short and
+P_HI 16.4 over (G 15297), or N_LO 17.6 over and P_LO 17.8 short (G 15298).
+Switched 86 cycles after TRIM_HI, inside the first summed window, D came out
+16757, G 16019 (4.9 % high) and the mean at 0.80 V 281.50, with TRIMMED
+high. ctrl cannot tell such a trim from one at a slower corner, so the
+system must apply each input before that capture. In each late case the
+bench checks ctrl's codes and flags against its own sums.
+
+An N ring at 179.5 periods a window at 0.40 V and 400.5 at 0.80 V, without
+jitter, runs a whole number of periods per frame, so its phase at the
+captures stands still. At starting phases of 0, 0.25, 0.5 and 0.75 of a
+period its sums read exactly 5744 and 12816 (16 x 359 and 16 x 801), while
+the sixteen windows alone summed to 2864 or 2880 against 2872 and to 6400 or
+6416 against 6408. The bench runs in 41 s of one core for both start runs.
 
 Both planted logic faults were applied by hand to copies of revision
-9161bf1 and run with `signoff sim signoff/ludix.toml logic`: trim_span_only
-read 17,046 failures, ovr_one_ring 2,876. A search that truncates (a bit kept
-while trial times D stays at or below 2^27) was tried as a fault first and read
-8 failures, each a trimmed code one count off near the top of the range, so
+423b7c5 and run with `tclsh benches/logic.tcl`: trim_span_only read 14,044
+failures, ovr_one_ring 2,876. A search that truncates (a bit kept while trial
+times D stays at or below 2^27) was tried as a fault first and read 8
+failures, each a trimmed code one count off near the top of the range, so
 the span check, which every failure case exercises, was planted instead.
 
 **Gray crossing under a max delay.** The SDC put CLK, CKN and CKP in
@@ -1391,7 +1413,45 @@ not routed). The detailed router starts from about 2,000 violations and
 clears them in five iterations, and the flow takes 14 minutes and about
 23 core-minutes against 2.2 and 3 before the trim. The clock ports' routed
 loads grew with the die to 37.2 fF on CKN and 31.5 fF on CKP (16.4 and
-22.5 fF before), which benches/clock_load.sp now carries.
+22.5 fF before), which benches/clock_load.sp carried.
+
+Yosys's ABC had mapped the whole of ctrl for the 2.5 ns ring clock, which
+only the two counters see. Three settings were tried by hand outside CI:
+ABC's area script alone took the flow 9.2 minutes and 15.4 core-minutes,
+the area script with 35 % utilisation and a placement density of 0.50 took
+7.0 minutes and 11.6 core-minutes (54,379 um2 synthesised, no violations,
+setup and hold slack 0.354 and 0.192 ns at slow, 1.622 and 0.029 ns at fast,
+Gray paths 1.946 and 2.275 ns), and 25 % with 0.40 took 6.7 minutes and
+10.9 core-minutes. The flow now uses the second, since the third saves
+little. On the ctrl with frame sums (`make flow`, revision b723906, by hand
+beside other runs) it took 6.6 minutes and 11.0 core-minutes, 3.8 minutes of
+them in the detailed router, which cleared 1,185 violations in four
+iterations:
+
+.. list-table:: Flow of ctrl with the trim, area script, 35 % utilisation
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - synthesised cells (um2)
+     - 57,037
+   * - routed cells, die (um2)
+     - 59,173 on 438.7 um by 438.7 um
+   * - routing violations
+     - 0
+   * - setup, hold slack at slow (ns)
+     - 0.274, 0.251
+   * - setup, hold slack at fast (ns)
+     - 1.588, 0.107
+   * - Gray paths' slack at slow, fast (ns)
+     - 1.948, 2.276
+   * - CKN, CKP load (fF)
+     - 33.2, 27.6
+
+benches/clock_load.sp carries the new loads. The same synthesis of the ctrl
+with window sums (revision bbca820, `make synth` of the flow alone, by hand)
+gave 52,614 um2, so the frame registers and their subtractors add about
+4,400 um2.
 
 CI benchmark
 ------------
@@ -2311,12 +2371,11 @@ error that is left. Averaged over evenly spread frequencies, the variance
 of a sum is the budget's, but each corner, and each part, has its own
 frequencies, so the row can miss where the budget holds.
 
-Nothing in the trim has been mended. The sums' part can be reduced only in
-ctrl, for example by a frame that varies by whole CLK cycles from one
-conversion to the next during the trim, so that the rings' phases at the
-opening edges spread, or by longer sums. The mean of
-sixteen trimmed codes that the rows judge keeps its own part, G times the
-sum's error, whatever the trim does.
+The table and the seeds above are those of sums of sixteen window counts.
+ctrl has since summed whole frames instead (below), which removes most of
+the sums' part. The mean of sixteen trimmed codes that the rows judge keeps
+its own part, G times the error of its own sixteen windows, whatever the
+trim does.
 
 The trim adds 25 s of Icarus at slow, 45 s at tt and 53 s at fast to the
 transfer bench, and the noise estimate at slow and fast about 3 s each, in
@@ -2325,3 +2384,32 @@ core-minutes side by side (`signoff sim signoff/ludix.toml transfer
 --corner tt,slow,fast`, revision 0fb6e98, 10.8 minutes, beside other
 simulations on the machine), where the runs without the trim took 18.3 in
 the CI run of revision c00c78b.
+
+**Trim sums over whole frames.** The transfer bench at slow and fast
+(`signoff sim signoff/ludix.toml transfer`, revision 0fb6e98) read the trim
+error over 32 seeds at 0.97 and 1.04 LSB of three sigma at slow and 1.08 and
+0.57 LSB at fast (0.40 V, 0.80 V), above budgets of 0.93 and 0.50. A ring
+whose count per 4 us frame is near a whole number keeps nearly the same
+phase at every capture, so the sixteen window counts of a sum truncate alike
+and their errors add instead of averaging (above). ctrl now counts each ring
+from the closing capture of one conversion to that of the next (registers
+close_n and close_p) and sums these frame counts. The sixteen frame counts
+of a sum telescope to the difference of two captures, with one truncation
+per ring whatever the phase. A frame is twice a window, so the sums, S_LO
+and D are about twice those of window sums. The checks became 3200 counts of
+rise per ring, 640 counts per sum and D above 8192, G is rounded against
+32 x 512 / D, and CODE = round(G (32 raw - S_LO) / 32) - 256. The input
+must now be valid from the closing capture of the second dropped conversion
+at each input, at least 31 CLK cycles after TRIM_BUSY rises and 62 after
+TRIM_HI, where window sums needed it only from the opening capture of the
+first summed window.
+
+Taken over frames, the error of a sum at slow falls from 0.149 to about
+0.03 raw LSB (one truncation per ring over a sum 32 windows long, and
+the jitter's walk over 64 us, n / sqrt(32)). The three-sigma budget then
+falls only from 0.93 to 0.69 LSB at slow and from 0.50 to 0.40 at fast,
+because the measured mean keeps its own part. These figures were worked by
+hand from the budget's parts. The transfer bench has not been run on the new
+ctrl, meas::trim_budget still takes window sums, and the trim rows stay in
+signoff/pending. The logic bench shows the sums exact for a ring at 179.5
+periods a window at four starting phases (trim checked on the model).
