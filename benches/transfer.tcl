@@ -94,13 +94,27 @@ if {!$errors} {
         lappend figures trim_seeds $model::trimSeeds
     }
 
-    # three sigma as budgeted, from G, the span and the noise per code
+    # budget from G, S_LO and each ring's mean count and noise at the trim inputs
     set codeNoise [expr {hypot([dict get $noise window_n_hz], [dict get $noise window_p_hz]) * $ring::codeWindow}]
-    set budget [meas::trim_budget $gain [dict get $result code_span] $codeNoise]
+    set ends {}
+    foreach vin {0.40 0.80} {
+        set rings {}
+        foreach cubic [list $cubicN $cubicP] jitter [list $jitterN $jitterP] {
+            set f [meas::polyval $cubic [expr {$vin - 0.60}]]
+            lappend rings [expr {$f * $ring::codeWindow}] \
+                [expr {[meas::window_error $jitter $f $ring::codeWindow] * $ring::codeWindow}]
+        }
+        lappend ends $rings
+    }
+    set budget [meas::trim_budget $gain [dict get $trim s_lo] [dict get $result code_span] {*}$ends]
     lappend figures \
         code_noise_lsb $codeNoise \
-        trim_budget_low_3sigma_lsb [expr {3 * [dict get $budget low_sigma]}] \
-        trim_budget_high_3sigma_lsb [expr {3 * [dict get $budget high_sigma]}]
+        trim_budget_low_bias_lsb [dict get $budget low_bias] \
+        trim_budget_high_bias_lsb [dict get $budget high_bias] \
+        trim_budget_low_sigma_lsb [dict get $budget low_sigma] \
+        trim_budget_high_sigma_lsb [dict get $budget high_sigma] \
+        trim_budget_low_3sigma_lsb [dict get $budget low_budget] \
+        trim_budget_high_3sigma_lsb [dict get $budget high_budget]
 }
 lappend figures trim_errors $errors
 

@@ -2,6 +2,10 @@ namespace eval meas {
     # trimmed scale: -256 at the low trim input, +256 at the high one
     variable trimScale 256
     variable trimFraction 14
+
+    # windows in a trim sum (sixteen frames of two), and codes measured
+    variable trimWindows 32
+    variable trimCodes 16
 }
 
 proc meas::_integer {value} {
@@ -99,38 +103,150 @@ proc meas::three_sigma {values} {
     return [dict create mean $mean sigma $sigma three_sigma [expr {abs($mean) + 3 * $sigma}]]
 }
 
-# Sigma of the trim's error at each trim input (trimmed LSB), for phases that
-# are independent from one conversion to the next:
-#   sums       each ring's count in a window is off by r (1 - r) in variance,
-#              r the fraction of a period that the window holds, 1/6 for r
-#              spread evenly; a raw code carries two rings, and noise adds
-#              noise^2 (raw LSB rms per code); a sum of sixteen divides by 16
-#   trim       G times the sum's error at that input
-#   measured   G times the same error of the sixteen codes that are averaged,
-#              and each trimmed code's rounding (1/12) over sixteen
+# Probability of each count of one ring in a window, as a list of
+# {count probability}, for a mean count (f T) with the phase at the opening
+# edge uniform over a period and Gaussian noise of sigma counts rms. A
+# uniform phase alone gives the two counts around the mean, weighted by
+# the triangle 1 - |mean - count|, and the noise smooths that triangle.
+proc meas::count_distribution {mean sigma} {
+    set me meas::count_distribution
+    if {![_finite $mean] || $mean < 0} {
+        error "$me: mean count \"$mean\" is not a number of at least 0"
+    }
+    if {![_finite $sigma] || $sigma < 0} {
+        error "$me: sigma \"$sigma\" is not a number of at least 0"
+    }
+    if {$sigma == 0} {
+        set offsets {0.0}
+        set weights {1.0}
+    } else {
+        set offsets {}
+        set weights {}
+        for {set i -120} {$i <= 120} {incr i} {
+            lappend offsets [expr {$i * $sigma / 20.0}]
+            lappend weights [expr {exp(-0.5 * ($i / 20.0) ** 2)}]
+        }
+    }
+    set total [tcl::mathop::+ {*}$weights]
+    set distribution {}
+    set spread [expr {6 * $sigma + 1}]
+    for {set count [expr {int(floor($mean - $spread))}]} {$count <= int(ceil($mean + $spread))} {incr count} {
+        set probability 0.0
+        foreach offset $offsets weight $weights {
+            set triangle [expr {1 - abs($mean + $offset - $count)}]
+            if {$triangle > 0} {
+                set probability [expr {$probability + $weight * $triangle}]
+            }
+        }
+        set probability [expr {$probability / $total}]
+        if {$probability > 1e-12} {
+            lappend distribution [list $count $probability]
+        }
+    }
+    return $distribution
+}
+
+# distribution of the difference of two independent counts
+proc meas::difference_distribution {first second} {
+    set sums {}
+    foreach pairN $first {
+        lassign $pairN countN probabilityN
+        foreach pairP $second {
+            lassign $pairP countP probabilityP
+            set difference [expr {$countN - $countP}]
+            set probability [expr {$probabilityN * $probabilityP}]
+            if {[dict exists $sums $difference]} {
+                set probability [expr {$probability + [dict get $sums $difference]}]
+            }
+            dict set sums $difference $probability
+        }
+    }
+    return [lmap difference [lsort -integer [dict keys $sums]] {
+        list $difference [dict get $sums $difference]
+    }]
+}
+
+# Mean error that the rounding of ctrl's trimmed code leaves at one input,
+# in trimmed LSB: the expected round(G (32 raw - S_LO) / 32), halves up,
+# less G (32 mean raw - S_LO) / 32, over the raw codes' distribution.
+proc meas::rounding_bias {distribution gain sLo} {
+    variable trimWindows
+    set me meas::rounding_bias
+    if {![_finite $gain] || $gain <= 0} {
+        error "$me: gain \"$gain\" is not a positive number"
+    }
+    if {![_integer $sLo]} {
+        error "$me: S_LO \"$sLo\" is not an integer"
+    }
+    if {[llength $distribution] == 0} {
+        error "$me: empty distribution"
+    }
+    set rounded 0.0
+    set mean 0.0
+    set total 0.0
+    foreach pair $distribution {
+        lassign $pair raw probability
+        set exact [expr {$gain * ($trimWindows * $raw - $sLo) / $trimWindows}]
+        set rounded [expr {$rounded + $probability * floor($exact + 0.5)}]
+        set mean [expr {$mean + $probability * $raw}]
+        set total [expr {$total + $probability}]
+    }
+    if {abs($total - 1) > 1e-6} {
+        error "$me: probabilities add up to $total"
+    }
+    return [expr {$rounded - $gain * ($trimWindows * $mean - $sLo) / $trimWindows}]
+}
+
+# Budget of the trim's error at each trim input, in trimmed LSB. low and
+# high each give {meanN sigmaN meanP sigmaP}, the rings' mean counts in a
+# window and their noise (counts rms) at 0.40 and 0.80 V.
+#   sums       a sum counts each ring over sixteen frames (32 windows) with
+#              one truncation, of variance 1/6 for independent phases at its
+#              ends, and the noise of 32 windows; G times that over 32
+#   measured   G times the error of the mean of sixteen raw codes, whose
+#              phases are spread evenly over a period: the noise over
+#              sixteen, and each ring's mean off by a sixteenth of a period
+#              at most (variance 1/16^2/12)
 #   gain       G rounded to nearest, 2^-14 / sqrt(12) times the raw span, at
 #              the high input only
-# Returns a dict with each part and low_sigma, high_sigma.
-proc meas::trim_budget {gain span noise {ringVariance ""}} {
+#   bias       the rounding of the trimmed code, a fixed error of up to half
+#              an LSB that the mean keeps: successive raw codes round with
+#              nearly the same error where G is near 1
+# Returns a dict of each part with low_sigma, high_sigma, low_bias,
+# high_bias and low_budget, high_budget (|bias| + 3 sigma).
+proc meas::trim_budget {gain sLo span low high} {
     variable trimFraction
+    variable trimWindows
+    variable trimCodes
     set me meas::trim_budget
-    if {$ringVariance eq ""} {
-        set ringVariance [expr {1.0 / 6}]
-    }
-    foreach {what value} [list gain $gain span $span noise $noise "ring variance" $ringVariance] {
-        if {![_finite $value] || $value < 0 || ($value == 0 && $what in {gain span})} {
+    foreach {what value} [list gain $gain span $span] {
+        if {![_finite $value] || $value <= 0} {
             error "$me: $what \"$value\" is not a positive number"
         }
     }
-    set codeVariance [expr {2 * $ringVariance + $noise ** 2}]
-    set sum [expr {sqrt($codeVariance / 16.0)}]
-    set trim [expr {$gain * $sum}]
-    set rounding [expr {sqrt(1 / 12.0 / 16.0)}]
-    set measured [expr {hypot($gain * $sum, $rounding)}]
-    set step [expr {1.0 / (1 << $trimFraction)}]
-    set gainError [expr {$step / sqrt(12.0) * $span}]
-    set low [expr {hypot($trim, $measured)}]
-    set high [expr {sqrt($trim ** 2 + $measured ** 2 + $gainError ** 2)}]
-    return [dict create sum_raw $sum trim $trim measured $measured gain_rounding $gainError \
-                low_sigma $low high_sigma $high]
+    set result {}
+    foreach end {low high} rings [list $low $high] {
+        if {[llength $rings] != 4} {
+            error "$me: $end input needs meanN sigmaN meanP sigmaP, got \"$rings\""
+        }
+        lassign $rings meanN sigmaN meanP sigmaP
+        set noise [expr {$sigmaN ** 2 + $sigmaP ** 2}]
+        set sums [expr {$gain * sqrt(2 / 6.0 / $trimWindows ** 2 + $noise / $trimWindows)}]
+        set measured [expr {$gain * sqrt($noise / $trimCodes + 2 / 12.0 / $trimCodes ** 2)}]
+        set distribution [difference_distribution \
+            [count_distribution $meanN $sigmaN] [count_distribution $meanP $sigmaP]]
+        dict set result ${end}_sums $sums
+        dict set result ${end}_measured $measured
+        dict set result ${end}_bias [rounding_bias $distribution $gain $sLo]
+    }
+    set gainError [expr {1.0 / (1 << $trimFraction) / sqrt(12.0) * $span}]
+    dict set result gain_rounding $gainError
+    dict set result low_sigma [expr {hypot([dict get $result low_sums], [dict get $result low_measured])}]
+    dict set result high_sigma [expr {sqrt([dict get $result high_sums] ** 2
+                                           + [dict get $result high_measured] ** 2 + $gainError ** 2)}]
+    foreach end {low high} {
+        dict set result ${end}_budget \
+            [expr {abs([dict get $result ${end}_bias]) + 3 * [dict get $result ${end}_sigma]}]
+    }
+    return $result
 }

@@ -107,10 +107,13 @@ module convert_tb;
             input_list();
             VIN = vins[0];
         end else if (mode == "trim") begin
-            // each seed starts the rings at phases of its own
+            // Each seed starts the rings at phases of its own. The first
+            // draw is dropped, because it barely moves from one small seed
+            // to the next.
             trim_mode = 1;
             input_list();
             phase_seed = $rtoi(seed);
+            void'($dist_uniform(phase_seed, 0, 1_000_000));
             model.ring_n.start_phase = $dist_uniform(phase_seed, 0, 1_000_000) / 1.0e6;
             model.ring_p.start_phase = $dist_uniform(phase_seed, 0, 1_000_000) / 1.0e6;
         end else if (mode == "sine") begin
@@ -155,7 +158,7 @@ module convert_tb;
     // windows between the capture edges of cycles 4 and 20, every 32 cycles;
     // an edge at a capture instant lies outside the window that it closes
     longint open_n, open_p, count_n, count_p;
-    real    first_n, first_p, opened, centre_vin;
+    real    first_n, first_p, opened, next_open, centre_vin;
     real    window_vin [$], window_fn [$], window_fp [$];
     longint window_n [$], window_p [$];
     bit     in_window = 0;
@@ -183,6 +186,7 @@ module convert_tb;
             count_n = edges_n - (last_n == $realtime) - open_n;
             count_p = edges_p - (last_p == $realtime) - open_p;
             in_window = 0;
+            next_open = $realtime + 16 * TCLK;
             window_vin.push_back(centre_vin);
             window_n.push_back(count_n);
             window_p.push_back(count_p);
@@ -241,6 +245,39 @@ module convert_tb;
             $fatal(1, "convert_tb: trim time-out, TRIM_BUSY high %.3f us after TRIM", ($realtime - trim_started) * 1e-6);
     end
 
+    // The measured conversions of a trim run see each ring's phase at the
+    // opening edge spread evenly over a period, which the testbench sets in
+    // the gap before each window: conversion k of n at an input puts N at
+    // k / n of a period past its seed's phase and P at g k / n, g coprime to
+    // n and near 0.38 n, so that the pairs also cover both phases together.
+    // A mean over them is then the trimmed transfer averaged over phase.
+    // This is the measurement's doing, not the converter's: at a DC input
+    // whose count per frame is near a whole number, the converter's phase
+    // barely moves between conversions and its codes repeat one truncation.
+    function automatic int lattice_step(input int n);
+        int step;
+        step = $rtoi(0.381966 * n + 0.5);
+        if (step < 1) step = 1;
+        while (greatest_divisor(step, n) != 1) step++;
+        return step;
+    endfunction
+
+    function automatic int greatest_divisor(input int a, input int b);
+        int rest;
+        while (b != 0) begin
+            rest = a % b;
+            a = b;
+            b = rest;
+        end
+        return a;
+    endfunction
+
+    task automatic spread_phases(input int k, input int n, input real vin);
+        model.ring_n.set_phase(next_open * 1e-12, model.ring_n.start_phase + real'(k) / n, vin);
+        model.ring_p.set_phase(next_open * 1e-12,
+                               model.ring_p.start_phase + real'((k * lattice_step(n)) % n) / n, vin);
+    endtask
+
     // one line per conversion, read while READY is high
     int     index = 0, input_index = 0, taken = 0;
     real    vin, fn, fp;
@@ -260,6 +297,7 @@ module convert_tb;
             end
             ENDING: begin
                 VIN = vins[0];
+                spread_phases(0, counts[0], VIN);
                 stage = MEASURING;
             end
             MEASURING: begin
@@ -272,6 +310,7 @@ module convert_tb;
                         taken = 0;
                         VIN = vins[input_index];
                     end
+                    if (trim_mode && taken < counts[input_index]) spread_phases(taken, counts[input_index], VIN);
                 end
                 index++;
                 if (index == conversions) begin

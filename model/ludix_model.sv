@@ -28,6 +28,9 @@ module ludix_ring #(
     // start delayed by this fraction of a period, to set the ring's phase
     real start_phase = 0.0;
 
+    // delay added once to the edges from the next one scheduled on
+    real shift = 0.0;
+
     task set_cubic(input real f0_hz, input real k_hz, input real c2_hz, input real c3_hz);
         f0 = f0_hz;
         k  = k_hz;
@@ -61,14 +64,27 @@ module ludix_ring #(
         forever begin
             CK = 1'b0;
             period_jitter = jitter();
-            next_edge = next_edge + 0.5 / frequency(VIN) + 0.5 * period_jitter;
+            next_edge = next_edge + 0.5 / frequency(VIN) + 0.5 * period_jitter + shift;
+            shift = 0.0;
             #(next_edge - $realtime);
 
             CK = 1'b1;
-            next_edge = next_edge + 0.5 / frequency(VIN) + 0.5 * period_jitter;
+            next_edge = next_edge + 0.5 / frequency(VIN) + 0.5 * period_jitter + shift;
+            shift = 0.0;
             #(next_edge - $realtime);
         end
     end
+
+    // Delays the edges by less than a period so that, with VIN held at vin,
+    // the ring is the given fraction of a period past a rising edge at time
+    // t. It must be called at least two periods before t.
+    task set_phase(input real t, input real phase, input real vin);
+        real f, rise, held;
+        f = frequency(vin);
+        rise = (CK === 1'b0) ? next_edge : next_edge + 0.5 / f;
+        held = (t - rise) * f - phase;
+        shift = (held - $floor(held)) / f;
+    endtask
 
     // Every change of PWR_EN or RUN restarts the ring from its held state.
     // In power-down the clamps hold the clock low, and a powered ring with

@@ -48,12 +48,12 @@ test transfer-1.1 {ideal rings: the model agrees with the nine points} -body {
         [dict exists $f sndr_db]
 } -result {440.0 1 0}
 
-# 440 codes from 0.40 to 0.80 V: G = 512 / 440, S_LO = 16 x -220, and the
-# trimmed codes 64 apart
+# 440 codes from 0.40 to 0.80 V: G = 512 / 440, S_LO = 32 x -220 (sixteen
+# frames of two windows), and the trimmed codes 64 apart
 test transfer-1.2 {ideal rings: ctrl's trim on the model} -body {
     set f [idealFigures transfer - 3e8 2.5e8]
     list [dict get $f trim_errors] [expr {abs([dict get $f trim_gain] - 512 / 440.0) < 0.001}] \
-        [expr {abs([dict get $f trim_s_lo] + 3520) <= 16}] \
+        [expr {abs([dict get $f trim_s_lo] + 7040) <= 2}] \
         [expr {abs([dict get $f trim_low_lsb]) < 0.5}] [expr {abs([dict get $f trim_high_lsb]) < 0.5}] \
         [lmap label {0p40 0p50 0p60 0p70 0p80} {expr {round([dict get $f trim_code_$label])}}] \
         [dict get $f trim_seeds] [dict exists $f trim_low_3sigma_lsb] [dict exists $f trim_high_3sigma_lsb]
@@ -95,7 +95,7 @@ test drift-1.2 {ideal rings at the reference: the trim from the nine points} -se
         [expr {round([dict get $f trim_gain] * 2**14)}] [dict exists $f fn_0p45_mhz] [format %.3f [dict get $f fn_0p80_mhz]]
 } -cleanup {
     unset env(SIGNOFF_CORNER) env(SIGNOFF_VDD) env(SIGNOFF_TEMP)
-} -result [list 480.000 -3840 1.066650 17476 0 260.000]
+} -result [list 480.000 -7680 1.066650 17476 0 260.000]
 
 # the residual table from run folders in tests/cases/drift
 proc driftPost {args} {

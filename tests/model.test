@@ -94,5 +94,34 @@ test trim-1.2 {linear rings of 544 codes: G = 512 / 544 and the trimmed codes at
         [lmap point [dict get $trim codes] {expr {round([lindex $point 1])}}]
 } -result {0 1 1 1 {-128 128}}
 
+# Rings of 94.246 and 392.912 counts a window at 0.40 V: each ring's mean
+# count over sixteen measured conversions lies within a sixteenth of a count
+# of f T, since the testbench spreads its phase over a period, and within a
+# quarter over four. Without the spread the codes would repeat one count.
+test trim-1.3 {the measured conversions see each ring's phase spread over a period} -constraints icarus -body {
+    set text [model::execute $vvp {117.123e6 350e6 0 0} {130.456e6 -330e6 0 0} model_spread \
+        [list +mode=trim +vins=0.40,0.80,0.40 +windows=16,16,4 +seed=3]]
+    set counts {}
+    foreach line [split $text \n] {
+        if {[regexp {^model \d+ \S+ (\d+) (\d+) } $line -> countN countP]} {
+            lappend counts [list $countN $countP]
+        }
+    }
+    set expected {{94.246 392.912} {374.246 128.912} {94.246 392.912}}
+    set result {}
+    set start 0
+    foreach length {16 16 4} means $expected {
+        set run [lrange $counts $start [expr {$start + $length - 1}]]
+        incr start $length
+        foreach ring {0 1} mean $means {
+            set values [lmap pair $run {lindex $pair $ring}]
+            set average [expr {[tcl::mathop::+ {*}$values] / double($length)}]
+            lappend result [expr {abs($average - $mean) <= 1.0 / $length + 1e-9
+                                  && [llength [lsort -unique $values]] == 2}]
+        }
+    }
+    list [llength $counts] $result
+} -result {36 {1 1 1 1 1 1}}
+
 file delete -force $env(SIGNOFF_DIR)
 cleanupTests
