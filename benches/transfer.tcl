@@ -94,7 +94,7 @@ if {!$errors} {
         lappend figures trim_seeds $model::trimSeeds
     }
 
-    # budget from G, S_LO and each ring's mean count and noise at the trim inputs
+    # budget from each ring's mean count and noise at the trim inputs
     set codeNoise [expr {hypot([dict get $noise window_n_hz], [dict get $noise window_p_hz]) * $ring::codeWindow}]
     set ends {}
     foreach vin {0.40 0.80} {
@@ -106,15 +106,14 @@ if {!$errors} {
         }
         lappend ends $rings
     }
-    set budget [meas::trim_budget $gain [dict get $trim s_lo] [dict get $result code_span] {*}$ends]
-    lappend figures \
-        code_noise_lsb $codeNoise \
-        trim_budget_low_bias_lsb [dict get $budget low_bias] \
-        trim_budget_high_bias_lsb [dict get $budget high_bias] \
-        trim_budget_low_sigma_lsb [dict get $budget low_sigma] \
-        trim_budget_high_sigma_lsb [dict get $budget high_sigma] \
-        trim_budget_low_3sigma_lsb [dict get $budget low_budget] \
-        trim_budget_high_3sigma_lsb [dict get $budget high_budget]
+    set budget [meas::trim_budget {*}$ends]
+    lappend figures code_noise_lsb $codeNoise
+    foreach end {low high} {
+        lappend figures \
+            trim_budget_${end}_mean_lsb [dict get $budget ${end}_mean] \
+            trim_budget_${end}_sigma_lsb [dict get $budget ${end}_sigma] \
+            trim_budget_${end}_3sigma_lsb [dict get $budget ${end}_budget]
+    }
 }
 lappend figures trim_errors $errors
 

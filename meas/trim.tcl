@@ -6,6 +6,11 @@ namespace eval meas {
     # windows in a trim sum (sixteen frames of two), and codes measured
     variable trimWindows 32
     variable trimCodes 16
+
+    # the model testbench's phase lattice for sixteen codes (P steps seven
+    # sixteenths where N steps one), and the budget's offsets on each axis
+    variable trimLatticeStep 7
+    variable trimOffsets 8
 }
 
 proc meas::_integer {value} {
@@ -166,14 +171,64 @@ proc meas::difference_distribution {first second} {
     }]
 }
 
-# Mean error that the rounding of ctrl's trimmed code leaves at one input,
-# in trimmed LSB: the expected round(G (32 raw - S_LO) / 32), halves up,
-# less G (32 mean raw - S_LO) / 32, over the raw codes' distribution.
-proc meas::rounding_bias {distribution gain sLo} {
+# standard normal distribution function (Abramowitz and Stegun 7.1.26,
+# within 1.5e-7)
+proc meas::_normal_cdf {x} {
+    set z [expr {abs($x) / sqrt(2.0)}]
+    set t [expr {1.0 / (1.0 + 0.3275911 * $z)}]
+    set tail [expr {$t * (0.254829592 + $t * (-0.284496736 + $t * (1.421413741
+                    + $t * (-1.453152027 + $t * 1.061405429)))) * exp(-$z * $z) / 2}]
+    return [expr {$x >= 0 ? 1 - $tail : $tail}]
+}
+
+# Counts of one ring in a window that opens the given fraction of a period
+# past a rising edge: floor(mean + phase + noise), as {count probability}.
+proc meas::phase_counts {mean sigma phase} {
+    set me meas::phase_counts
+    foreach {what value} [list "mean count" $mean sigma $sigma phase $phase] {
+        if {![_finite $value] || $value < 0} {
+            error "$me: $what \"$value\" is not a number of at least 0"
+        }
+    }
+    set centre [expr {$mean + $phase}]
+    if {$sigma == 0} {
+        return [list [list [expr {int(floor($centre))}] 1.0]]
+    }
+    set distribution {}
+    set low [expr {int(floor($centre - 6 * $sigma))}]
+    set below [_normal_cdf [expr {($low - $centre) / $sigma}]]
+    for {set count $low} {$count <= int(floor($centre + 6 * $sigma))} {incr count} {
+        set upto [_normal_cdf [expr {($count + 1 - $centre) / $sigma}]]
+        if {$upto - $below > 1e-12} {
+            lappend distribution [list $count [expr {$upto - $below}]]
+        }
+        set below $upto
+    }
+    return $distribution
+}
+
+# ctrl's gain word for sums S_HI - S_LO = span, as its search finds it:
+# 32 x 512 / span with trimFraction fractional bits, rounded to nearest
+proc meas::gain_word {span} {
+    variable trimFraction
     variable trimWindows
-    set me meas::rounding_bias
-    if {![_finite $gain] || $gain <= 0} {
-        error "$me: gain \"$gain\" is not a positive number"
+    variable trimScale
+    if {![_integer $span] || $span <= 0} {
+        error "meas::gain_word: span \"$span\" is not a positive integer"
+    }
+    set target [expr {(1 << $trimFraction) * $trimWindows * 2 * $trimScale}]
+    set word [expr {(2 * $target + $span) / (2 * $span)}]
+    return [expr {min($word, (2 << $trimFraction) - 1)}]
+}
+
+# Mean and variance of round(G (32 raw - S_LO) / 32), halves up, over a
+# distribution of raw codes, in ctrl's own integer arithmetic.
+proc meas::trimmed_moments {distribution word sLo} {
+    variable trimFraction
+    variable trimWindows
+    set me meas::trimmed_moments
+    if {![_integer $word] || $word <= 0} {
+        error "$me: gain word \"$word\" is not a positive integer"
     }
     if {![_integer $sLo]} {
         error "$me: S_LO \"$sLo\" is not an integer"
@@ -181,72 +236,139 @@ proc meas::rounding_bias {distribution gain sLo} {
     if {[llength $distribution] == 0} {
         error "$me: empty distribution"
     }
-    set rounded 0.0
+    set shift [expr {$trimFraction + int(round(log($trimWindows) / log(2)))}]
     set mean 0.0
+    set square 0.0
     set total 0.0
     foreach pair $distribution {
         lassign $pair raw probability
-        set exact [expr {$gain * ($trimWindows * $raw - $sLo) / $trimWindows}]
-        set rounded [expr {$rounded + $probability * floor($exact + 0.5)}]
-        set mean [expr {$mean + $probability * $raw}]
+        set code [expr {($word * ($trimWindows * $raw - $sLo) + (1 << ($shift - 1))) >> $shift}]
+        set mean [expr {$mean + $probability * $code}]
+        set square [expr {$square + $probability * $code * $code}]
         set total [expr {$total + $probability}]
     }
     if {abs($total - 1) > 1e-6} {
         error "$me: probabilities add up to $total"
     }
-    return [expr {$rounded - $gain * ($trimWindows * $mean - $sLo) / $trimWindows}]
+    return [list $mean [expr {max(0.0, $square - $mean * $mean)}]]
 }
 
-# Budget of the trim's error at each trim input, in trimmed LSB. low and
-# high each give {meanN sigmaN meanP sigmaP}, the rings' mean counts in a
-# window and their noise (counts rms) at 0.40 and 0.80 V.
-#   sums       a sum counts each ring over sixteen frames (32 windows) with
-#              one truncation, of variance 1/6 for independent phases at its
-#              ends, and the noise of 32 windows; G times that over 32
-#   measured   G times the error of the mean of sixteen raw codes, whose
-#              phases are spread evenly over a period: the noise over
-#              sixteen, and each ring's mean off by a sixteenth of a period
-#              at most (variance 1/16^2/12)
-#   gain       G rounded to nearest, 2^-14 / sqrt(12) times the raw span, at
-#              the high input only
-#   bias       the rounding of the trimmed code, a fixed error of up to half
-#              an LSB that the mean keeps: successive raw codes round with
-#              nearly the same error where G is near 1
-# Returns a dict of each part with low_sigma, high_sigma, low_bias,
-# high_bias and low_budget, high_budget (|bias| + 3 sigma).
-proc meas::trim_budget {gain sLo span low high} {
-    variable trimFraction
+# Gaussian weights on the whole numbers around a mean, summing to 1
+proc meas::_integer_weights {mean sigma} {
+    set weights {}
+    set total 0.0
+    for {set value [expr {int(floor($mean - 5 * $sigma - 1))}]} {$value <= $mean + 5 * $sigma + 1} {incr value} {
+        set weight [expr {exp(-0.5 * (($value - $mean) / $sigma) ** 2)}]
+        lappend weights $value $weight
+        set total [expr {$total + $weight}]
+    }
+    return [lmap {value weight} $weights {list $value [expr {$weight / $total}]}]
+}
+
+# Budget of the trim's error at each trim input (the mean of sixteen trimmed
+# codes less -256 or +256), in trimmed LSB, from the rings' mean counts and
+# noise (counts rms) in a window, {meanN sigmaN meanP sigmaP} at 0.40 V
+# (low) and 0.80 V (high). Every part goes through ctrl's integer rounding.
+#   sums      S_LO and S_HI each count a ring over 32 windows with one
+#             truncation, of variance 1/6 for independent phases at the
+#             ends, and the noise of 32 windows; G follows from both
+#   measured  the sixteen codes on the testbench's phase lattice: its offset
+#             is uniform from seed to seed, and each code carries the noise
+#             of its window as the rounding passes it on
+# The mean of the error is what the rounding of G and of each trimmed code
+# leaves; it is fixed for a corner and reaches half an LSB where G is near
+# 1, because successive raw codes then round with nearly the same error.
+# Returns a dict with low_ and high_ mean, sums, measured, sigma and budget
+# (|mean| + 3 sigma), and gain, the G of the expected sums.
+proc meas::trim_budget {low high} {
     variable trimWindows
     variable trimCodes
+    variable trimScale
+    variable trimLatticeStep
+    variable trimOffsets
     set me meas::trim_budget
-    foreach {what value} [list gain $gain span $span] {
-        if {![_finite $value] || $value <= 0} {
-            error "$me: $what \"$value\" is not a positive number"
-        }
-    }
-    set result {}
     foreach end {low high} rings [list $low $high] {
         if {[llength $rings] != 4} {
             error "$me: $end input needs meanN sigmaN meanP sigmaP, got \"$rings\""
         }
+        foreach value $rings {
+            if {![_finite $value] || $value < 0} {
+                error "$me: \"$value\" at the $end input is not a number of at least 0"
+            }
+        }
         lassign $rings meanN sigmaN meanP sigmaP
-        set noise [expr {$sigmaN ** 2 + $sigmaP ** 2}]
-        set sums [expr {$gain * sqrt(2 / 6.0 / $trimWindows ** 2 + $noise / $trimWindows)}]
-        set measured [expr {$gain * sqrt($noise / $trimCodes + 2 / 12.0 / $trimCodes ** 2)}]
-        set distribution [difference_distribution \
+        set uniform($end) [difference_distribution \
             [count_distribution $meanN $sigmaN] [count_distribution $meanP $sigmaP]]
-        dict set result ${end}_sums $sums
-        dict set result ${end}_measured $measured
-        dict set result ${end}_bias [rounding_bias $distribution $gain $sLo]
+        set expected [expr {$trimWindows * ($meanN - $meanP)}]
+        set sums($end) [_integer_weights $expected \
+            [expr {sqrt(2 / 6.0 + $trimWindows * ($sigmaN ** 2 + $sigmaP ** 2))}]]
+        set centre($end) [expr {round($expected)}]
     }
-    set gainError [expr {1.0 / (1 << $trimFraction) / sqrt(12.0) * $span}]
-    dict set result gain_rounding $gainError
-    dict set result low_sigma [expr {hypot([dict get $result low_sums], [dict get $result low_measured])}]
-    dict set result high_sigma [expr {sqrt([dict get $result high_sums] ** 2
-                                           + [dict get $result high_measured] ** 2 + $gainError ** 2)}]
+    if {$centre(high) <= $centre(low)} {
+        error "$me: the sums do not rise from the low input to the high one"
+    }
+
+    # sums, over S_LO and S_HI
     foreach end {low high} {
-        dict set result ${end}_budget \
-            [expr {abs([dict get $result ${end}_bias]) + 3 * [dict get $result ${end}_sigma]}]
+        set first($end) 0.0
+        set second($end) 0.0
+    }
+    foreach lowPair $sums(low) {
+        lassign $lowPair sLo lowWeight
+        foreach highPair $sums(high) {
+            lassign $highPair sHi highWeight
+            set weight [expr {$lowWeight * $highWeight}]
+            if {$sHi <= $sLo} {
+                error "$me: S_HI $sHi at or below S_LO $sLo"
+            }
+            set word [gain_word [expr {$sHi - $sLo}]]
+            foreach end {low high} target [list 0 [expr {2 * $trimScale}]] {
+                set error [expr {[lindex [trimmed_moments $uniform($end) $word $sLo] 0] - $target}]
+                set first($end) [expr {$first($end) + $weight * $error}]
+                set second($end) [expr {$second($end) + $weight * $error * $error}]
+            }
+        }
+    }
+
+    # measurement, at the expected sums
+    set word [gain_word [expr {$centre(high) - $centre(low)}]]
+    set result [dict create gain [trim_gain $word]]
+    foreach end {low high} rings [list $low $high] {
+        lassign $rings meanN sigmaN meanP sigmaP
+        set means {}
+        set noise 0.0
+        for {set i 0} {$i < $trimOffsets} {incr i} {
+            for {set j 0} {$j < $trimOffsets} {incr j} {
+                # offsets over one cell of the lattice, a sixteenth of a
+                # period in N by a whole period in P
+                set offsetN [expr {($i + 0.5) / $trimOffsets / $trimCodes}]
+                set offsetP [expr {($j + 0.5) / $trimOffsets}]
+                set sum 0.0
+                for {set k 0} {$k < $trimCodes} {incr k} {
+                    set phaseN [expr {fmod($offsetN + double($k) / $trimCodes, 1.0)}]
+                    set phaseP [expr {fmod($offsetP + double(($k * $trimLatticeStep) % $trimCodes) / $trimCodes, 1.0)}]
+                    lassign [trimmed_moments [difference_distribution \
+                        [phase_counts $meanN $sigmaN $phaseN] [phase_counts $meanP $sigmaP $phaseP]] \
+                        $word $centre(low)] mean variance
+                    set sum [expr {$sum + $mean}]
+                    set noise [expr {$noise + $variance}]
+                }
+                lappend means [expr {$sum / $trimCodes}]
+            }
+        }
+        set average [expr {[tcl::mathop::+ {*}$means] / [llength $means]}]
+        set spread 0.0
+        foreach mean $means {
+            set spread [expr {$spread + ($mean - $average) ** 2}]
+        }
+        set measured [expr {$spread / [llength $means] + $noise / [llength $means] / $trimCodes / $trimCodes}]
+        set sumsVariance [expr {max(0.0, $second($end) - $first($end) ** 2)}]
+        set sigma [expr {sqrt($sumsVariance + $measured)}]
+        dict set result ${end}_mean $first($end)
+        dict set result ${end}_sums [expr {sqrt($sumsVariance)}]
+        dict set result ${end}_measured [expr {sqrt($measured)}]
+        dict set result ${end}_sigma $sigma
+        dict set result ${end}_budget [expr {abs($first($end)) + 3 * $sigma}]
     }
     return $result
 }

@@ -247,7 +247,7 @@ module convert_tb;
 
     // The measured conversions of a trim run see each ring's phase at the
     // opening edge spread evenly over a period, which the testbench sets in
-    // the gap before each window: conversion k of n at an input puts N at
+    // the gap before each window, no window open: conversion k of n at an input puts N at
     // k / n of a period past its seed's phase and P at g k / n, g coprime to
     // n and near 0.38 n, so that the pairs also cover both phases together.
     // A mean over them is then the trimmed transfer averaged over phase.
@@ -272,10 +272,9 @@ module convert_tb;
         return a;
     endfunction
 
-    task automatic spread_phases(input int k, input int n, input real vin);
-        model.ring_n.set_phase(next_open * 1e-12, model.ring_n.start_phase + real'(k) / n, vin);
-        model.ring_p.set_phase(next_open * 1e-12,
-                               model.ring_p.start_phase + real'((k * lattice_step(n)) % n) / n, vin);
+    task automatic spread_phases(input int k, input int n);
+        model.ring_n.place(next_open * 1e-12, model.ring_n.start_phase + real'(k) / n);
+        model.ring_p.place(next_open * 1e-12, model.ring_p.start_phase + real'((k * lattice_step(n)) % n) / n);
     endtask
 
     // one line per conversion, read while READY is high
@@ -297,7 +296,7 @@ module convert_tb;
             end
             ENDING: begin
                 VIN = vins[0];
-                spread_phases(0, counts[0], VIN);
+                spread_phases(0, counts[0]);
                 stage = MEASURING;
             end
             MEASURING: begin
@@ -310,7 +309,7 @@ module convert_tb;
                         taken = 0;
                         VIN = vins[input_index];
                     end
-                    if (trim_mode && taken < counts[input_index]) spread_phases(taken, counts[input_index], VIN);
+                    if (trim_mode && taken < counts[input_index]) spread_phases(taken, counts[input_index]);
                 end
                 index++;
                 if (index == conversions) begin

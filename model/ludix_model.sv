@@ -75,16 +75,28 @@ module ludix_ring #(
         end
     end
 
-    // Delays the edges by less than a period so that, with VIN held at vin,
-    // the ring is the given fraction of a period past a rising edge at time
-    // t. It must be called at least two periods before t.
-    task set_phase(input real t, input real phase, input real vin);
-        real f, rise, held;
-        f = frequency(vin);
-        rise = (CK === 1'b0) ? next_edge : next_edge + 0.5 / f;
-        held = (t - rise) * f - phase;
-        shift = (held - $floor(held)) / f;
+    // Puts the ring the given fraction of a period past a rising edge at
+    // time t, VIN held until then, by delaying its edges by less than a
+    // period three periods before t. So close to t, the jitter moves that
+    // phase by a few hundredths of a period at most.
+    real    place_time, place_phase;
+    event   place_request;
+
+    task place(input real t, input real phase);
+        place_time = t;
+        place_phase = phase;
+        -> place_request;
     endtask
+
+    always @(place_request) begin : placing
+        real f, rise, held;
+        if (place_time - 3.0 / frequency(VIN) > $realtime)
+            #(place_time - 3.0 / frequency(VIN) - $realtime);
+        f = frequency(VIN);
+        rise = (CK === 1'b0) ? next_edge : next_edge + 0.5 / f;
+        held = (place_time - rise) * f - place_phase;
+        shift = (held - $floor(held)) / f;
+    end
 
     // Every change of PWR_EN or RUN restarts the ring from its held state.
     // In power-down the clamps hold the clock low, and a powered ring with

@@ -56,8 +56,9 @@ test transfer-1.2 {ideal rings: ctrl's trim on the model} -body {
         [expr {abs([dict get $f trim_s_lo] + 7040) <= 2}] \
         [expr {abs([dict get $f trim_low_lsb]) < 0.5}] [expr {abs([dict get $f trim_high_lsb]) < 0.5}] \
         [lmap label {0p40 0p50 0p60 0p70 0p80} {expr {round([dict get $f trim_code_$label])}}] \
-        [dict get $f trim_seeds] [dict exists $f trim_low_3sigma_lsb] [dict exists $f trim_high_3sigma_lsb]
-} -result {0 1 1 1 1 {-256 -128 0 128 256} 3 1 1}
+        [dict get $f trim_seeds] [dict exists $f trim_low_3sigma_lsb] [dict exists $f trim_high_3sigma_lsb] \
+        [expr {[dict get $f trim_budget_low_3sigma_lsb] < 0.5}] [expr {[dict get $f trim_budget_high_3sigma_lsb] < 0.5}]
+} -result {0 1 1 1 1 {-256 -128 0 128 256} 3 1 1 1 1}
 
 # the N ring rises by 96 counts a conversion over the range, under ctrl's 100
 test transfer-1.3 {ideal rings: a trim that raises TRIM_ERR leaves out the trim figures, not the others} -body {

@@ -149,72 +149,110 @@ test difference-1.1 {10.3 less 5.6 counts: 4, 5 and 6 raw} -body {
                        [meas::count_distribution 5.6 0]]
 } -result {4:0.4200 5:0.4600 6:0.1200}
 
-# rounding of the trimmed code
-test rounding-1.1 {G = 1 with S_LO at a whole raw code: no bias} -body {
-    meas::rounding_bias {{4 0.5} {5 0.5}} 1.0 128
-} -match close -result {0 1e-12}
+# counts at a given phase
+test phase-1.1 {no noise: a window opening 0.8 of a period past an edge holds floor(10.3 + 0.8) edges} -body {
+    probabilities [meas::phase_counts 10.3 0 0.8]
+} -result {11:1.0000}
 
-test rounding-1.2 {G = 1, S_LO half a code off: every code rounds half up, +0.5 LSB} -body {
-    meas::rounding_bias {{4 0.42} {5 0.46} {6 0.12}} 1.0 144
-} -match close -result {0.5 1e-12}
+test phase-1.2 {noise splits the count where the phase lies near a whole count} -body {
+    probabilities [meas::phase_counts 10.3 0.1 0.7]
+} -result {10:0.5000 11:0.5000}
 
-test rounding-1.3 {G = 2 moves every code by whole LSB: no bias} -body {
-    meas::rounding_bias {{4 0.3} {5 0.7}} 2.0 144
-} -match close -result {0 1e-12}
+test phase-1.3 {over sixteen spread phases, the counts are those of a uniform phase} -body {
+    set total {}
+    for {set k 0} {$k < 16} {incr k} {
+        foreach pair [meas::phase_counts 10.25 0 [expr {($k + 0.5) / 16}]] {
+            dict incr total [lindex $pair 0]
+        }
+    }
+    list [dict get $total 10] [dict get $total 11]
+} -result {12 4}
 
-test rounding-2.1 {probabilities that do not add up to 1 fail} -body {
-    meas::rounding_bias {{4 0.3} {5 0.3}} 1.0 128
+test phase-2.1 {a garbled phase fails} -body {
+    meas::phase_counts 10 0.1 0.x
+} -returnCodes error -match glob -result {*phase "0.x"*}
+
+# ctrl's gain word
+test word-1.1 {sums 16384 apart: G = 1 exactly} -body {
+    meas::gain_word 16384
+} -result 16384
+
+test word-1.2 {a span of 3 x 16384 rounds 16384 / 3 = 5461.33 down} -body {
+    meas::gain_word [expr {3 * 16384}]
+} -result 5461
+
+test word-1.3 {a span of 24000 rounds 11184.81 up} -body {
+    meas::gain_word 24000
+} -result 11185
+
+test word-1.4 {a span too small for G below 2 holds the largest word} -body {
+    meas::gain_word 4000
+} -result 32767
+
+test word-2.1 {a span of 0 fails} -body {
+    meas::gain_word 0
+} -returnCodes error -match glob -result {*not a positive integer*}
+
+# trimmed codes
+test moments-1.1 {G = 1 with S_LO at a whole raw code: the codes' own mean and variance} -body {
+    lassign [meas::trimmed_moments {{4 0.5} {5 0.5}} 16384 128] mean variance
+    list [format %.4f $mean] [format %.4f $variance]
+} -result {0.5000 0.2500}
+
+test moments-1.2 {G = 1 with S_LO half a code off: every code rounds half up} -body {
+    lindex [meas::trimmed_moments {{4 0.42} {5 0.46} {6 0.12}} 16384 144] 0
+} -match close -result {0.7 1e-12}
+
+test moments-1.3 {G = 0.5 maps raw 4, 5 and 6 against S_LO / 32 = 4 onto 0, 1 (0.5 up) and 1} -body {
+    lindex [meas::trimmed_moments {{4 0.25} {5 0.5} {6 0.25}} 8192 128] 0
+} -match close -result {0.75 1e-12}
+
+test moments-1.4 {a negative code rounds as ctrl does, halves up} -body {
+    lindex [meas::trimmed_moments {{-3 1.0}} 8192 0] 0
+} -match close -result {-1 1e-12}
+
+test moments-2.1 {probabilities that do not add up to 1 fail} -body {
+    meas::trimmed_moments {{4 0.3} {5 0.3}} 16384 128
 } -returnCodes error -match glob -result {*add up to 0.6*}
 
-test rounding-2.2 {a fractional S_LO fails} -body {
-    meas::rounding_bias {{4 1.0}} 1.0 128.5
+test moments-2.2 {a fractional S_LO fails} -body {
+    meas::trimmed_moments {{4 1.0}} 16384 128.5
 } -returnCodes error -match glob -result {*S_LO "128.5"*}
 
-# budget
-set quiet {100.25 0 300.5 0}
+# budget: rings of 100 and 300 counts at 0.40 V and of 300 and 100 at
+# 0.80 V make a raw span of 400 and G = 512 / 400
+test budget-1.1 {whole counts, no noise: a sum a count or two off moves no trimmed code} -body {
+    set b [meas::trim_budget {100 0 300 0} {300 0 100 0}]
+    list [format %.4f [dict get $b gain]] [format %.4f [dict get $b low_mean]] \
+        [format %.4f [dict get $b low_measured]] [format %.4f [dict get $b low_sums]] \
+        [format %.4f [dict get $b low_budget]]
+} -result {1.2800 0.0000 0.0000 0.0000 0.0000}
 
-test budget-1.1 {no noise, G = 1: sums of one truncation a ring over 32 windows, sixteen spread codes} -body {
-    set b [meas::trim_budget 1.0 -6416 512 $quiet $quiet]
-    list [format %.5f [dict get $b low_sums]] [format %.5f [dict get $b low_measured]] \
-        [format %.5f [dict get $b low_sigma]]
-} -result [list [format %.5f [expr {sqrt(1 / 3.0) / 32}]] [format %.5f [expr {sqrt(1 / 6.0) / 16}]] \
-    [format %.5f [expr {hypot(sqrt(1 / 3.0) / 32, sqrt(1 / 6.0) / 16)}]]]
+test budget-1.2 {G near 1 and raw codes a third of a code above S_LO / 32 keep a mean error} -body {
+    # raw -200 at 0.40 V for two thirds of the phases and -199 for one
+    # third, so S_LO / 32 is -199.67: G (raw - S_LO / 32) gives -0.33 and
+    # 0.67, which round to 0 and 1, a mean of 0.33 where the exact one is 0
+    set b [meas::trim_budget {100.3333 0 300 0} {412.3333 0 100 0}]
+    list [format %.4f [dict get $b gain]] [format %.2f [dict get $b low_mean]]
+} -result {1.0000 0.33}
 
-test budget-1.2 {G = 2 doubles the sums' and the measured parts} -body {
-    set b [meas::trim_budget 2.0 -6416 512 $quiet $quiet]
-    format %.5f [expr {[dict get $b low_sums] * 16 * sqrt(3.0)}]
-} -result 1.00000
+test budget-1.3 {noise widens the measured part and the whole sigma} -body {
+    set quiet [meas::trim_budget {100.3 0 300.6 0} {300.2 0 100.7 0}]
+    set noisy [meas::trim_budget {100.3 0.3 300.6 0.3} {300.2 0.3 100.7 0.3}]
+    list [expr {[dict get $noisy low_measured] > [dict get $quiet low_measured]}] \
+        [expr {[dict get $noisy low_sigma] > [dict get $quiet low_sigma]}]
+} -result {1 1}
 
-test budget-1.3 {noise of the rings adds over 32 windows in a sum and over sixteen codes} -body {
-    set b [meas::trim_budget 1.0 -6416 512 {100.25 0.3 300.5 0.4} $quiet]
-    list [format %.5f [dict get $b low_sums]] [format %.5f [dict get $b low_measured]]
-} -result [list [format %.5f [expr {sqrt(1 / 3.0 / 1024 + 0.25 / 32)}]] \
-    [format %.5f [expr {sqrt(0.25 / 16 + 1 / 6.0 / 256)}]]]
-
-test budget-1.4 {G rounding: 2^-14 / sqrt(12) times the span, at the high input only} -body {
-    set b [meas::trim_budget 1.0 -6416 16384 $quiet $quiet]
-    list [format %.6f [dict get $b gain_rounding]] \
-        [format %.5f [expr {sqrt([dict get $b high_sigma] ** 2 - [dict get $b low_sigma] ** 2)}]]
-} -result {0.288675 0.28868}
-
-test budget-1.5 {the bias is the trimmed code's rounding at each input, the budget |bias| + 3 sigma} -body {
-    # raw -201, -200 and -199 with 3/8, 1/2 and 1/8 against S_LO / 32 of
-    # -200.25 round to -1, 0 and 1, a mean of -0.25 where the exact one is 0
-    set b [meas::trim_budget 1.0 -6408 512 $quiet $quiet]
-    list [format %.4f [dict get $b low_bias]] \
-        [format %.4f [expr {[dict get $b low_budget] - 3 * [dict get $b low_sigma]}]]
-} -result {-0.2500 0.2500}
-
-test budget-2.1 {a garbled gain fails} -body {
-    meas::trim_budget 1.4x -6416 512 $quiet $quiet
-} -returnCodes error -match glob -result {*gain*not a positive number*}
-
-test budget-2.2 {a gain of 0 fails} -body {
-    meas::trim_budget 0 -6416 512 $quiet $quiet
-} -returnCodes error -match glob -result {*gain*not a positive number*}
-
-test budget-2.3 {an input without both rings fails} -body {
-    meas::trim_budget 1.0 -6416 512 {100.25 0 300.5} $quiet
+test budget-2.1 {an input without both rings fails} -body {
+    meas::trim_budget {100 0 300} {300 0 100 0}
 } -returnCodes error -match glob -result {*low input needs meanN sigmaN meanP sigmaP*}
+
+test budget-2.2 {a garbled count fails} -body {
+    meas::trim_budget {100 0 300 0} {300 0 1x0 0}
+} -returnCodes error -match glob -result {*"1x0" at the high input*}
+
+test budget-2.3 {sums that do not rise fail} -body {
+    meas::trim_budget {300 0 100 0} {100 0 300 0}
+} -returnCodes error -match glob -result {*do not rise*}
 
 cleanupTests
