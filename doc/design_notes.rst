@@ -2186,6 +2186,24 @@ seed sets both the draws and the phase at which each ring starts (a fraction
 of a period, uniform). Seed 1 gives the figures of the nine points, and
 seeds 1 to 32 the spread at the two trim inputs.
 
+During the trim the rings run freely, as they do in the converter, and ctrl
+sums each ring over sixteen whole frames. For the measured conversions that
+follow, the testbench places each ring's phase at every opening edge.
+Conversion k of the n at one input puts the N ring k/n of a period past its
+seed's starting phase and the P ring g k/n, with g coprime to n and near
+0.38 n (7 for sixteen codes, 3 for four), so that the codes sample both
+phases evenly and together. Their mean is then the trimmed transfer
+averaged over phase. The ring takes the phase three of its periods before
+the opening edge, by delaying its edges by less than a period, so that the
+jitter moves it by only a few hundredths of a period.
+
+The spread phases are a property of the measurement, not of the converter.
+At a DC input the converter's phase at the opening edge moves on by the
+fractional part of f x 4 us from one conversion to the next, and where that
+is near a whole number its codes repeat one truncation, up to a raw LSB
+times G. The rows judge the trim, so the measurement removes that
+repetition, and the converter's own DC codes at such an input keep it.
+
 .. list-table:: Trim figures of the transfer bench
    :header-rows: 1
 
@@ -2201,8 +2219,9 @@ seeds 1 to 32 the spread at the two trim inputs.
    * - trim_low_mean_lsb, trim_low_sigma_lsb, trim_low_3sigma_lsb
      - mean, sigma and absolute mean plus three sigma of the error at
        0.40 V over the 32 seeds (trim_high_* at 0.80 V)
-   * - trim_budget_low_3sigma_lsb, trim_budget_high_3sigma_lsb
-     - three sigma of the budget below at the corner
+   * - trim_budget_low_mean_lsb, trim_budget_low_sigma_lsb, trim_budget_low_3sigma_lsb
+     - the same three as the budget below predicts them at 0.40 V
+       (trim_budget_high_* at 0.80 V)
    * - jitter_n_ps, jitter_p_ps, code_noise_lsb
      - noise estimate of the corner and the code noise that it gives
    * - trim_errors
@@ -2222,24 +2241,33 @@ at fast.
 Budget
 ~~~~~~
 
-The budget takes the rings' phases at successive windows as independent.
-A ring's count in a window is then off by r (1 - r) in variance, where r is
-the fraction of a period that the window holds beyond whole periods, and by
-1/6 for r spread evenly. A raw code carries two rings, and the noise adds
-its own variance n^2, so the mean of a sum of sixteen is off by
-sqrt((1/3 + n^2) / 16) raw LSB. The error of the mean trimmed code at
-0.40 V is G (v - e) plus the rounding of the trimmed codes, where e is the
-error of the trim's sum and v that of the sixteen averaged codes. At 0.80 V
-the error of the low sum cancels, and the same form holds with the high
-sums, plus the rounding of G. The three parts are therefore:
+The error at a trim input is the mean of sixteen trimmed codes less -256
+or +256. meas::trim_budget predicts its mean and sigma from each ring's
+mean count in a window (the corner's cubics) and its noise (the jitter
+estimate), and takes every part through ctrl's own integer arithmetic:
 
-* quantisation of the sixteen-code sums, G times the sum's error,
-* G rounded to the nearest 2^-14, at 0.80 V only, 2^-14 / sqrt(12) times
-  the raw span,
-* the mean of sixteen trimmed codes, G times the same sum's error, and the
-  rounding of each trimmed code (1/12 in variance) over sixteen.
+* the sums. S_LO and S_HI each count a ring over sixteen frames (32
+  windows) with one truncation per ring, of variance 1/6 for independent
+  phases at the ends, and carry the noise of 32 windows. G is found from
+  both and rounded to the nearest 2^-14.
+* the measured codes. The phase lattice's offset is uniform from seed to
+  seed, and each code carries the noise of its own window as the rounding
+  passes it on.
+* the rounding of each trimmed code, round(G (32 raw - S_LO) / 32). At a DC
+  input the raw codes take two or three values, and where G is near 1
+  successive raw codes round with nearly the same error, so the mean keeps a
+  fixed error of up to half an LSB, set by where S_LO / 32 falls between
+  whole raw codes. It is the mean of the budget, fixed for a corner.
 
-.. list-table:: Trim budget against the seeds (transfer bench at each corner, revision 0fb6e98)
+A sum a count or two off moves G (raw - S_LO / 32) by less than a tenth of
+an LSB, and no trimmed code changes unless a rounding threshold lies that
+close, so the sums' part is a step function of the sums and reads 0 at tt.
+The noise acts the same way on each code. It moves a count only where the
+phase lies near a whole count, and there by a whole count, so a count's
+variance from noise is about 0.56 sigma (counts squared, for sigma below a
+third of a count) rather than sigma^2.
+
+.. list-table:: Trim budget against the seeds (transfer bench at each corner, revision 6a32cd7; 100 seeds by hand)
    :header-rows: 1
 
    * - quantity
@@ -2247,81 +2275,91 @@ sums, plus the rounding of G. The three parts are therefore:
      - tt
      - fast
    * - G, raw span (codes)
-     - 1.4307, 358.5
-     - 0.9104, 562.0
-     - 0.6550, 781.9
+     - 1.4283, 358.5
+     - 0.9109, 562.0
+     - 0.6553, 781.9
    * - code noise (LSB rms)
      - 0.153
      - 0.227
      - 0.302
-   * - error of a sum of sixteen (raw LSB)
-     - 0.149
-     - 0.155
-     - 0.163
-   * - sums' part, G times that (LSB)
-     - 0.214
-     - 0.141
-     - 0.107
-   * - mean of sixteen trimmed codes (LSB)
-     - 0.226
-     - 0.159
-     - 0.129
-   * - G rounding (LSB)
-     - 0.006
-     - 0.010
-     - 0.014
-   * - budget, three sigma at 0.40 V, 0.80 V (LSB)
-     - 0.93, 0.93
-     - 0.64, 0.64
-     - 0.50, 0.50
+   * - sums' part at 0.40 V, 0.80 V (LSB)
+     - 0.012, 0.052
+     - 0, 0
+     - 0.023, 0.142
+   * - measured part at 0.40 V, 0.80 V (LSB)
+     - 0.133, 0.135
+     - 0.121, 0.107
+     - 0.130, 0.066
+   * - budget at 0.40 V: mean, sigma, absolute mean plus three sigma (LSB)
+     - 0.081, 0.133, 0.48
+     - -0.052, 0.121, 0.41
+     - 0.034, 0.132, 0.43
+   * - budget at 0.80 V, the same (LSB)
+     - -0.166, 0.145, 0.60
+     - 0.017, 0.107, 0.34
+     - 0.035, 0.156, 0.50
    * - seed 1, error at 0.40 V, 0.80 V (LSB)
-     - 0, 1.125
-     - 0.19, -0.06
-     - 0.38, 0.06
-   * - 32 seeds, absolute mean plus three sigma (LSB)
-     - 0.97, 1.04
-     - 0.43, 0.43
-     - 1.08, 0.57
-   * - 100 seeds, the same (LSB)
-     - 1.01, 1.18
-     - 0.46, 0.45
-     - 0.99, 0.57
+     - 0.25, 0.25
+     - 0.125, 0.0625
+     - -0.125, 0
+   * - 32 seeds at 0.40 V: mean, sigma, absolute mean plus three sigma (LSB)
+     - 0.102, 0.121, 0.46
+     - -0.041, 0.117, 0.39
+     - 0, 0.125, 0.38
+   * - 32 seeds at 0.80 V, the same (LSB)
+     - -0.162, 0.148, 0.61
+     - 0.002, 0.092, 0.28
+     - 0.047, 0.203, 0.65
+   * - 100 seeds at 0.40 V, the same (LSB)
+     - 0.064, 0.123, 0.43
+     - -0.049, 0.127, 0.43
+     - 0.034, 0.134, 0.44
+   * - 100 seeds at 0.80 V, the same (LSB)
+     - -0.180, 0.166, 0.68
+     - 0.019, 0.113, 0.36
+     - 0.036, 0.177, 0.57
 
 The rows of 100 seeds were run by hand outside CI (model::trim on the
-cubics and noise of the same runs). At tt the seeds fall below the budget,
-and at slow and fast above it. trim_high at slow (1.125 LSB at seed 1),
-trim_low_3sigma at fast and trim_high_3sigma at slow miss their 1 LSB and
-stand in signoff/pending.
+cubics and noise of the same runs, seeds 1 to 100). Every trim row is met at
+every corner. The budget's means lie within 0.02 LSB of those of 100 seeds.
+Its sigma at 0.80 V stands some 12 % below theirs at slow and fast, which
+the budget does not explain. The largest figure, 0.68 LSB at 0.80 V at
+slow over 100 seeds, is mostly the rounding's -0.17 and G of 1.43 on the
+noise of the measured codes.
 
-Between two windows the rings run freely for 4 us, twice the window, so each
-ring's phase at the opening edge moves on by the fractional part of
-f x 4 us, which is 2r modulo 1. Where r is near one half, a window's count
-is most uncertain and the phase hardly moves, so the sixteen codes of a sum
-repeat one error instead of averaging it. Only the noise moves that phase,
-by about sqrt(f x 4 us) times the jitter times f in cycles per conversion.
-At fast the N ring at 0.40 V runs at 89.75 MHz in the model (179.50 periods
-in a window), so its count is 179 or 180 through most of a sum, as the
-starting phase chose, and the noise moves the phase by only 0.09 of a cycle
-a conversion. With the N ring's cubic raised by 0.125 MHz, so that its phase
-alternates between halves of a cycle instead, the same 100 seeds read
-0.70 LSB at 0.40 V in place of 0.99 (by hand). At slow the P ring at 0.80 V
-holds 0.47 of a period beyond whole ones and moves on by -0.06 of a cycle a
-conversion, with 0.05 of a cycle of noise, and G of 1.43 multiplies the
-error that is left. Averaged over evenly spread frequencies, the variance
-of a sum is the budget's, but each corner, and each part, has its own
-frequencies, so the row can miss where the budget holds.
+**Window sums repeated one truncation.** Before ctrl summed whole frames,
+each sum added sixteen window counts. Where a ring's count per frame is near
+a whole number its phase at the opening edge barely moves between
+conversions, so the sixteen truncations added instead of averaging. With
+that ctrl the bench read trim_high 1.125 LSB at slow (seed 1), and over 32
+seeds 1.08 LSB at 0.40 V at fast and 1.04 at 0.80 V at slow (revision
+0fb6e98). ctrl now counts each ring from one closing capture to the next,
+so a sum telescopes to one truncation per ring. The measured codes repeated
+the same truncation, which the spread phases above remove.
 
-Nothing in the trim has been mended. The sums' part can be reduced only in
-ctrl, for example by a frame that varies by whole CLK cycles from one
-conversion to the next during the trim, so that the rings' phases at the
-opening edges spread, or by longer sums. The mean of
-sixteen trimmed codes that the rows judge keeps its own part, G times the
-sum's error, whatever the trim does.
+**Phases set too early.** The testbench first set the rings' phases at the
+READY edge, 1.75 us before the window opened. Over that time the jitter
+moves a ring's phase by up to a fifth of a period rms (the P ring at 0.40 V
+at slow), more than the lattice's sixteenth, so the phases were partly random
+again and 32 seeds read 0.61 and 0.68 LSB at slow, 0.51 and 0.38 at tt and
+0.48 and 0.53 at fast (`signoff sim signoff/ludix.toml transfer --corner
+tt,slow,fast`, revision aa12c15). Placed three ring periods before the
+opening edge, the figures are those of the table. The seeds' starting
+phases had a flaw of their own. The first draw of Icarus's uniform
+generator moves by only 1.6e-5 from one small seed to the next, so the N
+ring started at nearly the same phase for every seed. The first draw is now
+dropped.
 
-The trim adds 25 s of Icarus at slow, 45 s at tt and 53 s at fast to the
-transfer bench, and the noise estimate at slow and fast about 3 s each, in
-all about 2.2 core-minutes. The three corners of the bench took 26.4
-core-minutes side by side (`signoff sim signoff/ludix.toml transfer
---corner tt,slow,fast`, revision 0fb6e98, 10.8 minutes, beside other
-simulations on the machine), where the runs without the trim took 18.3 in
-the CI run of revision c00c78b.
+**Budget on sigma squared.** A first form of the budget took each count's
+noise variance as sigma^2 and G times the raw code's error for the trimmed
+code's. Its sigma read 0.08 to 0.11 LSB against 0.11 to 0.18 over 100
+seeds, because both the count and the trimmed code are quantised (above).
+
+The trim adds 23 s of Icarus at slow, 34 s at tt and 47 s at fast for seeds
+2 to 32, with seed 1 and its nine points about a second more, the noise
+estimate about 3 s and the budget 0.1 s at each corner, in all about 2
+core-minutes.
+The three corners of the bench took 25.3 core-minutes side by side (`signoff
+sim signoff/ludix.toml transfer --corner tt,slow,fast`, revision 6a32cd7,
+10.1 minutes, beside other simulations on the machine), where the runs
+without the trim took 18.3 in the CI run of revision c00c78b.

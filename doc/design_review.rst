@@ -401,7 +401,8 @@ yet and stands in signoff/pending.
      - Sixteen codes per input, G with at least 14 fractional bits, a
        search that rounds to nearest.
      - The logic bench's known-answer trims at spans of 349, 549 and 749
-       codes; planned: the transfer bench's trim figures at every corner.
+       codes; the transfer bench's trim figures at every corner (design
+       notes, trim on the model).
    * - R35
      - A trim kept over power-down multiplies the wake-up error by G (2.77
        raw LSB read 4.04 trimmed codes at slow).

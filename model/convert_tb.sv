@@ -245,15 +245,15 @@ module convert_tb;
             $fatal(1, "convert_tb: trim time-out, TRIM_BUSY high %.3f us after TRIM", ($realtime - trim_started) * 1e-6);
     end
 
-    // The measured conversions of a trim run see each ring's phase at the
-    // opening edge spread evenly over a period, which the testbench sets in
-    // the gap before each window, no window open: conversion k of n at an input puts N at
-    // k / n of a period past its seed's phase and P at g k / n, g coprime to
-    // n and near 0.38 n, so that the pairs also cover both phases together.
-    // A mean over them is then the trimmed transfer averaged over phase.
-    // This is the measurement's doing, not the converter's: at a DC input
-    // whose count per frame is near a whole number, the converter's phase
-    // barely moves between conversions and its codes repeat one truncation.
+    // Phases of the measured conversions in a trim run, set in the gap
+    // before each window while no window is open. Conversion k of the n at
+    // one input puts N k/n of a period past its seed's phase and P g k/n,
+    // g coprime to n and near 0.38 n, so that the codes cover both phases
+    // together and their mean is the trimmed transfer averaged over phase.
+    // This is a property of the measurement, not of the converter: at a DC
+    // input whose count per frame is near a whole number, the converter's
+    // phase barely moves between conversions and its codes repeat one
+    // truncation.
     function automatic int lattice_step(input int n);
         int step;
         step = $rtoi(0.381966 * n + 0.5);

@@ -78,7 +78,7 @@ module ludix_ring #(
     // Puts the ring the given fraction of a period past a rising edge at
     // time t, VIN held until then, by delaying its edges by less than a
     // period three periods before t. So close to t, the jitter moves that
-    // phase by a few hundredths of a period at most.
+    // phase by only a few hundredths of a period.
     real    place_time, place_phase;
     event   place_request;
 
