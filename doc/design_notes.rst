@@ -2233,6 +2233,16 @@ measured, while every other figure is still printed and judged, so that a
 circuit fault that leaves a ring too flat for the trim is still judged on
 its other figures, SNDR among them, rather than failing the bench.
 
+The planted SNDR fault (the N ring's lower divider leg with its decimal
+point dropped) was run by hand on a patched copy of revision 6a32cd7 with its
+layout rebuilt (`signoff sim signoff/ludix.toml transfer --corner tt`,
+outside CI). It reads 23.9 dB and 4.13 % FS, so the sndr row still fails.
+The N ring still spans 168 to 345 MHz, so every trim completes and the trim
+rows are met (0.125 and -0.31 LSB at seed 1, 0.87 and 0.47 LSB over 32
+seeds). The trim maps both ends and leaves the bend between them, 33 codes
+at 0.60 V. The run took 10.9 minutes of one core, beside other simulations
+on the machine, of which the 32 trims took about 45 s.
+
 The noise estimate's .noise deck took 2.6 s at slow and about 3 s at fast
 on the extracted core, so every corner runs the trim with its own jitter:
 110.7 and 103.1 ps (N, P) at slow, 71.3 and 79.8 ps at tt, 53.7 and 62.8 ps
