@@ -28,6 +28,9 @@ module ludix_ring #(
     // start delayed by this fraction of a period, to set the ring's phase
     real start_phase = 0.0;
 
+    // delay added once to the edges from the next one scheduled on
+    real shift = 0.0;
+
     task set_cubic(input real f0_hz, input real k_hz, input real c2_hz, input real c3_hz);
         f0 = f0_hz;
         k  = k_hz;
@@ -61,13 +64,38 @@ module ludix_ring #(
         forever begin
             CK = 1'b0;
             period_jitter = jitter();
-            next_edge = next_edge + 0.5 / frequency(VIN) + 0.5 * period_jitter;
+            next_edge = next_edge + 0.5 / frequency(VIN) + 0.5 * period_jitter + shift;
+            shift = 0.0;
             #(next_edge - $realtime);
 
             CK = 1'b1;
-            next_edge = next_edge + 0.5 / frequency(VIN) + 0.5 * period_jitter;
+            next_edge = next_edge + 0.5 / frequency(VIN) + 0.5 * period_jitter + shift;
+            shift = 0.0;
             #(next_edge - $realtime);
         end
+    end
+
+    // Puts the ring the given fraction of a period past a rising edge at
+    // time t, VIN held until then, by delaying its edges by less than a
+    // period three periods before t. So close to t, the jitter moves that
+    // phase by only a few hundredths of a period.
+    real    place_time, place_phase;
+    event   place_request;
+
+    task place(input real t, input real phase);
+        place_time = t;
+        place_phase = phase;
+        -> place_request;
+    endtask
+
+    always @(place_request) begin : placing
+        real f, rise, held;
+        if (place_time - 3.0 / frequency(VIN) > $realtime)
+            #(place_time - 3.0 / frequency(VIN) - $realtime);
+        f = frequency(VIN);
+        rise = (CK === 1'b0) ? next_edge : next_edge + 0.5 / f;
+        held = (place_time - rise) * f - place_phase;
+        shift = (held - $floor(held)) / f;
     end
 
     // Every change of PWR_EN or RUN restarts the ring from its held state.
