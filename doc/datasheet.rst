@@ -414,10 +414,18 @@ Accuracy
 The transfer bench runs ctrl's trim on the model built from its own corner's
 extracted points, with the corner's noise estimate. The table gives the
 mean of sixteen trimmed codes at each trim input against -256 and +256, G,
-and the trimmed code at the nine points. The quantisation of the
-sixteen-code sums, the rounding of G and the mean of sixteen codes are
-budgeted at three sigma within 1 LSB at every corner, and the bench draws
-several seeds to show that margin.
+and the trimmed code at the nine points. Each trim error is held within
+1 LSB by a row of the project's own configuration, for seed 1 and as the
+absolute mean plus three sigma over 32 seeds. The noise, the single
+truncation of each sum, the rounding of G and of each trimmed code, and the
+mean of sixteen codes are budgeted within 1 LSB at three sigma at every
+corner (design notes, trim on the model).
+
+The sixteen measured conversions sample each ring's phase evenly over a
+period, so that their mean is the trimmed transfer and not one repeated
+truncation. At a DC input whose ring counts per frame lie near a whole
+number, the converter's own codes repeat one truncation, by up to a raw
+LSB times G.
 
 .. include:: figures.rst
    :start-after: .. part trim
@@ -437,8 +445,8 @@ The figures of this section come from a whole ``signoff run
 signoff/ludix.toml``, which runs the project's benches at three corners and
 holds each figure to its row. The first table holds the rows of the
 specification. The second holds the rows that the project adds in its own
-configuration (the crossing rows, the settling row, the bridge, headroom and
-power-down rows at every corner), which follow the architecture's budgets. The corners are tt (1.20 V, 27 C), slow (ss, 1.14 V,
+configuration (the crossing rows, the settling row, the trim rows, the
+bridge, headroom and power-down rows at every corner), which follow the architecture's budgets. The corners are tt (1.20 V, 27 C), slow (ss, 1.14 V,
 -40 C, resistors and capacitors wcs) and fast (ff, 1.26 V, 85 C, bcs), with
 VDDD at the same voltage as VDDA. The benches drive VIN through 5 kOhm in
 series with 1 pF of line capacitance, and the ring and system benches feed
@@ -466,7 +474,8 @@ row, and a row that is not met stands in signoff/pending.
    * - transfer
      - extracted
      - Nine DC inputs from 0.40 to 0.80 V, ring frequencies timed from
-       their edges, a cubic fitted to each ring.
+       their edges, a cubic fitted to each ring. The model from the cubics,
+       with ctrl's trim on it at 32 seeds.
    * - crossing
      - extracted
      - Four reference inputs, then inputs 1 and 2 MHz from the crossing of
