@@ -525,7 +525,7 @@ terms. The offset is the sigma over the mismatch samples of the code at
 
 The plots below are drawn by doc/plots.tcl (``make plots``) from the
 transfer bench's runs at tt, slow and fast of the sign-off run named in the
-table above (revision c00c78b), and the spectrum from its model record at tt.
+table above (revision 519eeea), and the spectrum from its model record at tt.
 
 .. image:: transfer_frequencies.png
    :alt: both rings' frequencies against VIN at tt, slow and fast

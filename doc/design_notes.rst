@@ -1456,7 +1456,88 @@ gave 52,614 um2, so the frame registers and their subtractors add about
 CI benchmark
 ------------
 
-The whole `.ci/run` on a clean clone of revision c00c78b (2026-12-24, 8
+The whole `.ci/run` on a clean clone of revision 519eeea (2026-12-24, 8
+cores, empty HOME, nothing else running), the first with the trim, took
+42.8 minutes of wall time and 192 core-minutes (user and system time,
+/usr/bin/time), against the architecture's 180 core-minutes and the aim of
+30 minutes, and ended SIGNOFF PASS for both configurations, with 440 tests
+passed. signoff spent 30.2 minutes on the rows and then 11.0 on the three
+planted faults. The minutes of each run are taken from its folder as below.
+
+.. list-table:: Minutes of each bench in the CI run of revision 519eeea
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - slow
+     - fast
+     - total
+     - budget
+   * - system
+     - 19.0
+     - 12.8
+     - 27.2
+     - 59.0
+     - 60
+   * - crossing
+     - 16.2
+     - 12.5
+     - 19.5
+     - 48.2
+     - 40
+   * - transfer (with the trim on the model at 32 seeds and the noise
+       estimate at every corner)
+     - 8.2
+     - 6.3
+     - 9.6
+     - 24.1
+     - 25
+   * - mismatch
+     - 19.5
+     -
+     -
+     - 19.5
+     - 15
+   * - fmax
+     - 3.9
+     - 3.9
+     - 4.0
+     - 11.8
+     - 10
+   * - settling
+     - 1.2
+     - 1.0
+     - 1.5
+     - 3.7
+     - 6
+   * - flow (7.1 minutes on two threads), logic, bridge, powerdown,
+       headroom, analog configuration
+     -
+     -
+     -
+     - about 14
+     - 12
+   * - faults (SNDR fault 11.0; each logic fault 1.0)
+     - 13.0
+     -
+     -
+     - 13.0
+     - 10
+
+The trim itself added little: about 6 core-minutes to the transfer bench,
+the second logic fault 1 minute, and the flow about 8, because ctrl with
+the trim is four times larger (57,037 um2 synthesised) and its routing took
+four detailed-router iterations. The benches that did not change ran about
+a fifth slower than in the run of revision c00c78b (system 59.0 against
+48.7, crossing 48.2 against 40.4, mismatch 19.5 against 16.3). The same
+transfer point at tt (its deck from this run, one core each, two at a time
+on an idle machine) took 58.7 and 41.9 s of CPU with the present clock port
+loads and 44.0 and 49.5 s with the earlier ones, so this machine's speed
+varies by that much from run to run, and the larger clock loads are not the
+cause. On 2 cores the run would take about 100 minutes, within CI's 120.
+ci_budget and system_fast_alone stand in signoff/pending.
+
+The CI run of revision c00c78b (2026-12-24, 8
 cores, empty HOME, nothing else running) took 33.7 minutes of wall time and
 149 core-minutes (user and system time, /usr/bin/time), against the
 architecture's 180 core-minutes, and ended SIGNOFF PASS for both

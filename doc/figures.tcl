@@ -504,7 +504,7 @@ set trim_body {}
 foreach {label format names} {
     "gain G" %.4f {trim_gain}
     "error at 0.40, 0.80 V, seed 1 (LSB)" %.2f {trim_low_lsb trim_high_lsb}
-    "mean plus three sigma over the seeds at 0.40, 0.80 V (LSB)" %.2f {trim_low_3sigma_lsb trim_high_3sigma_lsb}
+    "absolute mean plus three sigma over the seeds at 0.40, 0.80 V (LSB)" %.2f {trim_low_3sigma_lsb trim_high_3sigma_lsb}
 } {
     set cells [lmap corner $corners {
         join [lmap name $names {format $format [bench_figure transfer $corner $name]}] ", "

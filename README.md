@@ -34,7 +34,7 @@ VIN --------+      | gate net,  |  +-----+           |               |--> OVR, R
 ## Results
 
 Every figure below is from `signoff run signoff/ludix.toml`, run whole by
-`.ci/run` on a clean clone of revision c00c78b (2026-12-24: SIGNOFF PASS for ludix and for ludix_core, tests 367 of 367, 33.7 minutes and 149 core-minutes on 8 cores). The corners are tt
+`.ci/run` on a clean clone of revision 519eeea (2026-12-24: SIGNOFF PASS for ludix and for ludix_core, tests 440 of 440, 42.8 minutes and 192 core-minutes on 8 cores). The corners are tt
 (1.20 V, 27 C), slow (ss, 1.14 V, -40 C, resistors and capacitors wcs) and
 fast (ff, 1.26 V, 85 C, bcs). The netlist column says what each bench
 simulates: "extracted" is the drawn core (layout/core.py) as Magic extracts
@@ -50,25 +50,29 @@ marked "no" under "met" stand in `signoff/pending`.
 | linearity against best-fit line (% FS) | at most 3 (stretch 1) | 0.36 | 0.49 | 0.77 | transfer | extracted | yes |
 | even, odd part of the difference (% FS) | 0.3 each at tt (budget) | 0.17, 0.18 | 0.43, 0.05 | 0.17, 0.63 | transfer | extracted | yes at tt |
 | cubic residual of nring, pring (% FS) | 0.3 (budget) | 0.06, 0.09 | 0.03, 0.02 | 0.13, 0.04 | transfer | extracted | yes |
-| model against the nine points (% FS) | at most 1 | 0.05 | 0.03 | 0.14 | transfer | model | yes |
+| model against the nine points (% FS) | at most 1 | 0.05 | 0.03 | 0.15 | transfer | model | yes |
 | SNDR, 10 kHz full-scale sine, noise estimate from .noise (dB) | at least 36 (stretch 44) | 45.2 | | | transfer | model | yes |
 | highest ring frequency at -40 C, 85 C (MHz) | at most 400 | 196.7, 221.7 | 138.3, 161.6 | 269.5, 288.7 | fmax | extracted | yes |
-| departure of either ring in the transfer's window from settled (MHz) | at most 0.1 (own row) | 0.025 | 0.009 | 0.056 | settling | extracted | yes |
-| departure at -2, -1 MHz from the crossing (MHz) | at most 0.5 (own row) | 0.17 | 0.05 | 0.20 | crossing | extracted | yes |
-| departure at 1, 2 MHz from the crossing (MHz) | at most 0.5 (own row) | 0.17 | 0.05 | 0.43 | crossing | extracted | yes |
-| system code span (codes) | at least 256 | 555 | 360 | 778 | system | extracted | yes |
+| departure of either ring in the transfer's window from settled (MHz) | at most 0.1 (own row) | 0.026 | 0.010 | 0.078 | settling | extracted | yes |
+| departure at -2, -1 MHz from the crossing (MHz) | at most 0.5 (own row) | 0.17 | 0.05 | 0.22 | crossing | extracted | yes |
+| departure at 1, 2 MHz from the crossing (MHz) | at most 0.5 (own row) | 0.18 | 0.05 | 0.48 | crossing | extracted | yes |
+| system code span (codes) | at least 256 | 555 | 359 | 777 | system | extracted | yes |
 | rings started before the first window | 1 | 1 | 1 | 1 | system | extracted | yes |
-| wake-up error at 0.60 V (LSB) | at most 4 | 0.12 | 0.62 | 0.08 | system | extracted | yes |
-| VDDA current at 250 kS/s (uA) | at most 150 at tt | 82.0 | 47.9 | 137.7 | system | extracted | yes |
-| first-stage margin to the tap swing, nring, pring (mV) | | 480, 459 | 536, 526 | 416, 393 | system | extracted | |
-| VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | 0.03, 0.03 | 0.04, 0.19 | 0.02, 0.11 | system | extracted | yes |
+| wake-up error at 0.60 V (LSB) | at most 4 | 0.31 | 0.86 | 0.18 | system | extracted | yes |
+| VDDA current at 250 kS/s (uA) | at most 150 at tt | 85.0 | 49.8 | 142.1 | system | extracted | yes |
+| first-stage margin to the tap swing, nring, pring (mV) | | 481, 459 | 536, 526 | 416, 393 | system | extracted | |
+| VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | 0.03, 0.04 | 0.04, 0.19 | 0.03, 0.09 | system | extracted | yes |
 | code against counted edges (LSB) | at most 1 | 0 | 0 | 0 | system | extracted | |
 | mid-scale offset sigma, 30 seeds (% FS) | at most 3 (budget 1) | 1.42 | | | mismatch | schematic | yes (budget no) |
 | power-down current (uA) | at most 1 | 0.0018 | 0.00002 | 0.146 | powerdown | extracted | yes |
 | 100 MHz into CKN, code error (LSB) | at most 1 (own row) | 0 | 0 | 0 | bridge | logic and kit cells | yes |
 | own overdrive of feet, heads at ss, -40 C (mV) | at least 100 (own row) | | 140, 119 | | headroom | schematic leaves (DC) | yes |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic | ctrl and model in Icarus | yes |
-| routing violations; setup, hold slack at slow and fast (ns) | 0; at least 0 | 0; 0.255, 0.251; 1.566, 0.095 | | | flow | routed ctrl | yes |
+| trim gain G | | 0.911 | 1.428 | 0.655 | transfer | model | |
+| trim error at 0.40, 0.80 V, seed 1 (LSB) | -1 to 1 each (own rows) | 0.12, 0.06 | 0.25, 0.25 | -0.12, 0.00 | transfer | model | yes |
+| trim error at 0.40, 0.80 V, absolute mean plus three sigma over 32 seeds (LSB) | at most 1 each (own rows) | 0.36, 0.27 | 0.47, 0.61 | 0.39, 0.64 | transfer | model | yes |
+| wake-up error at 0.60 V in trimmed codes (LSB) | | 0.28 | 1.22 | 0.12 | system, transfer | extracted times model | |
+| routing violations; setup, hold slack at slow and fast (ns) | 0; at least 0 | 0; 0.274, 0.251; 1.588, 0.107 | | | flow | routed ctrl | yes |
 | DRC errors, LVS | 0, match | 0, match | | | ludix_core | layout | yes |
 
 signoff labels the rows of the command benches "configured" and those of
