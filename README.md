@@ -165,7 +165,9 @@ with a line such as
     VIN 0.6 V at tt: CODE -28, READY at 3.376 us, OVR 0 (3.3 minutes)
 
 That run took 3.3 minutes of one core (by hand at tt, revision d96586f,
-2026-12-24, beside one other simulation). `make convert VIN=0.45`
+2026-12-24, beside one other simulation). On revision 80c66f9, with ctrl's
+trim ports, it printed the same code and READY time in 4.2 minutes (by hand
+at tt, 2026-12-24, nothing else running). `make convert VIN=0.45`
 converts at another input, which must be a plain number in volts from 0 V to
 VDDA at tt (1.20 V); any other value stops with an error before anything is
 simulated. The deck (`benches/convert.sp`) is the system bench's first
