@@ -393,9 +393,12 @@ yet and stands in signoff/pending.
        in the first high window gives G = 1.076 in place of 0.941 at tt.
      - serious
      - The conversion in progress and the next one are dropped after each
-       input change.
-     - The logic bench with the input switched late, inside each dropped
-       conversion and inside the first summed window.
+       input change, and each ring is counted from the closing capture of
+       the second dropped conversion on.
+     - The logic bench with the input switched late: inside each dropped
+       conversion and just before the capture that opens each sum (the
+       trim passes with the right G), and just after it (ctrl's result
+       matches the bench's arithmetic on the counts it saw).
    * - R34
      - A truncating gain search and four-code sums use up the 1 LSB trim
        budget.
