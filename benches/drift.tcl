@@ -30,13 +30,9 @@ if {$corner eq $reference} {
     }
     lappend figures \
         trim_gain [dict get $trim gain] trim_s_lo [dict get $trim s_lo] \
+        trim_low_lsb [dict get $trim low_lsb] trim_high_lsb [dict get $trim high_lsb] \
         jitter_n_ps [expr {[dict get $noise n] * 1e12}] \
         jitter_p_ps [expr {[dict get $noise p] * 1e12}]
-    foreach key {low_lsb high_lsb} {
-        if {[dict exists $trim $key]} {
-            lappend figures trim_$key [dict get $trim $key]
-        }
-    }
 
     # the three inputs that every condition runs
     set kept {}

@@ -630,6 +630,21 @@ module logic_tb;
         convert(2);
     endtask
 
+    // one ring at 450 MHz for one summed conversion of a trim
+    task automatic over_range_trim(input bit ring_p, input int index, input string what);
+        raise_trim(1);
+        TRIM = 0;
+        wait_trim(index);
+        if (ring_p) model.ring_p.force_hz = 450e6;
+        else        model.ring_n.force_hz = 450e6;
+        wait_trim(index + 1);
+        model.ring_n.force_hz = 0.0;
+        model.ring_p.force_hz = 0.0;
+        wait_trim(TRIM_CONVERSIONS + 1);
+        check(!last_valid && TRIM_ERR === 1'b1 && TRIMMED === 1'b1, what);
+        convert(1);
+    endtask
+
     // PD or RST_N during a trim, once it has reached a given conversion and
     // some CLK edges more
     task automatic interrupted_trim(input bit use_reset, input int index, input int edges, input string phase);
@@ -797,25 +812,8 @@ module logic_tb;
         failing_trim("input never switched");
         switch_input = 1;
 
-        raise_trim(1);
-        TRIM = 0;
-        wait_trim(8);
-        model.ring_n.force_hz = 450e6;
-        wait_trim(9);
-        model.ring_n.force_hz = 0.0;
-        wait_trim(TRIM_CONVERSIONS + 1);
-        check(!last_valid && TRIM_ERR === 1'b1 && TRIMMED === 1'b1, "OVR in the low sum fails the trim");
-        convert(1);
-
-        raise_trim(1);
-        TRIM = 0;
-        wait_trim(30);
-        model.ring_p.force_hz = 450e6;
-        wait_trim(31);
-        model.ring_p.force_hz = 0.0;
-        wait_trim(TRIM_CONVERSIONS + 1);
-        check(!last_valid && TRIM_ERR === 1'b1 && TRIMMED === 1'b1, "OVR in the high sum fails the trim");
-        convert(1);
+        over_range_trim(0, 8, "OVR in the low sum fails the trim");
+        over_range_trim(1, 30, "OVR in the high sum fails the trim");
 
         // spans of 240 codes, each ring 120; then N 90 and P 300 (D 12480);
         // then N at 8 counts a window at 0.40 V, rising by 112
