@@ -7,6 +7,8 @@ namespace eval drift {
     variable lsbPerVolt 1280
 }
 
+source [file join [file dirname [file normalize [info script]]] .. meas meas.tcl]
+
 proc drift::read_text {path} {
     set f [open $path r]
     set text [read $f]
@@ -25,18 +27,8 @@ proc drift::figures {out corner} {
         error "$corner: no command.log in $dir"
     }
     set text [read_text $log]
-    set figures {}
-    foreach line [split $text \n] {
-        if {![regexp {^(\w+) = (.*)$} $line -> name value]} {
-            continue
-        }
-        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-            error "$corner: $log gives $name as \"$value\", not a finite number"
-        }
-        if {[dict exists $figures $name]} {
-            error "$corner: $log gives $name twice"
-        }
-        dict set figures $name $value
+    if {[catch {meas::parse_figures $text} figures]} {
+        error "$corner: $log: $figures"
     }
     dict set figures log $log
     dict set figures last [lindex [split [string trim $text] \n] end]

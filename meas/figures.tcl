@@ -60,3 +60,24 @@ proc meas::write_figures {path figs args} {
     file rename -force $temporary $path
     return $text
 }
+
+# "name = number" lines back into a dict, as format_figures writes them;
+# other lines are skipped, and a figure given twice or not a finite number
+# is an error
+proc meas::parse_figures {text} {
+    set me meas::parse_figures
+    set figures {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "$me: $name is \"$value\", not a finite number"
+        }
+        if {[dict exists $figures $name]} {
+            error "$me: $name given twice"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}

@@ -117,7 +117,7 @@ test drift-2.2 {a condition without a run folder fails} -body {
 
 test drift-2.3 {a figure that is not a number fails} -body {
     driftPost tt tt_cold
-} -returnCodes error -match glob -result {drift: tt_cold: * gives fp_0p40_mhz as "nan", not a finite number}
+} -returnCodes error -match glob -result {drift: tt_cold: *command.log: meas::parse_figures: fp_0p40_mhz is "nan", not a finite number}
 
 test drift-2.4 {a run that stopped early fails with its last line} -body {
     driftPost tt tt_vdda_low

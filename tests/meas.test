@@ -851,6 +851,23 @@ test figures-2.9 {a failed write leaves no file} -body {
     file exists [file join $tmp bad9.txt]
 } -result 0
 
+test figures-1.4 {figures read back as written, other lines skipped} -body {
+    set text "Doing analysis\n[meas::format_figures {code_span 543 gain -1.5e-3 b.c 2}]note = text\n"
+    catch {meas::parse_figures $text} result
+    set text "Doing analysis\n[meas::format_figures {code_span 543 gain -1.5e-3 b.c 2}]"
+    list $result [meas::parse_figures $text]
+} -result {{meas::parse_figures: note is "text", not a finite number} {code_span 543 gain -0.0015 b.c 2}}
+
+foreach {n text msg} {
+    10 "a = 1\na = 2\n"  {meas::parse_figures: a given twice}
+    11 "a = nan\n"        {meas::parse_figures: a is "nan", not a finite number}
+    12 "a = 1 2\n"        {meas::parse_figures: a is "1 2", not a finite number}
+} {
+    test figures-2.$n "bad figures read back fail: $text" -body {
+        meas::parse_figures $text
+    } -returnCodes error -result $msg
+}
+
 # model agreement: a linear transfer of 320 codes full scale, the model's
 # difference frequency off by given codes at given points
 
