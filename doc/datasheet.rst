@@ -361,7 +361,9 @@ counted below from the first READY after TRIM_BUSY rises.
      - TRIM_BUSY and TRIM_HI fall, and TRIMMED or TRIM_ERR is updated.
        This is cycle 5 of a frame, one cycle after its window opened.
 
-TRIM_BUSY is high for 1136 to 1167 CLK cycles (142.0 to 145.9 us).
+TRIM_BUSY is high for 1136 to 1167 CLK cycles (142.0 to 145.9 us),
+depending on where in the frame it rises. The logic bench checks every
+trim's conversions and the search's 15 cycles.
 Conversion 37 is the first trimmed code. Its window opened one cycle before
 TRIM_BUSY fell, so it still converts the 0.80 V that the system holds until
 then, and conversion 38 is the first trimmed code of the system's own input.

@@ -1416,7 +1416,8 @@ loads grew with the die to 37.2 fF on CKN and 31.5 fF on CKP (16.4 and
 22.5 fF before), which benches/clock_load.sp carried.
 
 Yosys's ABC had mapped the whole of ctrl for the 2.5 ns ring clock, which
-only the two counters see. Three settings were tried by hand outside CI:
+only the two counters see. Three settings were tried by hand outside CI on
+revision ccfa96c, two flows at a time:
 ABC's area script alone took the flow 9.2 minutes and 15.4 core-minutes,
 the area script with 35 % utilisation and a placement density of 0.50 took
 7.0 minutes and 11.6 core-minutes (54,379 um2 synthesised, no violations,

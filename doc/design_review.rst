@@ -364,8 +364,10 @@ yet and stands in signoff/pending.
    * - R29
      - The trim search was neither built nor listed as open.
      - minor
-     - Listed in signoff/pending as trim_search until built.
-     - signoff/pending, which CI prints.
+     - Listed in signoff/pending as trim_search until built. The trim is
+       now built and off the list.
+     - signoff/pending, which CI prints; the trim's own tests are those of
+       R32 to R35.
    * - R30
      - The datasheet gave the crossing rows as rows of the specification.
      - minor
