@@ -218,6 +218,7 @@ Operation
 While PD is high, PWR_EN and RUN are low, the rails and ring clocks are
 clamped to VSS, and CODE, OVR and READY are held at zero. VDDA then carries
 only the leakage of the header, while VIN still feeds the input dividers.
+ctrl stays powered on VDDD, which keeps the trim.
 
 When PD falls, ctrl synchronises the release to CLK and raises PWR_EN at the
 second rising CLK edge. The rails charge through the header while RUN holds
@@ -519,7 +520,10 @@ Each ring's cubic is f0 + k x + c2 x^2 + c3 x^3 with x = VIN - 0.60 V,
 fitted to the nine points of the transfer bench. The even and odd parts
 split the linearity error of the difference into its quadratic and cubic
 terms. The offset is the sigma over the mismatch samples of the code at
-0.60 V, as a share of the span between 0.40 V and 0.80 V.
+0.60 V, as a share of the span between 0.40 V and 0.80 V. The
+supply_current and powerdown_current rows, and the two currents in the table
+below, are taken on VDDA alone; ctrl stays powered on VDDD in power-down, and
+its leakage there is not measured.
 
 .. include:: figures.rst
    :start-after: .. part benches

@@ -64,7 +64,7 @@ marked "no" under "met" stand in `signoff/pending`.
 | VDDRN, VDDRP at the opening edge against settled (mV) | 0.5 (budget) | 0.03, 0.04 | 0.04, 0.19 | 0.03, 0.09 | system | extracted | yes |
 | code against counted edges (LSB) | at most 1 | 0 | 0 | 0 | system | extracted | |
 | mid-scale offset sigma, 30 seeds (% FS) | at most 3 (budget 1) | 1.42 | | | mismatch | schematic | yes (budget no) |
-| power-down current (uA) | at most 1 | 0.0018 | 0.00002 | 0.146 | powerdown | extracted | yes |
+| power-down current on VDDA (uA) | at most 1 | 0.0018 | 0.00002 | 0.146 | powerdown | extracted | yes |
 | 100 MHz into CKN, code error (LSB) | at most 1 (own row) | 0 | 0 | 0 | bridge | logic and kit cells | yes |
 | own overdrive of feet, heads at ss, -40 C (mV) | at least 100 (own row) | | 140, 119 | | headroom | schematic leaves (DC) | yes |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic | ctrl and model in Icarus | yes |
