@@ -271,8 +271,6 @@ Review of the built converter
 The converter as built, with every transistor row on the extracted core, was
 read again as netlists and results, together with the plan revised for the
 trim search, the settling after RUN and the CI budget. The findings follow.
-Those marked planned are covered by the trim search, which is not built
-yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
