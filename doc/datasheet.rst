@@ -126,8 +126,7 @@ Ports
    * - VDDA
      - supply
      - 1.14 to 1.26 V
-     - Analog supply of the header, rings and buffers. The supply current
-       rows are taken on this pin alone.
+     - Analog supply of the header, rings and buffers.
    * - VDDD
      - supply
      - 1.14 to 1.26 V

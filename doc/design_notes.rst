@@ -1538,6 +1538,26 @@ varies by that much from run to run, and the larger clock loads are not the
 cause. On 2 cores the run would take about 100 minutes, within CI's 120.
 ci_budget and system_fast_alone stand in signoff/pending.
 
+**Crossing command past its time-out on a slower machine.** The whole
+`.ci/run` on a clean clone of revision 4f50222 (2026-12-24, 8 cores, empty
+HOME, nothing else running), which changes no deck, netlist, layout, bench
+script or configuration against 519eeea, took 73.6 minutes and 356
+core-minutes and ended SIGNOFF FAIL for signoff/ludix.toml: the crossing
+command passed its 30 minutes at tt and fast, so crossing_below and
+crossing_above had a value at slow only. The machine ran about 1.8 times
+slower per core: that run's tt transfer decks at 0.40 and 0.60 V took 78
+and 97 s of CPU alone on the idle machine (a tt transfer point 41.9 to 58.7
+s above), its 450 ns crossing reference deck at 0.53 V, tt, 76 s (2.8
+core-minutes per microsecond), the flow 16.9 minutes against 7.1, and the
+fast system deck 52.3 of its 60 minutes against 27.2. Cause: the crossing
+command runs its four reference and four offset decks one after another,
+12.5 to 19.5 minutes a corner in the run of 519eeea, so a machine 1.5 times
+slower passes its 30 minutes. Fix, not made: the four offset decks side by
+side once the references are done, which shortens the command without
+adding core-minutes; a command per side would repeat the references, about
+4 core-minutes a corner on the usual machine (6.6 minutes at tt in the run
+of 4f50222). It stands in ci_budget.
+
 The CI run of revision c00c78b (2026-12-24, 8
 cores, empty HOME, nothing else running) took 33.7 minutes of wall time and
 149 core-minutes (user and system time, /usr/bin/time), against the

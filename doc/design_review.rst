@@ -428,9 +428,9 @@ trim search, the settling after RUN and the CI budget. The findings follow.
      - The flow bench's slack on the 22 Gray paths at slow and fast
        (gray_slack_slow_ns, gray_slack_fast_ns).
    * - P1
-     - The Results table named no supply for the power-down current, taken on
-       VDDA alone, though ctrl stays powered on VDDD.
+     - The Results table named no supply for the power-down current, though
+       ctrl stays powered on VDDD.
      - minor
      - README and datasheet name VDDA and say that ctrl's leakage is not
        measured.
-     - Bench powerdown.
+     - Bench powerdown (row powerdown_current, VDDA alone).
