@@ -10,11 +10,23 @@ source [file join [file dirname [info script]] ring.tcl]
 # between 0.60 and 0.65 V at tt, slow and fast (design notes), at least 20 mV
 # from every reference, so that none is pulled; the bench fails if a
 # reference comes within 5 MHz of it.
+#
+# Each side is a run of its own, so that each fits the 30 minutes of a
+# command on a slower machine, and each repeats the four references: one run
+# of both sides took 40 minutes at the fast corner on a machine about 1.8
+# times slower per core (design notes, CI benchmark). The rows' condition side
+# (-1 below the crossing, 1 above it) comes as SIGNOFF_SIDE; it is a number
+# because signoff also writes it into every deck's header as a .param.
 set references {0.53 0.57 0.67 0.71}
 set sides {below {-2e6 -1e6} above {1e6 2e6}}
 if {[llength $argv] != 0} {
-    error "usage: tclsh benches/crossing.tcl"
+    error "usage: tclsh benches/crossing.tcl (side from SIGNOFF_SIDE)"
 }
+set sign [ring::setting SIGNOFF_SIDE]
+if {![string is double -strict $sign] || ($sign != -1 && $sign != 1)} {
+    error "SIGNOFF_SIDE is \"$sign\"; it takes -1 (below the crossing) or 1 (above)"
+}
+set side [expr {$sign < 0 ? "below" : "above"}]
 set ring::aggressor 1
 
 # every run and reference is timed from the transfer's window start, 230 ns
@@ -38,9 +50,7 @@ foreach point $points {
 }
 lappend figures crossing_vin [meas::difference_input $points 0]
 
-foreach {side targets} $sides {
-    lassign [ring::departures $points $targets crossing difference] runs departure
-    lappend figures {*}$runs ${side}_mhz $departure
-}
+lassign [ring::departures $points [dict get $sides $side] crossing difference] runs departure
+lappend figures {*}$runs ${side}_mhz $departure
 
 puts -nonewline [meas::format_figures $figures]

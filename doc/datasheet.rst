@@ -481,7 +481,8 @@ row, and a row that is not met stands in signoff/pending.
    * - crossing
      - extracted
      - Four reference inputs, then inputs 1 and 2 MHz from the crossing of
-       the two rings on either side, each over two beat periods.
+       the two rings on either side, each over two beat periods. Each side
+       is a run of its own that repeats the four references.
    * - settling
      - extracted
      - The input where the rings settle slowest, each ring's frequency in

@@ -1552,11 +1552,21 @@ core-minutes per microsecond), the flow 16.9 minutes against 7.1, and the
 fast system deck 52.3 of its 60 minutes against 27.2. Cause: the crossing
 command runs its four reference and four offset decks one after another,
 12.5 to 19.5 minutes a corner in the run of 519eeea, so a machine 1.5 times
-slower passes its 30 minutes. Fix, not made: the four offset decks side by
-side once the references are done, which shortens the command without
-adding core-minutes; a command per side would repeat the references, about
-4 core-minutes a corner on the usual machine (6.6 minutes at tt in the run
-of 4f50222). It stands in ci_budget.
+slower passes its 30 minutes. In the run of 4f50222 the fast corner's four
+references took 8.2 minutes and its decks at -2 and -1 MHz 6.0 and 10.2, 40
+minutes for the whole command. Fix: each side is a run of its own (the rows'
+condition side, -1 below the crossing and 1 above it), which repeats the
+four references, so that a side at the fast corner takes some 24 minutes of
+those decks. signoff gives each run a core of its own. The four offset decks
+side by side in one command would have cost no core-minutes, but would have
+put up to twelve ngspice runs beside signoff's eight while the fast system
+deck runs, which was at 52.3 of its 60 minutes. The repeated references
+cost about 4 core-minutes a corner on the usual machine and 5 to 8 on this
+one. The side is a number because signoff writes a row's condition into
+every deck's header as a .param, which ngspice reads only as a number.
+`make sim BENCH=crossing CORNER=slow` (revision 4e87804 with this change,
+both sides side by side on an otherwise idle machine) read 0.054 MHz below
+the crossing and 0.054 MHz above it, in 14 minutes each.
 
 The CI run of revision c00c78b (2026-12-24, 8
 cores, empty HOME, nothing else running) took 33.7 minutes of wall time and

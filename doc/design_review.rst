@@ -225,12 +225,12 @@ failing case. Each serious finding has a test or run in the project.
      - The transfer bench runs the nine points alone (and later the model
        from them); the crossing bench finds the crossing from its own
        reference points; ring_fmax comes from the four-point fmax bench.
-     - Benches transfer (nine points), crossing (four reference points at
-       none of the nine inputs, then the four crossing runs) and fmax (four
-       points at -40 C and 85 C). Only fmax at 85 C on the fast corner sits
-       at four of the fast corner's transfer inputs, over a shorter window
-       and without the clock-tree current. Their times are in the CI
-       benchmark of the design notes.
+     - Benches transfer (nine points), crossing (on each side four
+       reference points at none of the nine inputs, then two crossing runs)
+       and fmax (four points at -40 C and 85 C). Only fmax at 85 C on the
+       fast corner sits at four of the fast corner's transfer inputs, over
+       a shorter window and without the clock-tree current. Their times are
+       in the CI benchmark of the design notes.
    * - R21
      - Once the core is drawn, a slip patched into the schematic alone
        changes no simulated figure, because every transistor row simulates
@@ -342,9 +342,11 @@ trim search, the settling after RUN and the CI budget. The findings follow.
        minutes before the faults on a 2-core machine.
      - serious
      - The levers of the architecture's CI section: the settling above,
-       one crossing bench with four shared references, each resistor drawn
-       as one meander (14 resistor devices in the extraction against 108),
-       and the two configurations run side by side.
+       one crossing bench (each side now a run of its own that repeats the
+       four references, so that each fits its 30 minutes on a slower
+       machine), each resistor drawn as one meander (14 resistor devices in
+       the extraction against 108), and the two configurations run side by
+       side.
      - The CI benchmark of the design notes, per bench and whole: 149
        core-minutes and 33.7 minutes on 8 cores for the CI run of revision
        c00c78b, and 192 core-minutes and 42.8 minutes for that of revision

@@ -442,8 +442,8 @@ set bench_rows {
     {"c3 of nring, pring (MHz/V^3)" %.1f {transfer "" n_c3_mhz_per_v3} {transfer "" p_c3_mhz_per_v3}}
     {"cubic residual of nring, pring (% FS)" %.2f {transfer "" resid_n_pct} {transfer "" resid_p_pct}}
     {"highest ring frequency at -40 C, 85 C (MHz)" %.1f {fmax _temp_-40 fmax_mhz} {fmax _temp_85 fmax_mhz}}
-    {"departure at -2, -1 MHz from the crossing (MHz)" %.2f {crossing "" below_mhz}}
-    {"departure at 1, 2 MHz from the crossing (MHz)" %.2f {crossing "" above_mhz}}
+    {"departure at -2, -1 MHz from the crossing (MHz)" %.2f {crossing _side_-1 below_mhz}}
+    {"departure at 1, 2 MHz from the crossing (MHz)" %.2f {crossing _side_1 above_mhz}}
     {"system code span (codes)" %.0f {system "" code_span}}
     {"wake-up error at 0.60 V (LSB)" %.2f {system "" wake_error_lsb}}
     {"VDDA current at 250 kS/s (uA)" %.1f {system "" supply_ua}}

@@ -17,24 +17,49 @@ proc idealFigures {bench arg kn kp} {
     return $figures
 }
 
-test crossing-1.1 {ideal rings: no departure on either side, runs at their targets} -body {
-    set f [idealFigures crossing - 1e9 0.9e9]
-    list [expr {[dict get $f below_mhz] < 1e-6}] [expr {[dict get $f above_mhz] < 1e-6}] \
-        [format %.6f [dict get $f difference_m2_mhz]] [format %.6f [dict get $f difference_m1_mhz]] \
-        [format %.6f [dict get $f difference_p1_mhz]] [format %.6f [dict get $f difference_p2_mhz]] \
-        [format %.4f [dict get $f crossing_vin]]
-} -result {1 1 -2.000000 -1.000000 1.000000 2.000000 0.6000}
+# the crossing bench's figures on one side (SIGNOFF_SIDE: -1 below, 1 above,
+# "" for none)
+proc crossingFigures {side arg} {
+    if {$side eq ""} {
+        unset -nocomplain ::env(SIGNOFF_SIDE)
+    } else {
+        set ::env(SIGNOFF_SIDE) $side
+    }
+    try {
+        return [idealFigures crossing $arg 1e9 0.9e9]
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_SIDE)
+    }
+}
+
+test crossing-1.1 {ideal rings: no departure on either side, runs at their targets, each side alone} -body {
+    set below [crossingFigures -1 -]
+    set above [crossingFigures 1 -]
+    list [expr {[dict get $below below_mhz] < 1e-6}] [expr {[dict get $above above_mhz] < 1e-6}] \
+        [format %.6f [dict get $below difference_m2_mhz]] [format %.6f [dict get $below difference_m1_mhz]] \
+        [format %.6f [dict get $above difference_p1_mhz]] [format %.6f [dict get $above difference_p2_mhz]] \
+        [format %.4f [dict get $below crossing_vin]] [format %.4f [dict get $above crossing_vin]] \
+        [dict exists $below above_mhz] [dict exists $below difference_p1_mhz] \
+        [dict exists $above below_mhz] [dict exists $above difference_m1_mhz]
+} -result {1 1 -2.000000 -1.000000 1.000000 2.000000 0.6000 0.6000 0 0 0 0}
 
 test crossing-1.2 {ideal rings pulled on one side: that side reads the pull, the other none} -body {
-    set below [idealFigures crossing pull_m 1e9 0.9e9]
-    set above [idealFigures crossing pull_p 1e9 0.9e9]
-    list [format %.3f [dict get $below below_mhz]] [format %.3f [dict get $below above_mhz]] \
-        [format %.3f [dict get $above below_mhz]] [format %.3f [dict get $above above_mhz]]
+    list [format %.3f [dict get [crossingFigures -1 pull_m] below_mhz]] \
+        [format %.3f [dict get [crossingFigures 1 pull_m] above_mhz]] \
+        [format %.3f [dict get [crossingFigures -1.0 pull_p] below_mhz]] \
+        [format %.3f [dict get [crossingFigures 1.0 pull_p] above_mhz]]
 } -result {0.300 0.000 0.000 0.300}
 
 test crossing-2.1 {an argument fails} -body {
-    idealFigures crossing sideways 1e9 0.9e9
+    crossingFigures -1 sideways
 } -returnCodes error -match glob -result {*usage: tclsh benches/crossing.tcl*}
+
+test crossing-2.2 {no side, or one that is not -1 or 1, fails} -body {
+    lmap side {"" below 0 2} {
+        catch {crossingFigures $side -} message
+        regexp {SIGNOFF_SIDE is not set|SIGNOFF_SIDE is "\S*"; it takes -1 \(below the crossing\) or 1 \(above\)} $message
+    }
+} -result {1 1 1 1}
 
 test harmonic-1.1 {ideal rings: no departure at 2 fN = fP and fN = 2 fP} -body {
     set f [idealFigures harmonic - 7e8 7e8]

@@ -49,12 +49,12 @@ write $dir/spec/values.csv [join {
     wakeup,fast,2.0,LSB,schematic
     supply_current,tt,91.5,uA,schematic
     {offset_sigma,"tt, sigma of 30 samples",1.30,% FS,schematic}
-    crossing_below,tt,0.35,MHz,extracted
-    crossing_below,slow,0.07,MHz,extracted
-    crossing_below,fast,0.67,MHz,extracted
-    crossing_above,tt,0.14,MHz,extracted
-    crossing_above,slow,0.06,MHz,extracted
-    crossing_above,fast,0.21,MHz,extracted
+    {crossing_below,tt side=-1,0.35,MHz,extracted}
+    {crossing_below,slow side=-1,0.07,MHz,extracted}
+    {crossing_below,fast side=-1,0.67,MHz,extracted}
+    {crossing_above,tt side=1,0.14,MHz,extracted}
+    {crossing_above,slow side=1,0.06,MHz,extracted}
+    {crossing_above,fast side=1,0.21,MHz,extracted}
     powerdown_corners,tt,0.0018,uA,schematic
     powerdown_corners,slow,2e-05,uA,schematic
     powerdown_corners,fast,0.146,uA,schematic
@@ -70,8 +70,8 @@ write $dir/spec/table.md [join {
     {| VDDA current at 250 kS/s | at most 150 | 91.5 | uA | tt | 91.5 | 91.5 | met on the schematic |}
     {| mid-scale offset | at most 3 | 1.3 | % FS | tt, sigma of 30 samples | 1.3 | 1.3 | met on the schematic |}
     {| SNDR with a 10 kHz sine, model | at least 36 |  | dB |  |  |  | not measured |}
-    {| departure below the crossing | at most 0.5 | 0.67 | MHz | fast | 0.07 | 0.67 | missed after extraction |}
-    {| departure above the crossing | at most 0.5 | 0.21 | MHz | fast | 0.06 | 0.21 | met after extraction |}
+    {| departure below the crossing | at most 0.5 | 0.67 | MHz | fast side=-1 | 0.07 | 0.67 | missed after extraction |}
+    {| departure above the crossing | at most 0.5 | 0.21 | MHz | fast side=1 | 0.06 | 0.21 | met after extraction |}
     {| power-down current at every corner | at most 1 | 0.146 | uA | fast | 2e-05 | 0.146 | met on the schematic |}
 } \n]\n
 
@@ -101,9 +101,12 @@ set logs {
     fmax slow_temp_85 command.log {fmax_mhz 158.2 fn_0p80_mhz 158.2}
     fmax fast_temp_-40 command.log {fmax_mhz 252.3 fn_0p80_mhz 252.3}
     fmax fast_temp_85 command.log {fmax_mhz 277.7 fn_0p80_mhz 277.7}
-    crossing tt command.log {below_mhz 0.35 above_mhz 0.14}
-    crossing slow command.log {below_mhz 0.07 above_mhz 0.06}
-    crossing fast command.log {below_mhz 0.67 above_mhz 0.21}
+    crossing tt_side_-1 command.log {below_mhz 0.35}
+    crossing tt_side_1 command.log {above_mhz 0.14}
+    crossing slow_side_-1 command.log {below_mhz 0.07}
+    crossing slow_side_1 command.log {above_mhz 0.06}
+    crossing fast_side_-1 command.log {below_mhz 0.67}
+    crossing fast_side_1 command.log {above_mhz 0.21}
     system tt run.log {supply_ua 91.5}
     system tt post.log {code_span 543 wake_error_lsb 2.08}
     system slow run.log {supply_ua 52.8}

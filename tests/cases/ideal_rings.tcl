@@ -3,7 +3,8 @@
 # fP = 2e8 - KP (vin - 0.6), whose edges fall every 1/f from 0.1 ns; a ring
 # whose f would be 0 or below has stopped. ARG "-" passes the bench no
 # argument, and "pull_m" or "pull_p" (crossing bench) adds 0.3 MHz to fN in
-# the runs below or above the crossing.
+# the runs below or above the crossing. The crossing bench takes its side from
+# SIGNOFF_SIDE, as under signoff.
 lassign $argv bench arg kn kp
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $root

@@ -3,6 +3,7 @@ include = "tests/cases/datasheet/limits.toml"
 [[spec]]
 name = "crossing_below"
 figure = "crossing.below_mhz"
+at = {side = -1}
 max = 0.5
 unit = "MHz"
 about = "departure below the crossing"
@@ -10,6 +11,7 @@ about = "departure below the crossing"
 [[spec]]
 name = "crossing_above"
 figure = "crossing.above_mhz"
+at = {side = 1}
 max = 0.5
 unit = "MHz"
 about = "departure above the crossing"
