@@ -1564,9 +1564,21 @@ deck runs, which was at 52.3 of its 60 minutes. The repeated references
 cost about 4 core-minutes a corner on the usual machine and 5 to 8 on this
 one. The side is a number because signoff writes a row's condition into
 every deck's header as a .param, which ngspice reads only as a number.
-`make sim BENCH=crossing CORNER=slow` (revision 4e87804 with this change,
-both sides side by side on an otherwise idle machine) read 0.054 MHz below
-the crossing and 0.054 MHz above it, in 14 minutes each.
+`make sim BENCH=crossing CORNER=slow` (the bench and configuration of
+revision 6a1d60b, both sides side by side on an otherwise idle machine)
+read 0.054 MHz below the crossing and 0.054 MHz above it, in 14 minutes
+each. The whole `.ci/run` on a clean clone of revision 6a1d60b
+(2026-12-24, the same slower machine, 8 cores, empty HOME, nothing else
+running) took 86.6 minutes and 405 core-minutes and ended SIGNOFF PASS for
+both configurations, with 445 tests passed. The side runs took 23.0 and
+23.3 minutes at tt, 18.6 and 17.5 at slow and 27.3 and 25.2 at fast, of
+their 30; signoff started four of them 17.5 to 18.3 minutes into the run,
+after the mismatch samples, and the other two at 28.3 and 35.5 as cores
+came free. The fast system deck took 56.7 of its 60 minutes, the rows 60.7
+minutes, and the planted faults 23.3 more, of which the SNDR fault's
+transfer run took 23.2 of its 30 minutes alone. On this machine the fast
+crossing side keeps 10 % of its time-out and the fast system deck 6 %; both
+stand in ci_budget.
 
 The CI run of revision c00c78b (2026-12-24, 8
 cores, empty HOME, nothing else running) took 33.7 minutes of wall time and

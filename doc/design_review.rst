@@ -349,10 +349,12 @@ trim search, the settling after RUN and the CI budget. The findings follow.
        side.
      - The CI benchmark of the design notes, per bench and whole: 149
        core-minutes and 33.7 minutes on 8 cores for the CI run of revision
-       c00c78b, and 192 core-minutes and 42.8 minutes for that of revision
-       519eeea with the trim. The core-minutes above 180, the wall time
-       above the aim of 30 minutes and the fast system run above 20
-       minutes stand in signoff/pending.
+       c00c78b, 192 core-minutes and 42.8 minutes for that of revision
+       519eeea with the trim, and 405 core-minutes and 86.6 minutes for
+       that of revision 6a1d60b on a machine about 1.8 times slower per
+       core. The core-minutes above 180, the wall time above the aim of 30
+       minutes and the fast system run above 20 minutes stand in
+       signoff/pending.
    * - R28
      - make convert ran the three-conversion system bench: 20 minutes of
        one core before it printed a code.
