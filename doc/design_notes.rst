@@ -1561,13 +1561,16 @@ those decks. signoff gives each run a core of its own. The four offset decks
 side by side in one command would have cost no core-minutes, but would have
 put up to twelve ngspice runs beside signoff's eight while the fast system
 deck runs, which was at 52.3 of its 60 minutes. The repeated references
-cost about 4 core-minutes a corner on the usual machine and 5 to 8 on this
-one. The side is a number because signoff writes a row's condition into
-every deck's header as a .param, which ngspice reads only as a number.
-`make sim BENCH=crossing CORNER=slow` (the bench and configuration of
-revision 6a1d60b, both sides side by side on an otherwise idle machine)
-read 0.054 MHz below the crossing and 0.054 MHz above it, in 14 minutes
-each. The whole `.ci/run` on a clean clone of revision 6a1d60b
+cost 5.3 to 8.2 minutes a corner on this machine (the run of 4f50222), and
+on the usual one about a fifth of the 12.5 to 19.5 minutes a corner of the
+run of 519eeea, since they are 1.8 of a corner's 8.8 us of transient. A
+first `make sim BENCH=crossing CORNER=slow` with the side as a word
+(side = "below") stopped at the first deck of each side: signoff writes a
+row's condition into each deck's header as a .param, and ngspice read
+`.param side=below` as an undefined parameter. Fix: the side is -1 or 1.
+The same command then (the bench and configuration of revision 6a1d60b,
+both sides side by side on an otherwise idle machine) read 0.054 MHz below
+the crossing and 0.054 MHz above it, in 14 minutes each. The whole `.ci/run` on a clean clone of revision 6a1d60b
 (2026-12-24, the same slower machine, 8 cores, empty HOME, nothing else
 running) took 86.6 minutes and 405 core-minutes and ended SIGNOFF PASS for
 both configurations, with 445 tests passed. The side runs took 23.0 and

@@ -437,4 +437,5 @@ trim search, the settling after RUN and the CI budget. The findings follow.
      - minor
      - README and datasheet name VDDA and say that ctrl's leakage is not
        measured.
-     - Bench powerdown (row powerdown_current, VDDA alone).
+     - Bench powerdown (row powerdown_current, VDDA alone): 0.146 uA at
+       fast in the CI run of revision 6a1d60b.
